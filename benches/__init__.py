@@ -1,0 +1,1 @@
+"""Command benches of the downmixer."""

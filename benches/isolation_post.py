@@ -1,0 +1,24 @@
+"""LO power that reaches the RF source, from the isolation deck's record."""
+
+import os
+from pathlib import Path
+
+from measure import MeasureError, print_figure, read_wrdata, tone, tone_power_dbm
+
+LO_HZ = 6e9
+LO_DBM = 0.0
+WINDOW = (2e-9, 12e-9)
+
+
+def main():
+    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "isolation.txt", ["v(rf)"])
+    leak = tone(data["time"], data["v(rf)"], LO_HZ, *WINDOW)
+    print_figure("lo_rf_db", LO_DBM - tone_power_dbm(abs(leak), 50.0))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"post failed: {error}")
+        raise SystemExit(1)

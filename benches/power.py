@@ -1,0 +1,32 @@
+"""Supply power after the typical trim with the LO on, and at code 0."""
+
+from measure import MeasureError, print_figure
+
+from benches import tester
+from benches.spice import Bench, fail
+
+FRF = 6.5e9
+FLO = 6.0e9
+WINDOW = (250e-9, 260e-9)
+CODE0_WINDOW = (6e-9, 8e-9)
+
+
+def main():
+    bench = Bench()
+    data = bench.run("trim", tester.macro(FRF, FLO) + tester.sar(), tester.transient(WINDOW[1]),
+                     tester.VECTORS, cosim=True)
+    code = tester.latched_code(data, bench.vddd, WINDOW)
+    trimmed = tester.supply_mw(data, bench.vdd, WINDOW)
+
+    data = bench.run("code0", tester.macro(FRF, FLO) + tester.fixed_code(0), tester.transient(CODE0_WINDOW[1]),
+                     ["i(vdd)"])
+    print_figure("supply_mw", trimmed)
+    print_figure("supply_code0_mw", tester.supply_mw(data, bench.vdd, CODE0_WINDOW))
+    print_figure("code", code)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        fail(error)

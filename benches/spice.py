@@ -1,0 +1,112 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import MeasureError, read_wrdata
+
+TOP_NETLIST = Path("build/netlist/downmixer.spice")
+COSIM_MODEL = Path("build/cosim/trim_cosim.vvp")
+
+# Lines of an ngspice log that void a run. Warnings are kept in the log and read by people.
+_FATAL = re.compile(r"^\s*(error|fatal|.*\berror:|.*simulation interrupted|.*timestep too small)", re.IGNORECASE)
+
+
+def _require(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"environment variable {name} is not set; run the bench through signoff")
+    return value
+
+
+class Bench:
+    """The corner that signoff gives a command bench, and its run folders."""
+
+    def __init__(self):
+        self.root = Path.cwd()
+        self.folder = Path(_require("SIGNOFF_DIR"))
+        self.header = Path(_require("SIGNOFF_HEADER"))
+        self.netlist = Path(_require("SIGNOFF_NETLIST"))
+        self.corner = _require("SIGNOFF_CORNER")
+        self.vdd = float(_require("SIGNOFF_VDD"))
+        self.temp = float(_require("SIGNOFF_TEMP"))
+        self.vddd = float(_require("SIGNOFF_VDDD"))
+        for path in (self.header, self.netlist, self.root / TOP_NETLIST):
+            if not path.is_file():
+                raise MeasureError(f"{path} is missing")
+        self.runs = []
+
+    def run(self, name, body, control, vectors, temp=None, vdd=None, cosim=False):
+        """Run one fresh deck and return its wrdata vectors.
+
+        temp and vdd override the corner's own, as the trim conditions need. The
+        deck always reports the temperature and supply that ngspice used.
+        """
+        vectors = list(dict.fromkeys(vectors + ["v(temperature_used)", "v(vdd)"]))
+        if name in self.runs:
+            raise MeasureError(f"run {name} was asked for twice")
+        self.runs.append(name)
+        folder = self.folder / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+
+        overrides = []
+        if temp is not None:
+            overrides.append(f".temp {temp:g}")
+        if vdd is not None:
+            overrides.append(f".param vdd={vdd:g}")
+        if cosim:
+            # d_cosim lowercases its path argument, so the model is copied in under a plain name.
+            model = self.root / COSIM_MODEL
+            if not model.is_file():
+                raise MeasureError(f"{model} is missing; run make first")
+            shutil.copy(model, folder / "trim_cosim.vvp")
+
+        deck = "\n".join([
+            f"* {name} run of the downmixer benches",
+            f".include {self.header}",
+            *overrides,
+            f".include {self.netlist}",
+            f".include {self.root / TOP_NETLIST}",
+            body,
+            "vtemperature temperature_probe 0 0",
+            "btemperature temperature_used 0 v=temper",
+            ".control",
+            "set num_threads=1",
+            "save " + " ".join(vectors),
+            control,
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata result.txt " + " ".join(vectors),
+            ".endc",
+            ".end",
+            "",
+        ])
+        (folder / "deck.sp").write_text(deck)
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        with open(folder / "deck.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+        text = (folder / "deck.log").read_text(errors="replace")
+        fatal = [line for line in text.splitlines() if _FATAL.match(line)]
+        if result.returncode != 0 or fatal:
+            raise MeasureError(f"run {name} failed (exit {result.returncode}): {' | '.join(fatal[:3])}")
+
+        data = read_wrdata(folder / "result.txt", vectors)
+        print(f"run {name}: {data['v(temperature_used)'][0]:.1f} C, VDD {data['v(vdd)'][0]:.3f} V, "
+              f"CPU time {cpu:.1f} s", flush=True)
+        return data
+
+
+def fail(error):
+    """Report a failed bench and exit non-zero."""
+    print(f"bench failed: {error}", flush=True)
+    sys.exit(1)

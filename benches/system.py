@@ -1,0 +1,32 @@
+"""Whole macro on transistors: production trim by the logic, then the IF tone."""
+
+from measure import MeasureError, print_figure
+
+from benches import tester
+from benches.spice import Bench, fail
+
+FRF = 6.5e9
+FLO = 6.0e9
+IF_WINDOW = (260e-9, 270e-9)
+
+
+def main():
+    bench = Bench()
+    data = bench.run(
+        "system",
+        tester.macro(FRF, FLO) + tester.sar(),
+        tester.transient(IF_WINDOW[1]),
+        tester.VECTORS,
+        cosim=True,
+    )
+    code = tester.latched_code(data, bench.vddd, IF_WINDOW)
+    print_figure("gain_db", tester.gain_db(data, FRF, FLO, IF_WINDOW))
+    print_figure("code", code)
+    print_figure("done", 1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        fail(error)

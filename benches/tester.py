@@ -1,0 +1,197 @@
+"""The production tester around the downmixer, and the checks on its trim runs."""
+
+import math
+
+import numpy as np
+
+from measure import MeasureError, decode_code, differential_tone_power_dbm, resample, tone
+
+RF_DBM = -40.0
+TARGET_DBM = -32.0
+IF_HZ = 0.5e9
+LO_DBM = 0.0
+
+# Trim timeline. The clock rises on multiples of the period and the tester moves
+# its outputs on the falling edges.
+CLOCK_PERIOD = 20e-9
+START_SAMPLE = 40e-9
+STEP = 40e-9
+STEPS = 5
+DETECT_WINDOW = 10e-9
+DONE_BY = START_SAMPLE + STEPS * STEP + 5e-9
+TRIM_END = 250e-9
+SOURCE_OHMS = 200
+PINS = ["t4", "t3", "t2", "t1", "t0"]
+VECTORS = [f"v({pin})" for pin in PINS] + ["v(done)", "v(ifp)", "v(ifn)", "i(vdd)"]
+
+
+def code_sample(k):
+    return START_SAMPLE + k * STEP
+
+
+def detect_window(k):
+    return code_sample(k) + 20e-9, code_sample(k) + 20e-9 + DETECT_WINDOW
+
+
+def rf_amplitude(dbm):
+    """Open-circuit peak of a 50 ohm source with this available power."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def lo_amplitude(dbm):
+    """Open-circuit peak of each side of a 100 ohm differential source."""
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10)) / 2
+
+
+def macro(frf, flo, rf_dbm=RF_DBM, lo_dbm=LO_DBM):
+    """The macro with its supplies, sources and IF load."""
+    return f"""
+vdd vdd 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+bibias vdd ibias i=50u*(temper+273.15)/300.15*260/rsh_rppd
+vrf rf_source 0 dc 0 sin(0 {rf_amplitude(rf_dbm):.6g} {frf:.6g})
+rrf rf_source rf 50
+vlop lop_source 0 dc 0 sin(0 {lo_amplitude(lo_dbm):.6g} {flo:.6g})
+vlon lon_source 0 dc 0 sin(0 {-lo_amplitude(lo_dbm):.6g} {flo:.6g})
+rlop lop_source lop 50
+rlon lon_source lon 50
+xdut rf lop lon ifp ifn ibias t0 t1 t2 t3 t4 vdd 0 downmixer
+rload ifp ifn 100
+cifp ifp 0 1p
+cifn ifn 0 1p
+"""
+
+
+def fixed_code(code):
+    """T[4:0] held at a code through the same source resistance as the logic's bridges."""
+    lines = []
+    for bit, pin in zip(range(4, -1, -1), PINS):
+        level = "{vddd}" if (code >> bit) & 1 else "0"
+        lines.append(f"v{pin} {pin}_source 0 {level}")
+        lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
+    lines.append("vdone done 0 {vddd}")
+    return "\n".join(lines)
+
+
+def _pwl(edges):
+    """PWL text of a logic level that toggles at the given times with 100 ps edges."""
+    points = ["0 0"]
+    level = 0
+    for time in edges:
+        points.append(f"{time * 1e9:.4f}n {level}")
+        level = 1 - level
+        points.append(f"{(time + 100e-12) * 1e9:.4f}n {level}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def sar():
+    """Tester and trim logic in d_cosim. The logic's outputs drive T[4:0] through bridges."""
+    strobe_edges = []
+    reset_edges = []
+    for k in range(STEPS):
+        strobe_edges += [code_sample(k) + 30e-9, code_sample(k) + 50e-9]
+        start, _ = detect_window(k)
+        reset_edges += [start - 300e-12, start - 100e-12]
+    resistors = "\n".join(f"r{pin} {pin}_bridge {pin} {SOURCE_OHMS}" for pin in PINS)
+    energy = 10 ** (TARGET_DBM / 10) * 1e-3 * DETECT_WINDOW / 1e-12
+    omega = 2 * math.pi * IF_HZ
+    inductance = 3 * 100 / omega
+    capacitance = 1 / (omega**2 * inductance)
+    return f"""
+vclock clock_level 0 pulse(0 1 0 100p 100p {CLOCK_PERIOD / 2 * 1e9 - 0.1:.4f}n {CLOCK_PERIOD * 1e9:.4f}n)
+vreset reset_level 0 {_pwl([15e-9])}
+vstart start_level 0 {_pwl([START_SAMPLE - 10e-9, START_SAMPLE + 10e-9])}
+vstrobe strobe_level 0 {_pwl(strobe_edges)}
+atester_in [clock_level reset_level start_level strobe_level] [clk rst_n start strobe] tester_adc
+.model tester_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
+
+* band-pass, square law over whole IF periods, and comparator
+bif_difference if_difference 0 v=v(ifp)-v(ifn)
+lband1 if_difference band1 {inductance:.6g}
+cband1 band1 band1_out {capacitance:.6g}
+rband1 band1_out 0 100
+bband_buffer band2_in 0 v=v(band1_out)
+lband2 band2_in band2 {inductance:.6g}
+cband2 band2 band2_out {capacitance:.6g}
+rband2 band2_out 0 100
+bsquare 0 energy i=v(band2_out)*v(band2_out)/100
+cenergy energy 0 1p
+vdetect_reset detect_reset 0 {_pwl(reset_edges)}
+sdetect_reset energy 0 detect_reset 0 tester_switch
+.model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+bcompare above_level 0 v=v(energy) > {energy:.6g} ? 1 : 0
+atester_compare [above_level] [above_now] tester_adc
+aclock_inverter clk clk_n tester_inverter
+aabove above_now clk_n null null above null tester_flop
+.model tester_inverter d_inverter rise_delay=10p fall_delay=10p
+.model tester_flop d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=10p fall_delay=10p ic=0
+
+* trim logic
+atrim [clk rst_n start strobe above] [trim4 trim3 trim2 trim1 trim0 trim_done] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"] delay=100p
+abridge [trim4 trim3 trim2 trim1 trim0 trim_done] [t4_bridge t3_bridge t2_bridge t1_bridge t0_bridge done_bridge] logic_bridge
+.model logic_bridge dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=100p t_fall=100p
+{resistors}
+rdone done_bridge done {SOURCE_OHMS}
+cdone done 0 10f
+"""
+
+
+def code_at(data, time, vddd):
+    """Code on the T pins at a time."""
+    t = data["time"]
+    levels = [float(np.interp(time, t, data[f"v({pin})"])) for pin in PINS]
+    return decode_code(levels, vddd)
+
+
+def latched_code(data, vddd, window=None):
+    """Check that the trim ran and return its code.
+
+    done must rise after the fifth strobe and before DONE_BY, and the code on the
+    T pins must stay the latched code through the IF window.
+    """
+    t = data["time"]
+    done = data["v(done)"]
+    high = np.nonzero(done > vddd / 2)[0]
+    if high.size == 0:
+        raise MeasureError("done never rose: the trim did not run")
+    rose = t[high[0]]
+    if not code_sample(STEPS - 1) + STEP - 5e-9 < rose <= DONE_BY:
+        raise MeasureError(f"done rose at {rose * 1e9:.1f} ns, outside the fifth step")
+    if not np.all(done[high[0]:] > vddd / 2):
+        raise MeasureError("done fell again after the trim")
+    code = code_at(data, rose + 2e-9, vddd)
+    if window is not None:
+        for time in np.linspace(window[0], window[1], 5):
+            seen = code_at(data, time, vddd)
+            if seen != code:
+                raise MeasureError(f"code {seen} at {time * 1e9:.1f} ns differs from the latched code {code}")
+    return code
+
+
+def gain_db(data, frf, flo, window, rf_dbm=RF_DBM):
+    """Conversion gain: IF power into the 100 ohm differential load over the RF available power."""
+    t = data["time"]
+    for frequency in (frf, flo, IF_HZ):
+        periods = (window[1] - window[0]) * frequency
+        if abs(periods - round(periods)) > 1e-6 * periods:
+            raise MeasureError(f"window does not hold whole periods of {frequency:.4g} Hz")
+    points = int(round((window[1] - window[0]) * max(frf, flo) * 64))
+    positive = tone(t, data["v(ifp)"], IF_HZ, window[0], window[1], points=points)
+    negative = tone(t, data["v(ifn)"], IF_HZ, window[0], window[1], points=points)
+    return differential_tone_power_dbm(positive, negative, 100.0) - rf_dbm
+
+
+def supply_mw(data, vdd, window):
+    """Mean VDD power over a window of whole IF periods."""
+    t = data["time"]
+    periods = (window[1] - window[0]) * IF_HZ
+    if abs(periods - round(periods)) > 1e-6 * periods:
+        raise MeasureError("power window does not hold whole IF periods")
+    grid, current = resample(t, data["i(vdd)"], window[0], window[1], 20001)
+    return -float(np.mean(current)) * vdd * 1e3
+
+
+def transient(stop):
+    """Transient command with the 4 ps step limit, under 1/(20 f) up to 10.6 GHz."""
+    return f"tran 4p {stop * 1e9:.4f}n 0 4p"

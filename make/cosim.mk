@@ -1,0 +1,16 @@
+# Icarus build of the trim logic for ngspice d_cosim
+
+IVERILOG ?= iverilog
+NGSPICE_LIB ?= /usr/local/lib/ngspice
+
+COSIM_BUILD ?= build/cosim
+COSIM_IVERILOG_FLAGS ?= -g2012 -Wall -Wno-timescale
+
+# ivlng runs the first root module it finds, so name the shell as top.
+# trim_sar has no timescale of its own and takes the shell's, which must come first.
+$(COSIM_BUILD)/trim_cosim.vvp: benches/cosim/trim_cosim.sv rtl/trim_sar.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(COSIM_IVERILOG_FLAGS) -s trim_cosim -o $@ $^
+
+.PHONY: cosim
+cosim: $(COSIM_BUILD)/trim_cosim.vvp | $(NGSPICE_LIB)/ivlng.so $(NGSPICE_LIB)/ivlng.vpi

@@ -1,0 +1,24 @@
+"""Measurements on ngspice results for the mixer benches."""
+
+from .checks import MeasureError
+from .figures import decode_code, parse_figures, print_figure, worst
+from .rf import differential_tone_power_dbm, noise_figure_db, s11_max_db, tone_power_dbm
+from .waveform import period_power, resample, settle_time, tone
+from .wrdata import read_wrdata
+
+__all__ = [
+    "MeasureError",
+    "decode_code",
+    "differential_tone_power_dbm",
+    "noise_figure_db",
+    "parse_figures",
+    "period_power",
+    "print_figure",
+    "read_wrdata",
+    "resample",
+    "s11_max_db",
+    "settle_time",
+    "tone",
+    "tone_power_dbm",
+    "worst",
+]

@@ -1,0 +1,75 @@
+"""Power, match and noise figures from tone phasors and small-signal results."""
+
+import math
+
+import numpy as np
+
+from .checks import MeasureError, finite_array, finite_number, positive_number
+
+BOLTZMANN = 1.380649e-23
+
+
+def tone_power_dbm(amplitude_peak, resistance):
+    """Power in dBm of a sine of peak amplitude (or complex phasor) into resistance."""
+    if isinstance(amplitude_peak, (complex, np.complexfloating)):
+        amplitude = abs(amplitude_peak)
+    else:
+        amplitude = abs(finite_number(amplitude_peak, "amplitude_peak"))
+    resistance = positive_number(resistance, "resistance")
+    if not math.isfinite(amplitude):
+        raise MeasureError("amplitude_peak is not finite")
+    if amplitude == 0.0:
+        raise MeasureError("amplitude_peak is zero, the power in dBm is undefined")
+    return 10.0 * math.log10(amplitude**2 / (2.0 * resistance) / 1e-3)
+
+
+def differential_tone_power_dbm(phasor_positive, phasor_negative, differential_resistance):
+    """Power in dBm of the differential phasor p - n into a differential resistance."""
+    for name, phasor in (("phasor_positive", phasor_positive), ("phasor_negative", phasor_negative)):
+        if isinstance(phasor, (bool, np.bool_)) or not isinstance(phasor, (int, float, complex, np.number)):
+            raise MeasureError(f"{name} must be a number, got {phasor!r}")
+    return tone_power_dbm(complex(phasor_positive) - complex(phasor_negative), differential_resistance)
+
+
+def s11_max_db(frequency, s11, f_low, f_high):
+    """Largest 20 log10 |S11| over the closed band f_low to f_high."""
+    frequency = finite_array(frequency, "frequency")
+    s11 = finite_array(s11, "s11", allow_complex=True)
+    if frequency.size != s11.size:
+        raise MeasureError(f"frequency has {frequency.size} points, s11 has {s11.size}")
+    f_low = finite_number(f_low, "f_low")
+    f_high = finite_number(f_high, "f_high")
+    if f_high <= f_low:
+        raise MeasureError(f"band [{f_low}, {f_high}] is empty")
+
+    # Band edges take a relative slack of 1e-9 so that sweep points printed with
+    # nine significant digits still count as lying on the edge.
+    slack = 1e-9 * max(abs(f_low), abs(f_high))
+    band = (frequency >= f_low - slack) & (frequency <= f_high + slack)
+    if np.count_nonzero(band) < 2:
+        raise MeasureError(f"band [{f_low}, {f_high}] holds {np.count_nonzero(band)} points, at least 2 are needed")
+    magnitude = np.abs(s11[band])
+    if np.any(magnitude == 0.0):
+        raise MeasureError("s11 is exactly zero inside the band")
+    return float(20.0 * np.log10(np.max(magnitude)))
+
+
+def noise_figure_db(input_noise_v_rthz, source_resistance, temperature_k=290.0):
+    """Noise figure from the input-referred noise density of a source in series with its resistance.
+
+    The density must include the source resistance noise, as ngspice reports it when
+    the resistance is part of the circuit and is at temperature_k. ngspice runs at
+    27 C unless told otherwise, so benches set the temperature to 16.85 C for 290 K.
+    """
+    noise = finite_number(input_noise_v_rthz, "input_noise_v_rthz")
+    source_resistance = positive_number(source_resistance, "source_resistance")
+    temperature_k = positive_number(temperature_k, "temperature_k")
+    if noise <= 0.0:
+        raise MeasureError(f"input noise density must be positive, got {noise}")
+
+    figure = 10.0 * math.log10(noise**2 / (4.0 * BOLTZMANN * temperature_k * source_resistance))
+
+    # Below the source resistance alone means its noise is missing from the density.
+    if figure < -0.001:
+        raise MeasureError(f"noise figure {figure:.4f} dB is below 0 dB, the source resistance noise is missing")
+    return figure

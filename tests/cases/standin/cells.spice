@@ -1,0 +1,1 @@
+* the stand-in carries no cells of its own

@@ -1,0 +1,131 @@
+"""The command benches on a behavioural stand-in, clean and with planted bugs."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, parse_figures
+
+from benches import tester
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests" / "cases" / "standin"
+PLANTED = ROOT / "tests" / "cases" / "planted"
+
+
+@pytest.fixture(scope="module")
+def cosim_model():
+    subprocess.run(["make", "-C", str(ROOT), "cosim"], check=True, capture_output=True)
+    return ROOT / "build" / "cosim" / "trim_cosim.vvp"
+
+
+def copy_project(folder, cosim_model, patch=None):
+    """A copy of the bench scripts with the stand-in in place of the macro."""
+    shutil.copytree(ROOT / "benches", folder / "benches", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "measure", folder / "measure", ignore=shutil.ignore_patterns("__pycache__"))
+    (folder / "build" / "cosim").mkdir(parents=True)
+    (folder / "build" / "netlist").mkdir(parents=True)
+    shutil.copy(cosim_model, folder / "build" / "cosim" / "trim_cosim.vvp")
+    shutil.copy(STANDIN / "downmixer.spice", folder / "build" / "netlist" / "downmixer.spice")
+    if patch is not None:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(PLANTED / patch)], cwd=folder, check=True)
+
+
+def run_bench(folder, name):
+    (folder / "run").mkdir()
+    (folder / "spice").mkdir()
+    (folder / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ)
+    environment.update({
+        "SIGNOFF_DIR": str(folder / "run"),
+        "SIGNOFF_HEADER": str(STANDIN / "header.spice"),
+        "SIGNOFF_NETLIST": str(STANDIN / "cells.spice"),
+        "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_VDD": "2.5",
+        "SIGNOFF_TEMP": "27",
+        "SIGNOFF_VDDD": "1.2",
+        "SPICE_USERINIT_DIR": str(folder / "spice"),
+    })
+    return subprocess.run([sys.executable, "-m", f"benches.{name}"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_system_trims_the_standin(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model)
+    result = run_bench(tmp_path, "system")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["gain_db", "code", "done"])
+    assert figures["code"] == 13
+    assert figures["gain_db"] == pytest.approx(10 - 0.15 * 13, abs=0.05)
+    assert figures["done"] == 1
+
+
+def test_system_fails_without_strobe(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model, "strobe_removed.patch")
+    result = run_bench(tmp_path, "system")
+    assert result.returncode != 0
+    assert "done never rose" in result.stdout
+
+
+def test_trimmed_on_the_standin(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model)
+    result = run_bench(tmp_path, "trimmed")
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = ["gain_6p5_db", "dev_3p1_db", "dev_4p5_db", "dev_8p5_db", "dev_10p6_db", "code",
+             "untrimmed_6p5_db", "gain_code0_6p5_db", "gain_code31_6p5_db"]
+    figures = parse_figures(result.stdout, names)
+    assert figures["code"] == 13
+    assert figures["gain_6p5_db"] == pytest.approx(8.05, abs=0.05)
+    for band in ("3p1", "4p5", "8p5", "10p6"):
+        assert figures[f"dev_{band}_db"] == pytest.approx(0, abs=0.05)
+    assert figures["untrimmed_6p5_db"] == pytest.approx(7.6, abs=0.05)
+    assert figures["gain_code0_6p5_db"] == pytest.approx(10.0, abs=0.05)
+    assert figures["gain_code31_6p5_db"] == pytest.approx(5.35, abs=0.05)
+
+
+def test_trimmed_fails_with_a_deleted_subrun(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model, "subrun_deleted.patch")
+    result = run_bench(tmp_path, "trimmed")
+    assert result.returncode != 0
+    assert "gain_8p5" in result.stdout
+    assert "dev_8p5_db" not in result.stdout
+
+
+def record(done_at, codes, vddd=1.2):
+    """A synthetic trim record: done rising at done_at and the T pins stepping through codes."""
+    time = np.linspace(0, 280e-9, 2801)
+    data = {"time": time, "v(done)": np.where(time >= done_at, vddd, 0.0)}
+    for bit, pin in zip(range(4, -1, -1), tester.PINS):
+        level = np.zeros_like(time)
+        for start, code in codes:
+            level[time >= start] = vddd if (code >> bit) & 1 else 0.0
+        data[f"v({pin})"] = level
+    return data
+
+
+def test_latched_code_reads_the_code_after_done():
+    data = record(240.5e-9, [(0, 0), (40e-9, 16), (240e-9, 19)])
+    assert tester.latched_code(data, 1.2, (260e-9, 270e-9)) == 19
+
+
+def test_latched_code_refuses_an_early_done():
+    data = record(120e-9, [(0, 0), (40e-9, 19)])
+    with pytest.raises(MeasureError, match="outside the fifth step"):
+        tester.latched_code(data, 1.2)
+
+
+def test_latched_code_refuses_a_code_that_moves_in_the_window():
+    data = record(240.5e-9, [(0, 0), (240e-9, 19), (265e-9, 18)])
+    with pytest.raises(MeasureError, match="differs from the latched code"):
+        tester.latched_code(data, 1.2, (260e-9, 270e-9))
+
+
+def test_latched_code_refuses_a_done_that_never_rose():
+    data = record(1.0, [(0, 0), (40e-9, 16)])
+    with pytest.raises(MeasureError, match="never rose"):
+        tester.latched_code(data, 1.2)

@@ -1,0 +1,162 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -100 -260 -120 -260 {lab=rf1}
+N -100 -220 -120 -220 {lab=vbias}
+N -100 -180 -120 -180 {lab=lop1}
+N -100 -140 -120 -140 {lab=lon1}
+N 100 -220 120 -220 {lab=outp}
+N 100 -180 120 -180 {lab=outn}
+N 0 -80 0 -60 {lab=gnd}
+N -100 140 -120 140 {lab=rf2}
+N -100 180 -120 180 {lab=vbias}
+N -100 220 -120 220 {lab=lop2}
+N -100 260 -120 260 {lab=lon2}
+N 100 180 120 180 {lab=outp}
+N 100 220 120 220 {lab=outn}
+N 0 320 0 340 {lab=gnd}
+N 400 -290 400 -310 {lab=vdd}
+N 400 -230 400 -210 {lab=outp}
+N 560 -290 560 -310 {lab=vdd}
+N 560 -230 560 -210 {lab=outn}
+N 420 90 420 70 {lab=vbias}
+N 380 120 360 120 {lab=vbias}
+N 420 120 480 120 {lab=gnd}
+N 420 150 420 170 {lab=eref}
+N 420 170 420 190 {lab=eref}
+N 420 250 420 270 {lab=gnd}
+N 760 90 760 70 {lab=vbias}
+N 760 150 760 170 {lab=gnd}
+N 760 -290 760 -310 {lab=outp}
+N 760 -230 760 -210 {lab=gnd}
+N 920 -290 920 -310 {lab=outn}
+N 920 -230 920 -210 {lab=gnd}
+N 920 90 920 70 {lab=vbias}
+N 920 150 920 170 {lab=gnd}
+C {iopin.sym} -700 -380 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 -340 0 0 {name=p2 lab=vbias}
+C {ipin.sym} -700 -300 0 0 {name=p3 lab=rf1}
+C {ipin.sym} -700 -260 0 0 {name=p4 lab=rf2}
+C {ipin.sym} -700 -220 0 0 {name=p5 lab=lop1}
+C {ipin.sym} -700 -180 0 0 {name=p6 lab=lon1}
+C {ipin.sym} -700 -140 0 0 {name=p7 lab=lop2}
+C {ipin.sym} -700 -100 0 0 {name=p8 lab=lon2}
+C {opin.sym} -700 -60 0 0 {name=p9 lab=outp}
+C {opin.sym} -700 -20 0 0 {name=p10 lab=outn}
+C {iopin.sym} -700 20 0 0 {name=p11 lab=gnd}
+C {gilbert_cell.sym} 0 -200 0 0 {name=xa}
+C {lab_pin.sym} -120 -260 0 0 {name=l1 lab=rf1}
+C {lab_pin.sym} -120 -220 0 0 {name=l2 lab=vbias}
+C {lab_pin.sym} -120 -180 0 0 {name=l3 lab=lop1}
+C {lab_pin.sym} -120 -140 0 0 {name=l4 lab=lon1}
+C {lab_pin.sym} 120 -220 0 1 {name=l5 lab=outp}
+C {lab_pin.sym} 120 -180 0 1 {name=l6 lab=outn}
+C {lab_pin.sym} 0 -60 0 1 {name=l7 lab=gnd}
+C {gilbert_cell.sym} 0 200 0 0 {name=xb}
+C {lab_pin.sym} -120 140 0 0 {name=l8 lab=rf2}
+C {lab_pin.sym} -120 180 0 0 {name=l9 lab=vbias}
+C {lab_pin.sym} -120 220 0 0 {name=l10 lab=lop2}
+C {lab_pin.sym} -120 260 0 0 {name=l11 lab=lon2}
+C {lab_pin.sym} 120 180 0 1 {name=l12 lab=outp}
+C {lab_pin.sym} 120 220 0 1 {name=l13 lab=outn}
+C {lab_pin.sym} 0 340 0 1 {name=l14 lab=gnd}
+C {sg13g2_pr/rppd.sym} 400 -260 0 0 {name=RLP
+w=10e-6
+l=2.40e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 400 -310 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 400 -210 0 1 {name=l16 lab=outp}
+C {sg13g2_pr/rppd.sym} 560 -260 0 0 {name=RLN
+w=10e-6
+l=2.40e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 560 -310 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 560 -210 0 1 {name=l18 lab=outn}
+C {sg13g2_pr/npn13G2.sym} 400 120 0 0 {name=QREF
+model=npn13G2
+spiceprefix=X
+Nx=2}
+C {lab_pin.sym} 420 70 0 1 {name=l19 lab=vbias}
+C {lab_pin.sym} 360 120 0 0 {name=l20 lab=vbias}
+C {lab_pin.sym} 480 120 0 1 {name=l21 lab=gnd}
+C {lab_pin.sym} 420 170 0 1 {name=l22 lab=eref}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=RREF
+w=5e-6
+l=0.5e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 420 270 0 1 {name=l23 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 760 120 0 0 {name=CDEC
+model=cap_cmim
+w=82e-6
+l=82e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 760 70 0 1 {name=l24 lab=vbias}
+C {lab_pin.sym} 760 170 0 1 {name=l25 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 760 -260 0 0 {name=CW1
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {lab_pin.sym} 760 -310 0 1 {name=l26 lab=outp}
+C {lab_pin.sym} 760 -210 0 1 {name=l27 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 920 -260 0 0 {name=CW2
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {lab_pin.sym} 920 -310 0 1 {name=l28 lab=outn}
+C {lab_pin.sym} 920 -210 0 1 {name=l29 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 920 120 0 0 {name=CW3
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l30 lab=vbias}
+C {lab_pin.sym} 920 170 0 1 {name=l31 lab=gnd}
+T {RLP RLN 69 ohm shared loads
+set so 8.0 dB falls near mid code} 360 -400 0 0 0.2 0.2 {}
+T {QREF Nx=2 diode at 0.25 mA
+1:10 to each RF transistor} 360 320 0 0 0.2 0.2 {}
+T {RREF 40 ohm five times
+each RF emitter resistor
+as Nx is 2 against 10} 360 390 0 0 0.2 0.2 {}
+T {CDEC 10 pF VBIAS decoupling
+where the RF termination returns} 700 220 0 0 0.2 0.2 {}
+T {Wire estimates} 760 -160 0 0 0.2 0.2 {}
+T {npn13G2 scales its junctions with Nx.} -700 420 0 0 0.2 0.2 {}
+N 1080 -290 1080 -310 {lab=vdd}
+N 1080 -230 1080 -210 {lab=outp}
+N 1240 -290 1240 -310 {lab=vdd}
+N 1240 -230 1240 -210 {lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1080 -260 0 0 {name=CLP
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1080 -310 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 1080 -210 0 1 {name=l91 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1240 -260 0 0 {name=CLN
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1240 -310 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 1240 -210 0 1 {name=l93 lab=outn}
+T {CLP/CLN 1 pF across each load
+IF low-pass near 2.3 GHz, keeps LO and sum
+products from slewing the followers} 1040 -400 0 0 0.2 0.2 {}
