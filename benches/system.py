@@ -20,7 +20,9 @@ def main():
         cosim=True,
     )
     code = tester.latched_code(data, bench.vddd, IF_WINDOW)
-    print_figure("gain_db", tester.gain_db(data, FRF, FLO, IF_WINDOW))
+    gain = tester.gain_db(data, FRF, FLO, IF_WINDOW)
+    print_figure("if_dbm", tester.RF_DBM + gain)
+    print_figure("gain_db", gain)
     print_figure("code", code)
     print_figure("done", 1)
 

@@ -1,11 +1,13 @@
 """The production tester around the downmixer, and the checks on its trim runs."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
 from measure import MeasureError, decode_code, differential_tone_power_dbm, resample, tone
 
+FIXTURE = Path("benches/macro.spice")
 RF_DBM = -40.0
 TARGET_DBM = -32.0
 IF_HZ = 0.5e9
@@ -46,19 +48,13 @@ def lo_amplitude(dbm):
 def macro(frf, flo, rf_dbm=RF_DBM, lo_dbm=LO_DBM):
     """The macro with its supplies, sources and IF load."""
     return f"""
-vdd vdd 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-bibias vdd ibias i=50u*(temper+273.15)/300.15*260/rsh_rppd
+.include {FIXTURE.resolve()}
 vrf rf_source 0 dc 0 sin(0 {rf_amplitude(rf_dbm):.6g} {frf:.6g})
 rrf rf_source rf 50
 vlop lop_source 0 dc 0 sin(0 {lo_amplitude(lo_dbm):.6g} {flo:.6g})
 vlon lon_source 0 dc 0 sin(0 {-lo_amplitude(lo_dbm):.6g} {flo:.6g})
 rlop lop_source lop 50
 rlon lon_source lon 50
-xdut rf lop lon ifp ifn ibias t0 t1 t2 t3 t4 vdd 0 downmixer
-rload ifp ifn 100
-cifp ifp 0 1p
-cifn ifn 0 1p
 """
 
 

@@ -73,3 +73,15 @@ def noise_figure_db(input_noise_v_rthz, source_resistance, temperature_k=290.0):
     if figure < -0.001:
         raise MeasureError(f"noise figure {figure:.4f} dB is below 0 dB, the source resistance noise is missing")
     return figure
+
+
+def dsb_noise_figure_db(frozen_db):
+    """DSB noise figure of a hard-switching mixer from its figure with the quad frozen.
+
+    Switching by a square wave keeps a white output density but converts the
+    source's noise from each sideband with (2/pi)^2, so F_dsb = F_frozen pi^2 / 8.
+    """
+    frozen_db = finite_number(frozen_db, "frozen_db")
+    if frozen_db < 0.0:
+        raise MeasureError(f"frozen noise figure {frozen_db} dB is below 0 dB")
+    return frozen_db + 10.0 * math.log10(math.pi**2 / 8.0)

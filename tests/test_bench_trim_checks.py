@@ -59,8 +59,9 @@ def test_system_trims_the_standin(tmp_path, cosim_model):
     copy_project(tmp_path, cosim_model)
     result = run_bench(tmp_path, "system")
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = parse_figures(result.stdout, ["gain_db", "code", "done"])
+    figures = parse_figures(result.stdout, ["if_dbm", "gain_db", "code", "done"])
     assert figures["code"] == 13
+    assert figures["if_dbm"] == pytest.approx(-40 + 10 - 0.15 * 13, abs=0.05)
     assert figures["gain_db"] == pytest.approx(10 - 0.15 * 13, abs=0.05)
     assert figures["done"] == 1
 

@@ -25,8 +25,8 @@ N 560 -230 560 -210 {lab=outn}
 N 420 90 420 70 {lab=vbias}
 N 380 120 360 120 {lab=vbias}
 N 420 120 480 120 {lab=gnd}
-N 420 150 420 170 {lab=eref}
-N 420 170 420 190 {lab=eref}
+N 420 150 420 170 {lab=eref1}
+N 420 170 420 190 {lab=eref1}
 N 420 250 420 270 {lab=gnd}
 N 760 90 760 70 {lab=vbias}
 N 760 150 760 170 {lab=gnd}
@@ -83,17 +83,17 @@ b=0
 m=1}
 C {lab_pin.sym} 560 -310 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 560 -210 0 1 {name=l18 lab=outn}
-C {sg13g2_pr/npn13G2.sym} 400 120 0 0 {name=QREF
+C {sg13g2_pr/npn13G2.sym} 400 120 0 0 {name=QREF1
 model=npn13G2
 spiceprefix=X
-Nx=2}
+Nx=1}
 C {lab_pin.sym} 420 70 0 1 {name=l19 lab=vbias}
 C {lab_pin.sym} 360 120 0 0 {name=l20 lab=vbias}
 C {lab_pin.sym} 480 120 0 1 {name=l21 lab=gnd}
-C {lab_pin.sym} 420 170 0 1 {name=l22 lab=eref}
-C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=RREF
-w=5e-6
-l=0.5e-6
+C {lab_pin.sym} 420 170 0 1 {name=l22 lab=eref1}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=RREF1
+w=1e-6
+l=1.565e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -128,11 +128,12 @@ C {lab_pin.sym} 920 70 0 1 {name=l30 lab=vbias}
 C {lab_pin.sym} 920 170 0 1 {name=l31 lab=gnd}
 T {RLP RLN 69 ohm shared loads
 set so 8.0 dB falls near mid code} 360 -400 0 0 0.2 0.2 {}
-T {QREF Nx=2 diode at 0.25 mA
-1:10 to each RF transistor} 360 320 0 0 0.2 0.2 {}
-T {RREF 40 ohm five times
-each RF emitter resistor
-as Nx is 2 against 10} 360 390 0 0 0.2 0.2 {}
+T {QREF1 to QREF4 Nx=1 diodes, 62 uA each
+four repeated units average the 10 percent
+area mismatch of the kit model} 360 320 0 0 0.2 0.2 {}
+T {RREF1 to RREF4 477 ohm
+about 30 mV, matches the RF pair at twice
+its current density and damps mismatch} 360 390 0 0 0.2 0.2 {}
 T {CDEC 10 pF VBIAS decoupling
 where the RF termination returns} 700 220 0 0 0.2 0.2 {}
 T {Wire estimates} 760 -160 0 0 0.2 0.2 {}
@@ -160,3 +161,72 @@ C {lab_pin.sym} 1240 -210 0 1 {name=l93 lab=outn}
 T {CLP/CLN 1 pF across each load
 IF low-pass near 2.3 GHz, keeps LO and sum
 products from slewing the followers} 1040 -400 0 0 0.2 0.2 {}
+N 1420 90 1420 70 {lab=vbias}
+N 1380 120 1360 120 {lab=vbias}
+N 1420 120 1480 120 {lab=gnd}
+N 1420 150 1420 170 {lab=eref2}
+N 1420 170 1420 190 {lab=eref2}
+N 1420 250 1420 270 {lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1400 120 0 0 {name=QREF2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1420 70 0 1 {name=l101 lab=vbias}
+C {lab_pin.sym} 1360 120 0 0 {name=l102 lab=vbias}
+C {lab_pin.sym} 1480 120 0 1 {name=l103 lab=gnd}
+C {lab_pin.sym} 1420 170 0 1 {name=l104 lab=eref2}
+C {sg13g2_pr/rppd.sym} 1420 220 0 0 {name=RREF2
+w=1e-6
+l=1.565e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1420 270 0 1 {name=l105 lab=gnd}
+N 1580 90 1580 70 {lab=vbias}
+N 1540 120 1520 120 {lab=vbias}
+N 1580 120 1640 120 {lab=gnd}
+N 1580 150 1580 170 {lab=eref3}
+N 1580 170 1580 190 {lab=eref3}
+N 1580 250 1580 270 {lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1560 120 0 0 {name=QREF3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1580 70 0 1 {name=l106 lab=vbias}
+C {lab_pin.sym} 1520 120 0 0 {name=l107 lab=vbias}
+C {lab_pin.sym} 1640 120 0 1 {name=l108 lab=gnd}
+C {lab_pin.sym} 1580 170 0 1 {name=l109 lab=eref3}
+C {sg13g2_pr/rppd.sym} 1580 220 0 0 {name=RREF3
+w=1e-6
+l=1.565e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1580 270 0 1 {name=l110 lab=gnd}
+N 1740 90 1740 70 {lab=vbias}
+N 1700 120 1680 120 {lab=vbias}
+N 1740 120 1800 120 {lab=gnd}
+N 1740 150 1740 170 {lab=eref4}
+N 1740 170 1740 190 {lab=eref4}
+N 1740 250 1740 270 {lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1720 120 0 0 {name=QREF4
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1740 70 0 1 {name=l111 lab=vbias}
+C {lab_pin.sym} 1680 120 0 0 {name=l112 lab=vbias}
+C {lab_pin.sym} 1800 120 0 1 {name=l113 lab=gnd}
+C {lab_pin.sym} 1740 170 0 1 {name=l114 lab=eref4}
+C {sg13g2_pr/rppd.sym} 1740 220 0 0 {name=RREF4
+w=1e-6
+l=1.565e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1740 270 0 1 {name=l115 lab=gnd}

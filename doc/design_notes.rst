@@ -1,0 +1,78 @@
+Design notes
+============
+
+These notes keep each design failure met while the first cut was built, with
+its cause and the fix. Figures come from schematic-level simulation in ngspice.
+Runs named "fixed-code transient" were 12 ns transients of the whole macro at one
+code with the IF tone read over 10 to 12 ns; they were made on the schematic
+netlist of the day, before the change the note describes, and are not kept as
+benches. Runs named by a ``signoff sim`` command can be repeated from the
+project.
+
+Slow process could not reach 8.0 dB
+-------------------------------------
+
+With the loads at 74 ohm, the slow process gave 7.12 dB at code 0 in a
+fixed-code transient at ss, 27 C and 2.5 V, so no code met the target. The
+slower hbt wcs devices and the lower bias current (IBIAS scales with
+260 / rsh_rppd) take about 1.4 dB from the typical gain. We raised the loads so
+that every process brackets 8.0 dB between codes 0 and 31 with margin, and set
+them again after the IF low-pass below.
+
+RF pair above 1.5 V collector-emitter
+-------------------------------------
+
+The headroom bench at slow process, 2.75 V and -20 C found 1.544 V across an RF
+pair transistor at code 31 with the LO at 10.1 GHz
+(``signoff sim signoff/downmixer.toml headroom --corner slow``), the case of
+finding R4 of the design review. VLOB followed VDD minus a PTAT drop D, which is
+smallest when cold.
+
+The first fix, 80 ohm of rppd in each RF pair collector, brought the worst case
+to 1.473 V but cost 1.4 dB of gain at 6.5 GHz, because at typical the RF pair
+then sat near zero base-collector bias, where the model's quasi-saturation takes
+gain. It also steepened the gain slope over the band.
+
+The fix kept is in the bias block. RV (4.5 kohm from VLOB to ground) adds a
+nearly flat share to the current through RD, so D grows about 1.6 mV/K instead
+of PTAT, and it rises with VDD, where both the RF pair and the quad want it. RD
+is now 800 ohm and the PTAT sink 0.6 mA. The collector resistors were removed.
+The same headroom bench then gave at most 1.43 V collector-emitter and at most
+0.155 V base-collector at the slow and fast corners.
+
+Gain falling 2.9 dB over the band
+---------------------------------
+
+Fixed-code transients at typical and code 16 gave 9.74, 8.31 and 6.88 dB at 3.1,
+6.5 and 10.6 GHz. The differential IF at the core loads was flat within 0.1 dB
+over the same runs, so the loss came from the emitter followers. LO feedthrough
+and the sum products at the loads slewed the followers into their 1 pF loads.
+We added the IF low-pass that the plan left optional, 1 pF cmim across each load
+(CLP, CLN). The same runs then gave 9.95, 9.93 and 10.10 dB, and the loads were
+lowered to 69 ohm to bring 8.0 dB back near mid code.
+
+Tail mirror spread over mismatch
+--------------------------------
+
+The kit's HBT mismatch model varies each device's area by 10 percent at one
+sigma, whatever its size. With QREF a single Nx = 2 device mirrored into eight
+RF pair devices, the untrimmed gain at code 16 of the three mismatch samples of
+the trim bench at typical (``signoff run signoff/downmixer.toml``, row
+trim_code_mismatch) spread up to 1.5 dB from nominal, and one sample latched
+code 31, the end of the range. QREF is now four repeated Nx = 1 diodes, each with
+477 ohm of rppd (about 30 mV, against 13.6 mV on the RF side at twice the current
+density), which averages the area error over four devices and damps it by the
+larger degeneration. The same samples
+(``signoff sim signoff/downmixer.toml trim --corner tt``) then stayed within
+0.63 dB of nominal at code 16 and latched codes 19 to 21.
+
+Simulator settings
+------------------
+
+With ``method=gear``, the damping of the second-order backward formula read the
+6.5 GHz gain up to 0.7 dB low. The benches use the default trapezoidal method
+and tolerances with a 4 ps step limit, which agreed with a 2 ps, reltol 1e-4 run
+within 0.003 dB in a fixed-code transient at typical.
+
+d_cosim lowercases the path of the compiled logic, so each trim run copies the
+``.vvp`` file into its own run folder under a plain name.

@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and
+were given only the specification and the plan. Each finding below comes with
+the case that fails, and the plan was fixed before any circuit was drawn. The
+last column names the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain budget left out npn13G2's own emitter resistance and high
+       injection and took the follower at 0.82. Gain at code 0 came to 4.7 to
+       6.5 dB, so the trim stuck at code 0 below the 7.0 dB floor.
+     - serious
+     - Internal and rppd emitter resistance counted together. The RF transistor
+       is two Nx = 10 instances. The follower is budgeted at 0.77. The loads
+       were set after measuring the loss, so that 8.0 dB falls near mid code.
+     - The trimmed bench prints the untrimmed gain at codes 16, 0 and 31 at
+       every corner, and the trim bench sweeps all 32 codes.
+   * - R2
+     - A beta helper on QREF driving 10 pF on VBIAS formed a two-pole loop with
+       4 to 18 degrees of margin. The tail was still several LSB off 40 ns
+       after a code step, so the MSB decision erred.
+     - serious
+     - Helper dropped. QREF is a plain diode. The step length follows a
+       measured settling time.
+     - The trim bench prints settle_ns after the 0 to 16 step. Rows trim_code
+       and trim_code_mismatch.
+   * - R3
+     - Bias-chain HBTs outside the core saw 1.6 to 2.1 V collector-emitter.
+     - serious
+     - IREF sits at one V_BE. The turnaround sink carries a series rppd, and
+       the VLOB sink is an hv NMOS.
+     - The headroom bench takes the worst over every HBT of the macro and names
+       it in the log. Row vce_high.
+   * - R4
+     - With the kit's V_BE and a 0.25 V LO, the RF transistor reached 1.50 to
+       1.51 V at fast process, 2.75 V, -20 C and code 31.
+     - serious
+     - VLOB = VDD - D(T). The first cut found the case in simulation and
+       flattened D with a resistor from VLOB to ground (see the design notes).
+     - The headroom bench at codes 0 and 31 with the LO at 6.0 and 10.1 GHz,
+       each case printed in its log. Rows active_cold and vce_high.
+   * - R5
+     - A command bench could report a trim that never ran, and a failed
+       sub-run could leave a stale record behind.
+     - minor
+     - Each command bench fails unless done rose after the fifth strobe and the
+       code on the T pins during the IF window equals the latched code. Every
+       sub-run gets a fresh folder and every measure is checked.
+     - tests/test_bench_trim_checks.py runs the benches on a stand-in, clean
+       and with the planted copies that hold strobe low and skip a sub-run.
+   * - R6
+     - About 110 ngspice-minutes in CI leaves little room on a 2-core machine.
+     - minor
+     - Trim steps stay at 40 ns, the sweep is 32 short runs, faults aim at the
+       short benches.
+     - Each command bench records the CPU time of every run in its log.
