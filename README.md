@@ -46,7 +46,57 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/downmixer.toml` on the
+schematic netlists (the drawn core does not exist yet, so no figure is from an
+extracted layout). The typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V,
+-20 C with wcs resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with bcs.
+Rows with `at` conditions run at those supplies and temperatures on each
+process.
+
+| Row | Limit | Typical | Over all runs | Bench |
+|---|---|---|---|---|
+| function_tt | 7.0 to 9.0 dB | 7.953 dB (code 17) | typical only | system |
+| function | 7.0 to 9.0 dB | 7.953 dB | 7.953 to 8.055 dB | system |
+| gain_6g5 | 7.0 to 9.0 dB | 7.997 dB | 7.997 to 8.108 dB | trimmed |
+| flat_3g1 | -1.5 to 1.5 dB | 0.019 dB | -0.304 to 0.355 dB | trimmed |
+| flat_4g5 | -1.5 to 1.5 dB | 0.027 dB | -0.174 to 0.243 dB | trimmed |
+| flat_8g5 | -1.5 to 1.5 dB | -0.210 dB | -0.360 to 0.006 dB | trimmed |
+| flat_10g6 | -1.5 to 1.5 dB | 0.193 dB | -0.031 to 0.415 dB | trimmed |
+| s11 | at most -7 dB | -14.37 dB | worst -12.19 dB (slow) | s11 |
+| lo_rf_isolation | at least 35 dB | 111.6 dB | worst 104.8 dB (slow) | isolation |
+| lo_rf_isolation_mismatch | at least 35 dB | 63.46 dB worst of 5 samples | typical only | isolation |
+| trim_code | at most 1 LSB | slow and fast only | 0 (slow), 1 (fast) | trim |
+| trim_code_mismatch | at most 1 LSB | 1, 0, 0 over 3 samples | typical only | trim |
+| power | at most 53 mW | 38.72 mW (code 17) | typical only | power |
+| active_cold | at most 0.3 V | 0.149 V | worst 0.160 V (slow) | headroom |
+| vce_high | at most 1.5 V | 1.436 V (85 C) | worst 1.459 V (slow, 85 C) | headroom |
+| stability_if_buffer | at most 3 dB | 0.004 dB | worst 0.005 dB (slow) | stability |
+| nf_dsb_6g5 (stretch) | at most 11 dB | 7.82 dB | worst 8.86 dB (slow) | noise |
+| iip3_10g6, model_agreement | | open | | model, not built yet |
+| logic_bench, logic_bench_checks, logic_reset | | open | | not built yet |
+| route_violations and the four slack rows | | open | | flow, not built yet |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the
+noise bench runs `.noise` at 6.5 GHz with the quad held fully switched by DC
+pushed into the LO taps, and converts that frozen figure to a DSB figure with
+the hard-switching factor of pi^2/8 (0.91 dB).
+
+The trimmed bench also reads the untrimmed gain at 6.5 GHz at three codes, in the
+same run. 8.0 dB lies between codes 0 and 31 at every process.
+
+| Corner | Code 0 | Code 16 | Code 31 | Trimmed code |
+|---|---|---|---|---|
+| tt | 9.835 dB | 8.129 dB | 5.682 dB | 17 |
+| slow | 8.876 dB | 7.162 dB | 4.647 dB | 8 |
+| fast | 10.66 dB | 8.949 dB | 6.52 dB | 22 |
+
+Supply power at code 0 is 49.4 mW at typical. The IF power settles within
+0.02 dB of its final value 12 ns (typical, fast) to 20 ns (slow) after a 0 to
+16 code step, inside the 40 ns trim step. The trim logic runs in d_cosim, so its
+own VDDD power is not simulated. The whole run took 46 CPU-minutes, 7.6 minutes
+on 8 cores.
+
+Items that are not built yet, and the reason for each, are in signoff/pending.
 
 ## Tools
 
