@@ -6,7 +6,7 @@ from measure import MeasureError, print_figure, worst
 from measure.netlist import devices
 
 from benches import tester
-from benches.spice import TOP_NETLIST, Bench, fail
+from benches.spice import TOP_NETLIST, Bench, main_guard
 
 CASES = [(0, 6.0e9), (31, 6.0e9), (0, 10.1e9), (31, 10.1e9)]
 SETTLE = 2e-9
@@ -59,7 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        fail(error)
+    main_guard(main)

@@ -3,7 +3,9 @@
 import os
 from pathlib import Path
 
-from measure import MeasureError, print_figure, read_wrdata, tone, tone_power_dbm
+from measure import print_figure, read_wrdata, tone, tone_power_dbm
+
+from benches.spice import main_guard
 
 LO_HZ = 6e9
 LO_DBM = 0.0
@@ -17,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"post failed: {error}")
-        raise SystemExit(1)
+    main_guard(main)

@@ -7,6 +7,8 @@ import numpy as np
 
 from measure import MeasureError, dsb_noise_figure_db, noise_figure_db, print_figure, read_wrdata
 
+from benches.spice import main_guard
+
 FREQUENCY = 6.5e9
 
 
@@ -24,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"post failed: {error}")
-        raise SystemExit(1)
+    main_guard(main)

@@ -1,9 +1,9 @@
 """Supply power after the typical trim with the LO on, and at code 0."""
 
-from measure import MeasureError, print_figure
+from measure import print_figure
 
 from benches import tester
-from benches.spice import Bench, fail
+from benches.spice import Bench, main_guard
 
 FRF = 6.5e9
 FLO = 6.0e9
@@ -26,7 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        fail(error)
+    main_guard(main)

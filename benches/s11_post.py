@@ -3,7 +3,9 @@
 import os
 from pathlib import Path
 
-from measure import MeasureError, print_figure, read_wrdata, s11_max_db
+from measure import print_figure, read_wrdata, s11_max_db
+
+from benches.spice import main_guard
 
 
 def main():
@@ -12,8 +14,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"post failed: {error}")
-        raise SystemExit(1)
+    main_guard(main)

@@ -106,7 +106,10 @@ class Bench:
         return data
 
 
-def fail(error):
-    """Report a failed bench and exit non-zero."""
-    print(f"bench failed: {error}", flush=True)
-    sys.exit(1)
+def main_guard(main):
+    """Run a bench or post script and exit non-zero, with the reason, when it cannot measure."""
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"bench failed: {error}", flush=True)
+        sys.exit(1)

@@ -1,9 +1,9 @@
 """Whole macro on transistors: production trim by the logic, then the IF tone."""
 
-from measure import MeasureError, print_figure
+from measure import print_figure
 
 from benches import tester
-from benches.spice import Bench, fail
+from benches.spice import Bench, main_guard
 
 FRF = 6.5e9
 FLO = 6.0e9
@@ -28,7 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        fail(error)
+    main_guard(main)

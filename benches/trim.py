@@ -2,10 +2,10 @@
 
 import numpy as np
 
-from measure import MeasureError, differential_tone_power_dbm, print_figure, settle_time, tone
+from measure import differential_tone_power_dbm, print_figure, settle_time, tone
 
 from benches import tester
-from benches.spice import Bench, fail
+from benches.spice import Bench, main_guard
 
 FRF = 6.5e9
 FLO = 6.0e9
@@ -61,7 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        fail(error)
+    main_guard(main)

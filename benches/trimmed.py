@@ -1,9 +1,9 @@
 """Trim at the corner's process, 27 C and 2.5 V, then gains at the corner's own conditions."""
 
-from measure import MeasureError, print_figure
+from measure import print_figure
 
 from benches import tester
-from benches.spice import Bench, fail
+from benches.spice import Bench, main_guard
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 2.5
@@ -48,7 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        fail(error)
+    main_guard(main)

@@ -1,7 +1,5 @@
 """Flattening of a SPICE subcircuit hierarchy into the device terminals ngspice names."""
 
-import re
-
 from .checks import MeasureError
 
 _GROUNDS = {"0", "gnd"}
