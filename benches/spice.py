@@ -75,7 +75,6 @@ class Bench:
             f".include {self.netlist}",
             f".include {self.root / TOP_NETLIST}",
             body,
-            "vtemperature temperature_probe 0 0",
             "btemperature temperature_used 0 v=temper",
             ".control",
             "set num_threads=1",
