@@ -58,11 +58,15 @@ rlon lon_source lon 50
 """
 
 
-def fixed_code(code):
-    """T[4:0] held at a code through the same source resistance as the logic's bridges."""
+def fixed_code(code, then=None, at=None):
+    """T[4:0] held at a code, or stepping to code `then` at time `at` with 100 ps edges,
+    through the same source resistance as the logic's bridges."""
     lines = []
     for bit, pin in zip(range(4, -1, -1), PINS):
         level = "{vddd}" if (code >> bit) & 1 else "0"
+        if then is not None:
+            after = "{vddd}" if (then >> bit) & 1 else "0"
+            level = f"pwl(0 {level} {at * 1e9:g}n {level} {at * 1e9 + 0.1:g}n {after})"
         lines.append(f"v{pin} {pin}_source 0 {level}")
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
     lines.append("vdone done 0 {vddd}")

@@ -9,6 +9,26 @@ netlist of the day, before the change the note describes, and are not kept as
 benches. Runs named by a ``signoff sim`` command can be repeated from the
 project.
 
+Slips in the first netlist
+--------------------------
+
+The first netlist had four slips, all fixed before the schematics were drawn.
+The first two showed at the first operating point at typical. The other two were
+found by reading the netlist against the plan's ratios.
+
+- The bias block's master diode node was not brought out to the DAC bases, so
+  the DAC mirror bases floated at 0.37 V.
+- The NMOS reference node was not brought out to the IF-buffer sinks, so ngspice
+  stopped on a singular matrix at the sink gates.
+- The QREF emitter resistor was drawn at twice its ratio value (80 ohm for
+  40 ohm), so the RF pair ran above its planned current and the first gains
+  read 1.5 dB high at code 16 (8.19 against 6.69 dB in fixed-code transients
+  at typical with the same loads).
+- The IF-buffer sinks were drawn at twice the reference's current density
+  with a larger degeneration, which does not mirror to 2.5 mA. They are now 50
+  times the reference in width and in conductance, and the next operating point
+  showed 2.35 mA in each follower.
+
 Slow process could not reach 8.0 dB
 -------------------------------------
 

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and
 were given only the specification and the plan. Each finding below comes with
 the case that fails, and the plan was fixed before any circuit was drawn. The
-last column names the test or run that covers it now.
+figures in the failing cases are the readers' hand calculations with the kit's
+model parameters, made before any simulation. The last column names the test or
+run that covers each finding now.
 
 .. list-table::
    :header-rows: 1

@@ -97,6 +97,17 @@ def test_trimmed_fails_with_a_deleted_subrun(tmp_path, cosim_model):
     assert "dev_8p5_db" not in result.stdout
 
 
+def test_trim_on_the_standin(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model)
+    result = run_bench(tmp_path, "trim")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["code_error_lsb", "code", "best_code", "settle_ns"])
+    assert figures["code"] == 13
+    assert figures["best_code"] == 13
+    assert figures["code_error_lsb"] == 0
+    assert 0 < figures["settle_ns"] <= 4
+
+
 def record(done_at, codes, vddd=1.2):
     """A synthetic trim record: done rising at done_at and the T pins stepping through codes."""
     time = np.linspace(0, 280e-9, 2801)
