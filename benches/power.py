@@ -20,6 +20,8 @@ def main():
 
     data = bench.run("code0", tester.macro(FRF, FLO) + tester.fixed_code(0), tester.transient(CODE0_WINDOW[1]),
                      ["i(vdd)"])
+    print("supply_mw is the VDD power of the macro after the trim, with the LO on. The trim logic runs in "
+          "d_cosim, so its VDDD power is not in this figure.", flush=True)
     print_figure("supply_mw", trimmed)
     print_figure("supply_code0_mw", tester.supply_mw(data, bench.vdd, CODE0_WINDOW))
     print_figure("code", code)

@@ -1,6 +1,6 @@
-"""Whole macro on transistors: production trim by the logic, then the IF tone."""
+"""Whole macro on transistors: production trim by the logic, then the IF tone and the LO leak at the IF load."""
 
-from measure import print_figure
+from measure import differential_component_dbm, print_figure
 
 from benches import tester
 from benches.spice import Bench, main_guard
@@ -21,8 +21,11 @@ def main():
     )
     code = tester.latched_code(data, bench.vddd, IF_WINDOW)
     gain = tester.gain_db(data, FRF, FLO, IF_WINDOW)
+    lo_leak = differential_component_dbm(data["time"], data["v(ifp)"], data["v(ifn)"], FLO, *IF_WINDOW,
+                                         tester.LOAD_OHMS)
     print_figure("if_dbm", tester.RF_DBM + gain)
     print_figure("gain_db", gain)
+    print_figure("lo_if_dbm", lo_leak)
     print_figure("code", code)
     print_figure("done", 1)
 

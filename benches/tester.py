@@ -12,6 +12,7 @@ RF_DBM = -40.0
 TARGET_DBM = -32.0
 IF_HZ = 0.5e9
 LO_DBM = 0.0
+LOAD_OHMS = 100.0
 
 # Trim timeline. The clock rises on multiples of the period and the tester moves
 # its outputs on the falling edges.

@@ -2,13 +2,21 @@
 
 from .checks import MeasureError
 from .figures import decode_code, parse_figures, print_figure, worst
-from .rf import differential_tone_power_dbm, dsb_noise_figure_db, noise_figure_db, s11_max_db, tone_power_dbm
+from .rf import (
+    differential_component_dbm,
+    differential_tone_power_dbm,
+    dsb_noise_figure_db,
+    noise_figure_db,
+    s11_max_db,
+    tone_power_dbm,
+)
 from .waveform import period_power, resample, settle_time, tone
 from .wrdata import read_wrdata
 
 __all__ = [
     "MeasureError",
     "decode_code",
+    "differential_component_dbm",
     "differential_tone_power_dbm",
     "dsb_noise_figure_db",
     "noise_figure_db",

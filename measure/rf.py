@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from .checks import MeasureError, finite_array, finite_number, positive_number
+from .waveform import tone
 
 BOLTZMANN = 1.380649e-23
 
@@ -29,6 +30,15 @@ def differential_tone_power_dbm(phasor_positive, phasor_negative, differential_r
         if isinstance(phasor, (bool, np.bool_)) or not isinstance(phasor, (int, float, complex, np.number)):
             raise MeasureError(f"{name} must be a number, got {phasor!r}")
     return tone_power_dbm(complex(phasor_positive) - complex(phasor_negative), differential_resistance)
+
+
+def differential_component_dbm(t, positive, negative, frequency, t_start, t_stop, resistance, points=None):
+    """Power in dBm that the component at frequency of the voltage positive - negative
+    delivers into a differential resistance, read over a window of whole periods.
+    """
+    phasor_positive = tone(t, positive, frequency, t_start, t_stop, points=points)
+    phasor_negative = tone(t, negative, frequency, t_start, t_stop, points=points)
+    return differential_tone_power_dbm(phasor_positive, phasor_negative, resistance)
 
 
 def s11_max_db(frequency, s11, f_low, f_high):

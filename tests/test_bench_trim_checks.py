@@ -66,6 +66,22 @@ def test_system_trims_the_standin(tmp_path, cosim_model):
     assert figures["done"] == 1
 
 
+def test_system_reads_a_planted_lo_leak(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model, "lo_leak.patch")
+    result = run_bench(tmp_path, "system")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["lo_if_dbm", "code"])
+    assert figures["lo_if_dbm"] == pytest.approx(-33.01, abs=0.05)
+    assert figures["code"] == 13
+
+
+def test_system_reads_no_lo_on_the_clean_standin(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model)
+    result = run_bench(tmp_path, "system")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert parse_figures(result.stdout, ["lo_if_dbm"])["lo_if_dbm"] < -100.0
+
+
 def test_system_fails_without_strobe(tmp_path, cosim_model):
     copy_project(tmp_path, cosim_model, "strobe_removed.patch")
     result = run_bench(tmp_path, "system")
