@@ -10,10 +10,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test signoff typical clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 include make/netlist.mk
 include make/cosim.mk
+include make/crossings.mk
+include make/layout.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

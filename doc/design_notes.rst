@@ -96,3 +96,103 @@ within 0.003 dB in a fixed-code transient at typical.
 
 d_cosim lowercases the path of the compiled logic, so each trim run copies the
 ``.vvp`` file into its own run folder under a plain name.
+
+The trim logic runs in d_cosim, which draws no supply current, so the power
+bench reads the VDD supply alone. The power row's figure is the VDD power of the
+macro at the typical corner after the trim, with the LO on, taken from a
+transient, and holds no VDDD power.
+
+LO leaking to the IF
+--------------------
+
+The system bench at typical on the first cut read the 6.0 GHz LO at the IF load
+at -33.2 dBm (``lo_if_dbm``), as strong as the -32 dBm IF tone. The DC offset
+between the quad's emitter nodes was under 34 uA, so the cause was at 2 fLO.
+The quad's emitter nodes swing about 90 mV at 12 GHz, which couples back through
+Q1's collector-base capacitance into the RF line. The line's tap impedance turns
+that into 6 to 13 mV at the Q1 bases, and Q1 amplifies it back into nc1. The Q2
+bases sat on the decoupled VBIAS with 0.75 mV, so nc2 carried far less 2 fLO
+current than nc1, and the quad turned the difference into fLO. In fixed-code
+transients on the first cut's netlists, giving the Q2 bases the Q1 bases' AC
+drive brought the leak to -56.4 dBm, while giving them the Q1 bases' DC left it at
+-32.8 dBm.
+
+The fix is a replica of the RF line (xref in downmixer) whose taps drive each
+cell's Q2 bases through the new core ports ref1 and ref2, with its input held at
+the source's 50 ohm by RREF. Each Q2 base now sees the same source network as
+its Q1 base. The system bench at typical then read -71.9 dBm on the schematic
+and -66.8 dBm on the extracted core. A plain resistor from VBIAS to the Q2 bases
+reached only -36.5 dBm at 12 ohm and -39.9 dBm at 25 ohm, because the two taps
+need different impedances. The replica's termination adds noise at the Q2 bases.
+The noise bench's DSB estimate on the first cut's netlists went from 7.82 to
+9.21 dB at typical and from 8.86 to 9.95 dB at slow, inside the stretch row's
+11 dB.
+
+MIM area limit
+--------------
+
+The first drawing of the core placed CDEC as one 82 um square cap_cmim, and the
+kit's DRC refused it (MIM.g, at most 5625 um2 a device). CDEC is now four 41 um
+squares in the schematic and in the layout, with the same total area.
+
+The drawn core against its schematic
+------------------------------------
+
+Magic's extraction of the drawn core adds 13.5 fF of wiring at each RF tap,
+17 fF at each LO tap, about 39 fF on each IF load node and about 24 fF on each
+quad emitter node. The tap wiring lowered the RF line's impedance, so the line
+pads were made smaller by the same capacitance (RF 10.9 to 10.5 um, LO 11.5 to
+11.0 um). The table gives the figures at typical from ``signoff sim
+signoff/downmixer.toml BENCH --corner tt``, on the schematic netlists with
+``--schematic`` and on the extracted core without it. All three columns have the
+replica RF line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, first pads
+     - Extracted, first pads
+     - Extracted, pads re-sized
+   * - Trimmed gain at 6.5 GHz (trimmed)
+     - 8.076 dB, code 17
+     - 8.049 dB, code 16
+     - 8.005 dB, code 17
+   * - Flatness at 3.1 GHz
+     - 0.087 dB
+     - 0.186 dB
+     - 0.123 dB
+   * - Flatness at 4.5 GHz
+     - 0.053 dB
+     - 0.118 dB
+     - 0.074 dB
+   * - Flatness at 8.5 GHz
+     - -0.168 dB
+     - -0.214 dB
+     - -0.205 dB
+   * - Flatness at 10.6 GHz
+     - 0.218 dB
+     - 0.125 dB
+     - 0.126 dB
+   * - Largest S11 (s11)
+     - -14.29 dB
+     - -13.89 dB
+     - -14.32 dB
+   * - LO-to-RF isolation (isolation)
+     - 113.8 dB
+     - 96.48 dB
+     - not run
+   * - Worst of 5 mismatch samples (isolation)
+     - 63.78 dB
+     - 57.93 dB
+     - not run
+   * - LO at the IF load (system)
+     - -71.9 dBm
+     - -66.7 dBm
+     - -66.8 dBm
+
+The isolation drops by 17 dB once extracted and stays far above the 35 dB
+limit. The drawing routes the two LO phases of each cell alike but not
+identically, and the extraction gives LON 0.4 fF more than LOP in each cell,
+which is a likely cause. No run has isolated it. The pad change does not touch the LO-to-RF path, so isolation was not
+run again for the last column; the full sign-off run gives it.

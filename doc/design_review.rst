@@ -66,3 +66,43 @@ run that covers each finding now.
      - Trim steps stay at 40 ns, the sweep is 32 short runs, faults aim at the
        short benches.
      - Each command bench records the CPU time of every run in its log.
+
+Review of the first cut
+-----------------------
+
+These findings were read from the first cut's netlists and from its CI run on a
+clean clone. The figures in the failing cases are from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The differential IF at the 100 ohm load carried the 6.0 GHz LO at about
+       -33 dBm at typical, as strong as the -32 dBm IF tone.
+     - serious
+     - The cause was unequal 2 fLO currents in the quad's emitter nodes, since
+       Q1's base saw the RF line and Q2's the decoupled VBIAS. Each cell's Q2
+       bases now take a replica of the RF line (see the design notes).
+     - The system bench prints lo_if_dbm at every corner. It is a figure with
+       no row of the specification.
+   * - R8
+     - The worst collector-emitter voltage, 1.459 V, was on the quad
+       (xcore.xb.xq5) at code 31, 41 mV inside the 1.5 V limit.
+     - minor
+     - No change. The margin is kept in view.
+     - The headroom bench names the device of each case and the worst in its
+       log. The README gives the worst figure with its margin, and the corner
+       crossings give it at five more corners. Row vce_high.
+   * - R9
+     - The power row's description named VDD and VDDD power, while the bench
+       measured VDD alone because the logic runs in d_cosim.
+     - minor
+     - The row's description now says that its figure is VDD power only. The
+       README, the design notes and the power bench's log say the same.
+     - Row power, read against the power bench's log.

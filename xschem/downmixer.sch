@@ -91,6 +91,27 @@ C {lab_pin.sym} -480 120 0 1 {name=l13 lab=ln2}
 C {lab_pin.sym} -380 200 0 1 {name=l14 lab=vlob}
 C {lab_pin.sym} -500 280 0 1 {name=l15 lab=gnd}
 C {mixer_core.sym} 100 -200 0 0 {name=xcore}
+C {lab_pin.sym} 220 -140 0 1 {name=l70 lab=rr1}
+C {lab_pin.sym} 220 -100 0 1 {name=l71 lab=rr2}
+C {rf_line.sym} -500 -900 0 0 {name=xref}
+C {lab_pin.sym} -600 -900 0 0 {name=l72 lab=ref_in}
+C {lab_pin.sym} -520 -960 0 1 {name=l73 lab=rr1}
+C {lab_pin.sym} -480 -960 0 1 {name=l74 lab=rr2}
+C {lab_pin.sym} -400 -900 0 1 {name=l75 lab=vbias}
+C {lab_pin.sym} -500 -840 0 1 {name=l76 lab=gnd}
+C {sg13g2_pr/rppd.sym} -700 -870 0 0 {name=RREF
+w=10e-6
+l=1.65e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} -700 -900 0 0 {name=l77 lab=ref_in}
+C {lab_pin.sym} -700 -840 0 0 {name=l78 lab=gnd}
+T {xref is a replica of the RF line for the Q2 bases,
+its input held by RREF at the source's 50 ohm, so that
+the quad's emitter nodes carry equal 2 fLO currents} -700 -1060 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -400 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} -40 -320 0 0 {name=l17 lab=vbias}
 C {lab_pin.sym} -40 -280 0 0 {name=l18 lab=rt1}

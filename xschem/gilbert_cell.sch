@@ -44,10 +44,6 @@ N 800 0 860 0 {lab=gnd}
 N 800 30 800 50 {lab=e2b}
 N 800 50 800 70 {lab=e2b}
 N 800 130 800 150 {lab=gnd}
-N 1100 -330 1100 -350 {lab=nc1}
-N 1100 -270 1100 -250 {lab=gnd}
-N 1260 -330 1260 -350 {lab=nc2}
-N 1260 -270 1260 -250 {lab=gnd}
 C {ipin.sym} -500 -420 0 0 {name=p1 lab=rf}
 C {ipin.sym} -500 -380 0 0 {name=p2 lab=vbias}
 C {ipin.sym} -500 -340 0 0 {name=p3 lab=lop}
@@ -155,18 +151,6 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 800 150 0 1 {name=l36 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1100 -300 0 0 {name=CW1
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 1100 -350 0 1 {name=l37 lab=nc1}
-C {lab_pin.sym} 1100 -250 0 1 {name=l38 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1260 -300 0 0 {name=CW2
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 1260 -350 0 1 {name=l39 lab=nc2}
-C {lab_pin.sym} 1260 -250 0 1 {name=l40 lab=gnd}
 T {Q3 to Q6 Nx=4
 quad at 1.25 mA each
 small for fast switching} 0 -460 0 0 0.2 0.2 {}
@@ -179,5 +163,4 @@ with the model's own 1.4 ohm} -60 270 0 0 0.2 0.2 {}
 T {Q2A Q2B with R2A R2B
 AC-ground half equal to the RF half
 so the quad sees equal currents} 460 190 0 0 0.2 0.2 {}
-T {10 fF wire estimates} 1060 -200 0 0 0.2 0.2 {}
 T {npn13G2 scales its junctions with Nx.} -500 370 0 0 0.2 0.2 {}

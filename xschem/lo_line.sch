@@ -46,8 +46,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 140 180 0 0 {name=C2
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=11.0e-6
+l=11.0e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 300 180 0 0 {name=C3
@@ -56,8 +56,8 @@ C=5f
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 480 180 0 0 {name=C4
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=11.0e-6
+l=11.0e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 640 180 0 0 {name=C5
@@ -82,13 +82,17 @@ Z0 near 50 ohm} 330 -130 0 0 0.2 0.2 {}
 T {0.32 nH end half-section} 670 -130 0 0 0.2 0.2 {}
 T {50 ohm termination
 to the LO bias rail} 880 40 0 0 0.2 0.2 {}
-T {200 fF pad
+T {183 fF pad
+and 17 fF of the drawn
+core's tap wiring
 275 fF per tap with
 the quad's input
 Z0 near 48 ohm} 90 250 0 0 0.2 0.2 {}
 T {5 fF tap wire
 estimate} 260 250 0 0 0.2 0.2 {}
-T {200 fF pad
+T {183 fF pad
+and 17 fF of the drawn
+core's tap wiring
 275 fF per tap with
 the quad's input
 Z0 near 48 ohm} 430 250 0 0 0.2 0.2 {}

@@ -30,12 +30,12 @@ N 420 170 420 190 {lab=eref1}
 N 420 250 420 270 {lab=gnd}
 N 760 90 760 70 {lab=vbias}
 N 760 150 760 170 {lab=gnd}
-N 760 -290 760 -310 {lab=outp}
-N 760 -230 760 -210 {lab=gnd}
-N 920 -290 920 -310 {lab=outn}
-N 920 -230 920 -210 {lab=gnd}
+N 840 90 840 70 {lab=vbias}
+N 840 150 840 170 {lab=gnd}
 N 920 90 920 70 {lab=vbias}
 N 920 150 920 170 {lab=gnd}
+N 1000 90 1000 70 {lab=vbias}
+N 1000 150 1000 170 {lab=gnd}
 C {iopin.sym} -700 -380 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -340 0 0 {name=p2 lab=vbias}
 C {ipin.sym} -700 -300 0 0 {name=p3 lab=rf1}
@@ -47,9 +47,13 @@ C {ipin.sym} -700 -100 0 0 {name=p8 lab=lon2}
 C {opin.sym} -700 -60 0 0 {name=p9 lab=outp}
 C {opin.sym} -700 -20 0 0 {name=p10 lab=outn}
 C {iopin.sym} -700 20 0 0 {name=p11 lab=gnd}
+C {ipin.sym} -700 60 0 0 {name=p12 lab=ref1}
+C {ipin.sym} -700 100 0 0 {name=p13 lab=ref2}
+T {Each cell's Q2 bases take their own replica
+RF line, so that Q1 and Q2 see one source} -700 140 0 0 0.2 0.2 {}
 C {gilbert_cell.sym} 0 -200 0 0 {name=xa}
 C {lab_pin.sym} -120 -260 0 0 {name=l1 lab=rf1}
-C {lab_pin.sym} -120 -220 0 0 {name=l2 lab=vbias}
+C {lab_pin.sym} -120 -220 0 0 {name=l2 lab=ref1}
 C {lab_pin.sym} -120 -180 0 0 {name=l3 lab=lop1}
 C {lab_pin.sym} -120 -140 0 0 {name=l4 lab=lon1}
 C {lab_pin.sym} 120 -220 0 1 {name=l5 lab=outp}
@@ -57,7 +61,7 @@ C {lab_pin.sym} 120 -180 0 1 {name=l6 lab=outn}
 C {lab_pin.sym} 0 -60 0 1 {name=l7 lab=gnd}
 C {gilbert_cell.sym} 0 200 0 0 {name=xb}
 C {lab_pin.sym} -120 140 0 0 {name=l8 lab=rf2}
-C {lab_pin.sym} -120 180 0 0 {name=l9 lab=vbias}
+C {lab_pin.sym} -120 180 0 0 {name=l9 lab=ref2}
 C {lab_pin.sym} -120 220 0 0 {name=l10 lab=lop2}
 C {lab_pin.sym} -120 260 0 0 {name=l11 lab=lon2}
 C {lab_pin.sym} 120 180 0 1 {name=l12 lab=outp}
@@ -100,32 +104,38 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 420 270 0 1 {name=l23 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 760 120 0 0 {name=CDEC
+C {sg13g2_pr/cap_cmim.sym} 760 120 0 0 {name=CDEC1
 model=cap_cmim
-w=82e-6
-l=82e-6
+w=41e-6
+l=41e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 760 70 0 1 {name=l24 lab=vbias}
-C {lab_pin.sym} 760 170 0 1 {name=l25 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 760 -260 0 0 {name=CW1
-model=cparasitic
-C=20f
+C {lab_pin.sym} 760 70 0 1 {name=l60 lab=vbias}
+C {lab_pin.sym} 760 170 0 1 {name=l61 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 840 120 0 0 {name=CDEC2
+model=cap_cmim
+w=41e-6
+l=41e-6
+m=1
 spiceprefix=X}
-C {lab_pin.sym} 760 -310 0 1 {name=l26 lab=outp}
-C {lab_pin.sym} 760 -210 0 1 {name=l27 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 920 -260 0 0 {name=CW2
-model=cparasitic
-C=20f
+C {lab_pin.sym} 840 70 0 1 {name=l62 lab=vbias}
+C {lab_pin.sym} 840 170 0 1 {name=l63 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 920 120 0 0 {name=CDEC3
+model=cap_cmim
+w=41e-6
+l=41e-6
+m=1
 spiceprefix=X}
-C {lab_pin.sym} 920 -310 0 1 {name=l28 lab=outn}
-C {lab_pin.sym} 920 -210 0 1 {name=l29 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 920 120 0 0 {name=CW3
-model=cparasitic
-C=10f
+C {lab_pin.sym} 920 70 0 1 {name=l64 lab=vbias}
+C {lab_pin.sym} 920 170 0 1 {name=l65 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1000 120 0 0 {name=CDEC4
+model=cap_cmim
+w=41e-6
+l=41e-6
+m=1
 spiceprefix=X}
-C {lab_pin.sym} 920 70 0 1 {name=l30 lab=vbias}
-C {lab_pin.sym} 920 170 0 1 {name=l31 lab=gnd}
+C {lab_pin.sym} 1000 70 0 1 {name=l66 lab=vbias}
+C {lab_pin.sym} 1000 170 0 1 {name=l67 lab=gnd}
 T {RLP RLN 69 ohm shared loads
 set so 8.0 dB falls near mid code} 360 -400 0 0 0.2 0.2 {}
 T {QREF1 to QREF4 Nx=1 diodes, 62 uA each
@@ -134,9 +144,9 @@ area mismatch of the kit model} 360 320 0 0 0.2 0.2 {}
 T {RREF1 to RREF4 477 ohm
 about 30 mV, matches the RF pair at twice
 its current density and damps mismatch} 360 390 0 0 0.2 0.2 {}
-T {CDEC 10 pF VBIAS decoupling
-where the RF termination returns} 700 220 0 0 0.2 0.2 {}
-T {Wire estimates} 760 -160 0 0 0.2 0.2 {}
+T {CDEC1 to CDEC4 10 pF VBIAS decoupling
+where the RF termination returns, in four
+units as one MIM may not exceed 5625 um2} 700 220 0 0 0.2 0.2 {}
 T {npn13G2 scales its junctions with Nx.} -700 420 0 0 0.2 0.2 {}
 N 1080 -290 1080 -310 {lab=vdd}
 N 1080 -230 1080 -210 {lab=outp}

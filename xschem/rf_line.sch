@@ -46,8 +46,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 140 180 0 0 {name=C2
 model=cap_cmim
-w=10.9e-6
-l=10.9e-6
+w=10.5e-6
+l=10.5e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 300 180 0 0 {name=C3
@@ -56,8 +56,8 @@ C=5f
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 480 180 0 0 {name=C4
 model=cap_cmim
-w=10.9e-6
-l=10.9e-6
+w=10.5e-6
+l=10.5e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 640 180 0 0 {name=C5
@@ -82,13 +82,17 @@ Z0 near 50 ohm} 330 -130 0 0 0.2 0.2 {}
 T {0.32 nH end half-section} 670 -130 0 0 0.2 0.2 {}
 T {50 ohm termination
 to the bias rail} 880 40 0 0 0.2 0.2 {}
-T {180 fF pad
+T {166 fF pad
+and 13.5 fF of the drawn
+core's tap wiring
 255 fF per tap with
 the cell's input
 Z0 near 50 ohm} 90 250 0 0 0.2 0.2 {}
 T {5 fF tap wire
 estimate} 260 250 0 0 0.2 0.2 {}
-T {180 fF pad
+T {166 fF pad
+and 13.5 fF of the drawn
+core's tap wiring
 255 fF per tap with
 the cell's input
 Z0 near 50 ohm} 430 250 0 0 0.2 0.2 {}

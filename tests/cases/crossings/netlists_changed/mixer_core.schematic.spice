@@ -1,0 +1,2 @@
+.subckt mixer_core vdd gnd
+.ends

@@ -67,7 +67,7 @@ process.
 | lo_rf_isolation_mismatch | at least 35 dB | 63.46 dB worst of 5 samples | typical only | isolation |
 | trim_code | at most 1 LSB | slow and fast only | 0 (slow), 1 (fast) | trim |
 | trim_code_mismatch | at most 1 LSB | 1, 0, 0 over 3 samples | typical only | trim |
-| power | at most 53 mW | 38.72 mW (code 17) | typical only | power |
+| power | at most 53 mW | 38.72 mW of VDD power (code 17) | typical only | power |
 | active_cold | at most 0.3 V | 0.149 V | worst 0.160 V (slow) | headroom |
 | vce_high | at most 1.5 V | 1.436 V (85 C) | worst 1.459 V (slow, 85 C) | headroom |
 | stability_if_buffer | at most 3 dB | 0.004 dB | worst 0.005 dB (slow) | stability |
@@ -81,6 +81,10 @@ noise bench runs `.noise` at 6.5 GHz with the quad held fully switched by DC
 pushed into the LO taps, and converts that frozen figure to a DSB figure with
 the hard-switching factor of pi^2/8 (0.91 dB).
 
+The power row's figure is the VDD power of the macro at the typical corner
+after the trim, with the LO on, taken from a transient. The trim logic runs in
+d_cosim, so its VDDD power is not simulated and is not in this figure.
+
 The trimmed bench also reads the untrimmed gain at 6.5 GHz at three codes, in the
 same run. 8.0 dB lies between codes 0 and 31 at every process.
 
@@ -90,11 +94,10 @@ same run. 8.0 dB lies between codes 0 and 31 at every process.
 | slow | 8.876 dB | 7.162 dB | 4.647 dB | 8 |
 | fast | 10.66 dB | 8.949 dB | 6.52 dB | 22 |
 
-Supply power at code 0 is 49.4 mW at typical. The IF power settles within
+VDD power at code 0 is 49.4 mW at typical. The IF power settles within
 0.02 dB of its final value 12 ns (typical, fast) to 20 ns (slow) after a 0 to
-16 code step, inside the 40 ns trim step. The trim logic runs in d_cosim, so its
-own VDDD power is not simulated. The whole run took 46 CPU-minutes, 7.6 minutes
-on 8 cores.
+16 code step, inside the 40 ns trim step. The whole run took 46 CPU-minutes,
+7.6 minutes on 8 cores.
 
 Items that are not built yet, and the reason for each, are in signoff/pending.
 
