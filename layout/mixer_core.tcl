@@ -107,6 +107,9 @@ foreach {y pair} {31.5 q1 21.0 q2 10.5 q2 0.0 q1} {
 # Quad as a cross-coupled 2 x 2: the collectors share a column, the emitters
 # a row, and each LO phase sits on one diagonal, so that every device has one
 # neighbour of the other phase beside it and one above or below.
+# LOP and LON come down side by side at the cell's outer edge. Each phase has
+# one short base strap and one that runs under the other column, so each
+# crosses the OUTP trunk once and no RF net at all.
 foreach {x y phase} {0 58.0 lop 16 58.0 lon 0 46.0 lon 16 46.0 lop} {
     place npn4 $x $y
     if {$x == 0} {

@@ -6,7 +6,8 @@ ultra-wideband receiver of a wearable patient monitor. It converts 3.1 to
 2.75 V supply from -20 to 85 C. Two identical double-balanced npn13G2 Gilbert
 cells tap a lumped RF line and a pair of lumped LO lines, which absorb the
 cells' input capacitance (the distributed technique), and sum their IF currents
-on shared rppd loads. A 5-bit DAC trims the cells' tail current, emitter
+on shared rppd loads. A replica of the RF line drives each cell's reference
+transistors, so that both halves of every RF pair see one source. A 5-bit DAC trims the cells' tail current, emitter
 followers drive the IF load, and a small SystemVerilog block runs the
 production trim.
 
@@ -21,6 +22,7 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
       |                                       |
    rf_line  L/2 - tap1 - L - tap2 - L/2 - 50R to VBIAS      lo_line x2, 50R to VLOB
       | tap1, tap2                            | tap1, tap2
+      |     50R - rf_line replica (xref) - ref1, ref2 to the Q2 bases
    +--+---------------------------------------+--------------------------+
    | mixer_core: gilbert_cell A and B, loads RL with CL, QREF, VBIAS cap |
    +--------------------------+---------------------------+--------------+
@@ -35,8 +37,8 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 | Block | Source | Content |
 |---|---|---|
 | gilbert_cell | xschem/gilbert_cell.sch | RF pair Q1 (two Nx = 10) and its AC-ground twin Q2 with rppd degeneration, quad Q3 to Q6 |
-| mixer_core | xschem/mixer_core.sch | two cells, shared loads with their 1 pF IF low-pass, tail mirror QREF, VBIAS decoupling |
-| rf_line, lo_line | xschem/rf_line.sch, lo_line.sch | 5 pF DC block, two constant-k sections with half-sections, tap padding, 50 ohm termination |
+| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two cells, shared loads with their 1 pF IF low-pass, tail mirror QREF, VBIAS decoupling, drawn in Magic |
+| rf_line, lo_line | xschem/rf_line.sch, lo_line.sch | 5 pF DC block, two constant-k sections with half-sections, tap padding, 50 ohm termination; a second rf_line with a 50 ohm input feeds the Q2 bases |
 | line_inductor | spice/line_inductor.spice | lumped L with series R for a Q of 10 at 6 GHz, the only ideal element |
 | bias | xschem/bias.sch | IBIAS master, PMOS turnaround into IREF, VLOB generator, NMOS reference for the sinks |
 | trim_dac | xschem/trim_dac.sch | 31 unit HBT mirrors in binary groups, each group switched by an lv NMOS |
@@ -44,60 +46,93 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 | downmixer | xschem/downmixer.sch | the macro |
 | trim_sar | rtl/trim_sar.sv | successive-approximation search and code latch |
 
+## Drawn core
+
+mixer_core is drawn by one Magic script, layout/mixer_core.tcl, from devices
+that IHP's KLayout PCells draw one at a time (layout/device.py). `make layout`
+builds build/layout/mixer_core.gds. Each cell's RF pair stands in the order
+Q1A, Q2A, Q2B, Q1B, the quad is a cross-coupled 2 by 2, the two cells are
+mirrored about the IF axis, QREF1 to QREF4 stand between the RF pairs, and the
+loads are split in halves in the order P, N, N, P. The script's comments say
+what each placement matches. doc/mixer_core.png is drawn from the built GDS by
+layout/picture.py (`make picture`).
+
+![mixer_core](doc/mixer_core.png)
+
+`signoff run signoff/mixer_core.toml` checks the core alone: zero DRC errors in
+the kit's KLayout deck, an LVS match, and the specification's S11 row on the
+extracted core (s11_core), -14.32 dB at typical and -12.27 dB at worst (slow).
+Its planted fault straps one quad base to the wrong LO phase, and LVS catches
+it.
+
 ## Results
 
-All figures below come from `signoff run signoff/downmixer.toml` on the
-schematic netlists (the drawn core does not exist yet, so no figure is from an
-extracted layout). The typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V,
--20 C with wcs resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with bcs.
-Rows with `at` conditions run at those supplies and temperatures on each
-process.
+All figures below come from one run of `make signoff` on this tree. mixer_core
+is the extracted layout in every run, and the other blocks are their
+schematics, since only the core is drawn. signoff's own table marks these rows
+"met on the schematic" because of the undrawn blocks (see signoff/pending). The
+typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V, -20 C with wcs
+resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with bcs. Rows with
+`at` conditions run at those supplies and temperatures on each process.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| function_tt | 7.0 to 9.0 dB | 7.953 dB (code 17) | typical only | system |
-| function | 7.0 to 9.0 dB | 7.953 dB | 7.953 to 8.055 dB | system |
-| gain_6g5 | 7.0 to 9.0 dB | 7.997 dB | 7.997 to 8.108 dB | trimmed |
-| flat_3g1 | -1.5 to 1.5 dB | 0.019 dB | -0.304 to 0.355 dB | trimmed |
-| flat_4g5 | -1.5 to 1.5 dB | 0.027 dB | -0.174 to 0.243 dB | trimmed |
-| flat_8g5 | -1.5 to 1.5 dB | -0.210 dB | -0.360 to 0.006 dB | trimmed |
-| flat_10g6 | -1.5 to 1.5 dB | 0.193 dB | -0.031 to 0.415 dB | trimmed |
-| s11 | at most -7 dB | -14.37 dB | worst -12.19 dB (slow) | s11 |
-| lo_rf_isolation | at least 35 dB | 111.6 dB | worst 104.8 dB (slow) | isolation |
-| lo_rf_isolation_mismatch | at least 35 dB | 63.46 dB worst of 5 samples | typical only | isolation |
-| trim_code | at most 1 LSB | slow and fast only | 0 (slow), 1 (fast) | trim |
-| trim_code_mismatch | at most 1 LSB | 1, 0, 0 over 3 samples | typical only | trim |
-| power | at most 53 mW | 38.72 mW of VDD power (code 17) | typical only | power |
-| active_cold | at most 0.3 V | 0.149 V | worst 0.160 V (slow) | headroom |
-| vce_high | at most 1.5 V | 1.436 V (85 C) | worst 1.459 V (slow, 85 C) | headroom |
+| function_tt | 7.0 to 9.0 dB | 7.981 dB (code 17) | typical only | system |
+| function | 7.0 to 9.0 dB | 7.981 dB | 7.981 to 8.079 dB | system |
+| gain_6g5 | 7.0 to 9.0 dB | 8.005 dB | 7.937 to 8.127 dB | trimmed |
+| flat_3g1 | -1.5 to 1.5 dB | 0.123 dB | -0.207 to 0.460 dB | trimmed |
+| flat_4g5 | -1.5 to 1.5 dB | 0.074 dB | -0.136 to 0.289 dB | trimmed |
+| flat_8g5 | -1.5 to 1.5 dB | -0.205 dB | -0.363 to 0.003 dB | trimmed |
+| flat_10g6 | -1.5 to 1.5 dB | 0.126 dB | -0.112 to 0.375 dB | trimmed |
+| s11 | at most -7 dB | -14.32 dB | worst -12.27 dB (slow) | s11 |
+| lo_rf_isolation | at least 35 dB | 95.88 dB | worst 95.80 dB (slow) | isolation |
+| lo_rf_isolation_mismatch | at least 35 dB | 57.80 dB worst of 5 samples | typical only | isolation |
+| trim_code | at most 1 LSB | slow and fast only | 0 (slow), 0 (fast) | trim |
+| trim_code_mismatch | at most 1 LSB | 0, 0, 1 over 3 samples | typical only | trim |
+| power | at most 53 mW | 38.78 mW of VDD power (code 17) | typical only | power |
+| active_cold | at most 0.3 V | 0.132 V | worst 0.138 V (slow) | headroom |
+| vce_high | at most 1.5 V | 1.428 V (85 C) | worst 1.448 V (slow, 85 C), 52 mV inside | headroom |
 | stability_if_buffer | at most 3 dB | 0.004 dB | worst 0.005 dB (slow) | stability |
-| nf_dsb_6g5 (stretch) | at most 11 dB | 7.82 dB | worst 8.86 dB (slow) | noise |
+| nf_dsb_6g5 (stretch) | at most 11 dB | 9.23 dB | worst 9.98 dB (slow) | noise |
 | iip3_10g6, model_agreement | | open | | model, not built yet |
 | logic_bench, logic_bench_checks, logic_reset | | open | | not built yet |
 | route_violations and the four slack rows | | open | | flow, not built yet |
 
+The worst collector-emitter voltage is on the quad, xcore.xb_xq3 (Q3 of cell B)
+at code 31 with the LO at 6.0 GHz, as the headroom bench's log names it.
+
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the
 noise bench runs `.noise` at 6.5 GHz with the quad held fully switched by DC
 pushed into the LO taps, and converts that frozen figure to a DSB figure with
-the hard-switching factor of pi^2/8 (0.91 dB).
+the hard-switching factor of pi^2/8 (0.91 dB). The replica line's termination
+adds noise at the Q2 bases, which raised the estimate from the first cut's
+7.82 dB.
 
 The power row's figure is the VDD power of the macro at the typical corner
 after the trim, with the LO on, taken from a transient. The trim logic runs in
 d_cosim, so its VDDD power is not simulated and is not in this figure.
+
+The system bench also prints the LO at the IF load, lo_if_dbm, which no row
+judges. It is -66.76 dBm at typical, -63.13 dBm at slow and -62.85 dBm at fast,
+against the IF tone at -32 dBm.
 
 The trimmed bench also reads the untrimmed gain at 6.5 GHz at three codes, in the
 same run. 8.0 dB lies between codes 0 and 31 at every process.
 
 | Corner | Code 0 | Code 16 | Code 31 | Trimmed code |
 |---|---|---|---|---|
-| tt | 9.835 dB | 8.129 dB | 5.682 dB | 17 |
-| slow | 8.876 dB | 7.162 dB | 4.647 dB | 8 |
-| fast | 10.66 dB | 8.949 dB | 6.52 dB | 22 |
+| tt | 9.855 dB | 8.139 dB | 5.647 dB | 17 |
+| slow | 8.904 dB | 7.164 dB | 4.580 dB | 8 |
+| fast | 10.65 dB | 8.945 dB | 6.501 dB | 23 |
 
 VDD power at code 0 is 49.4 mW at typical. The IF power settles within
-0.02 dB of its final value 12 ns (typical, fast) to 20 ns (slow) after a 0 to
-16 code step, inside the 40 ns trim step. The whole run took 46 CPU-minutes,
-7.6 minutes on 8 cores.
+0.02 dB of its final value 18 to 22 ns after a 0 to 16 code step, inside the
+40 ns trim step. The run of both configurations took 40 CPU-minutes, 6.6
+minutes on 8 cores.
+
+The corner crossings (slow and cold at both supplies, fast and hot at low
+supply, and passives against transistors) are in doc/crossings.rst, written by
+`make crossings`, which CI does not run.
 
 Items that are not built yet, and the reason for each, are in signoff/pending.
 
@@ -109,8 +144,10 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in signoff/pending with its reason.
 
 Besides signoff, the flow uses ngspice 45 with its XSPICE d_cosim and Icarus
-Verilog, xschem for the netlists, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
-Python 3 with numpy and pytest.
+Verilog, xschem for the netlists, Magic for the drawn core, the Python of
+`$PYTHON_EXE` with the klayout module for the kit's PCells and the core's
+picture, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy
+and pytest.
 
 ## Commands
 
@@ -124,7 +161,9 @@ Run the tests:
     make test
 
 `make signoff` runs `signoff run` on every configuration in signoff/, as CI does
-after the tests.
+after the tests. `make layout` builds the drawn core, `make picture` redraws
+doc/mixer_core.png from it, and `make crossings` runs the benches at the corner
+crossings and writes doc/crossings.rst.
 
 ## Trim
 
