@@ -296,9 +296,10 @@ def render(rows, skipped, corners, outcomes, locked=()):
         "=" * len(title),
         "",
         "These figures come from ``make crossings``, which runs ``signoff sim crossings/crossings.toml BENCH",
-        "--corner NAME`` for each bench at each corner below, on the schematic netlists. None is from an",
-        "extracted layout. The corners combine the ends of the specification's supply, temperature and",
-        "process ranges otherwise than the three locked corners, and they are not part of the sign-off.",
+        "--corner NAME`` for each bench at each corner below, on the extracted mixer_core and the other",
+        "blocks' schematics, as in the sign-off. The corners combine the ends of the specification's",
+        "supply, temperature and process ranges otherwise than the three locked corners, and they are not",
+        "part of the sign-off.",
         "",
     ]
     lines += corner_table(corners)
