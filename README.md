@@ -128,7 +128,9 @@ same run. 8.0 dB lies between codes 0 and 31 at every process.
 VDD power at code 0 is 49.4 mW at typical. The IF power settles within
 0.02 dB of its final value 18 to 22 ns after a 0 to 16 code step, inside the
 40 ns trim step. The run of both configurations took 40 CPU-minutes, 6.6
-minutes on 8 cores.
+minutes on 8 cores. The whole of .ci/run on a fresh clone with an empty HOME,
+from the package installs to the last verdict, took 7.1 minutes on 8 cores
+(41 CPU-minutes).
 
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
