@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, decode_code, differential_tone_power_dbm, resample, tone
+from measure import MeasureError, decode_code, differential_component_dbm, resample
 
 FIXTURE = Path("benches/macro.spice")
 RF_DBM = -40.0
@@ -171,16 +171,15 @@ def latched_code(data, vddd, window=None):
 
 
 def gain_db(data, frf, flo, window, rf_dbm=RF_DBM):
-    """Conversion gain: IF power into the 100 ohm differential load over the RF available power."""
+    """Conversion gain: IF power into the differential load over the RF available power."""
     t = data["time"]
     for frequency in (frf, flo, IF_HZ):
         periods = (window[1] - window[0]) * frequency
         if abs(periods - round(periods)) > 1e-6 * periods:
             raise MeasureError(f"window does not hold whole periods of {frequency:.4g} Hz")
     points = int(round((window[1] - window[0]) * max(frf, flo) * 64))
-    positive = tone(t, data["v(ifp)"], IF_HZ, window[0], window[1], points=points)
-    negative = tone(t, data["v(ifn)"], IF_HZ, window[0], window[1], points=points)
-    return differential_tone_power_dbm(positive, negative, 100.0) - rf_dbm
+    return differential_component_dbm(t, data["v(ifp)"], data["v(ifn)"], IF_HZ, window[0], window[1], LOAD_OHMS,
+                                      points=points) - rf_dbm
 
 
 def supply_mw(data, vdd, window):

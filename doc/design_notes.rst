@@ -1,9 +1,9 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut was built, with
-its cause and the fix. Figures come from schematic-level simulation in ngspice.
-Runs named "fixed-code transient" were 12 ns transients of the whole macro at one
+These notes keep each design failure met while the macro was built, with its
+cause and the fix. Figures come from ngspice on the schematic netlists, unless
+a note names the extracted core. Runs named "fixed-code transient" were 12 ns transients of the whole macro at one
 code with the IF tone read over 10 to 12 ns; they were made on the schematic
 netlist of the day, before the change the note describes, and are not kept as
 benches. Runs named by a ``signoff sim`` command can be repeated from the
@@ -105,15 +105,17 @@ transient, and holds no VDDD power.
 LO leaking to the IF
 --------------------
 
-The system bench at typical on the first cut read the 6.0 GHz LO at the IF load
-at -33.2 dBm (``lo_if_dbm``), as strong as the -32 dBm IF tone. The DC offset
+The system bench at typical on the first cut's schematic netlists read the
+6.0 GHz LO at the IF load at -33.2 dBm (``lo_if_dbm``, from ``signoff sim
+signoff/downmixer.toml system --corner tt``), as strong as the -32 dBm IF tone. The DC offset
 between the quad's emitter nodes was under 34 uA, so the cause was at 2 fLO.
 The quad's emitter nodes swing about 90 mV at 12 GHz, which couples back through
 Q1's collector-base capacitance into the RF line. The line's tap impedance turns
 that into 6 to 13 mV at the Q1 bases, and Q1 amplifies it back into nc1. The Q2
 bases sat on the decoupled VBIAS with 0.75 mV, so nc2 carried far less 2 fLO
-current than nc1, and the quad turned the difference into fLO. In fixed-code
-transients on the first cut's netlists, giving the Q2 bases the Q1 bases' AC
+current than nc1, and the quad turned the difference into fLO. These currents
+and voltages come from 20 ns transients at code 17 on copies of the first cut's
+schematic netlists, read over 16 to 20 ns. In the same transients, giving the Q2 bases the Q1 bases' AC
 drive brought the leak to -56.4 dBm, while giving them the Q1 bases' DC left it at
 -32.8 dBm.
 
@@ -121,10 +123,12 @@ The fix is a replica of the RF line (xref in downmixer) whose taps drive each
 cell's Q2 bases through the new core ports ref1 and ref2, with its input held at
 the source's 50 ohm by RREF. Each Q2 base now sees the same source network as
 its Q1 base. The system bench at typical then read -71.9 dBm on the schematic
-and -66.8 dBm on the extracted core. A plain resistor from VBIAS to the Q2 bases
-reached only -36.5 dBm at 12 ohm and -39.9 dBm at 25 ohm, because the two taps
-need different impedances. The replica's termination adds noise at the Q2 bases.
-The noise bench's DSB estimate on the first cut's netlists went from 7.82 to
+(``--schematic``) and -66.8 dBm on the extracted core. A plain resistor from
+VBIAS to the Q2 bases, tried in the system bench on copies of the first cut's
+schematic netlists, reached only -36.5 dBm at 12 ohm and -39.9 dBm at 25 ohm,
+because the two taps need different impedances. The replica's termination adds
+noise at the Q2 bases. The noise bench's DSB estimate on copies of the first
+cut's schematic netlists, with and without the replica, went from 7.82 to
 9.21 dB at typical and from 8.86 to 9.95 dB at slow, inside the stretch row's
 11 dB.
 
@@ -132,13 +136,25 @@ MIM area limit
 --------------
 
 The first drawing of the core placed CDEC as one 82 um square cap_cmim, and the
-kit's DRC refused it (MIM.g, at most 5625 um2 a device). CDEC is now four 41 um
+kit's DRC refused it (MIM.g, at most 5625 um2 a device) in ``signoff run
+signoff/mixer_core.toml --only drc,lvs``. CDEC is now four 41 um
 squares in the schematic and in the layout, with the same total area.
+
+Slips in the drawing
+--------------------
+
+When the Q2 bases moved to the new ports ref1 and ref2, the VBIAS line under
+the cells was shortened, and the vbias port label was left outside it on a patch
+of its own. LVS (``signoff run signoff/mixer_core.toml --only drc,lvs``)
+reported the port vbias without the QREF bases and collectors and CDEC's top
+plate. The
+label now sits on the line.
 
 The drawn core against its schematic
 ------------------------------------
 
-Magic's extraction of the drawn core adds 13.5 fF of wiring at each RF tap,
+Magic's extraction of the drawn core (``signoff extract signoff/mixer_core.toml
+mixer_core``) adds 13.5 fF of wiring at each RF tap,
 17 fF at each LO tap, about 39 fF on each IF load node and about 24 fF on each
 quad emitter node. The tap wiring lowered the RF line's impedance, so the line
 pads were made smaller by the same capacitance (RF 10.9 to 10.5 um, LO 11.5 to

@@ -71,7 +71,9 @@ Review of the first cut
 -----------------------
 
 These findings were read from the first cut's netlists and from its CI run on a
-clean clone. The figures in the failing cases are from that run.
+clean clone. The figures in the failing cases are from that run, on the
+schematic netlists, except the LO level at the IF load, which was read by FFT
+of the system bench's last 20 ns at typical in the same run.
 
 .. list-table::
    :header-rows: 1

@@ -59,11 +59,12 @@ def test_system_trims_the_standin(tmp_path, cosim_model):
     copy_project(tmp_path, cosim_model)
     result = run_bench(tmp_path, "system")
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = parse_figures(result.stdout, ["if_dbm", "gain_db", "code", "done"])
+    figures = parse_figures(result.stdout, ["if_dbm", "gain_db", "lo_if_dbm", "code", "done"])
     assert figures["code"] == 13
     assert figures["if_dbm"] == pytest.approx(-40 + 10 - 0.15 * 13, abs=0.05)
     assert figures["gain_db"] == pytest.approx(10 - 0.15 * 13, abs=0.05)
     assert figures["done"] == 1
+    assert figures["lo_if_dbm"] < -100.0
 
 
 def test_system_reads_a_planted_lo_leak(tmp_path, cosim_model):
@@ -73,13 +74,6 @@ def test_system_reads_a_planted_lo_leak(tmp_path, cosim_model):
     figures = parse_figures(result.stdout, ["lo_if_dbm", "code"])
     assert figures["lo_if_dbm"] == pytest.approx(-33.01, abs=0.05)
     assert figures["code"] == 13
-
-
-def test_system_reads_no_lo_on_the_clean_standin(tmp_path, cosim_model):
-    copy_project(tmp_path, cosim_model)
-    result = run_bench(tmp_path, "system")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert parse_figures(result.stdout, ["lo_if_dbm"])["lo_if_dbm"] < -100.0
 
 
 def test_system_fails_without_strobe(tmp_path, cosim_model):

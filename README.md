@@ -69,8 +69,10 @@ it.
 
 All figures below come from one run of `make signoff` on this tree. mixer_core
 is the extracted layout in every run, and the other blocks are their
-schematics, since only the core is drawn. signoff's own table marks these rows
-"met on the schematic" because of the undrawn blocks (see signoff/pending). The
+schematics, since only the core is drawn. signoff's own table and values.csv mark
+these rows "met on the schematic", which seems to follow the undrawn blocks in
+the same run. The runs do simulate the extracted core, whose 166 wiring
+capacitors stand in each run's cells.spice. The
 typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V, -20 C with wcs
 resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with bcs. Rows with
 `at` conditions run at those supplies and temperatures on each process.
@@ -134,8 +136,9 @@ from the package installs to the last verdict, took 7.1 minutes on 8 cores
 
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
-`make crossings`, which CI does not run. Every figure there met its limit. The
-closest were vce_high at 1.466 V, with resistors and capacitors bcs and HBTs
+`make crossings`, which CI does not run. Its runs use the extracted core and
+the other blocks' schematics, as the sign-off does. Every figure there met its
+limit. The closest were vce_high at 1.466 V, with resistors and capacitors bcs and HBTs
 wcs, and gain_6g5 at 7.685 dB at ff, 85 C and 2.25 V.
 
 Items that are not built yet, and the reason for each, are in signoff/pending.
