@@ -24,6 +24,19 @@ DETECT_WINDOW = 10e-9
 DONE_BY = START_SAMPLE + STEPS * STEP + 5e-9
 TRIM_END = 250e-9
 SOURCE_OHMS = 200
+TRIM_TEMP = 27.0
+TRIM_VDD = 2.5
+
+# Gain runs at a fixed code: RF frequency, printed name and a window length that holds
+# whole RF, LO and IF periods
+GAIN_SETTLE = 6e-9
+BAND = [
+    (3.1e9, "3p1", 10e-9),
+    (4.5e9, "4p5", 2e-9),
+    (6.5e9, "6p5", 2e-9),
+    (8.5e9, "8p5", 2e-9),
+    (10.6e9, "10p6", 10e-9),
+]
 PINS = ["t4", "t3", "t2", "t1", "t0"]
 VECTORS = [f"v({pin})" for pin in PINS] + ["v(done)", "v(ifp)", "v(ifn)", "i(vdd)"]
 
@@ -180,6 +193,22 @@ def gain_db(data, frf, flo, window, rf_dbm=RF_DBM):
     points = int(round((window[1] - window[0]) * max(frf, flo) * 64))
     return differential_component_dbm(t, data["v(ifp)"], data["v(ifn)"], IF_HZ, window[0], window[1], LOAD_OHMS,
                                       points=points) - rf_dbm
+
+
+def production_trim(bench):
+    """Code that the logic latches at the corner's process, 27 C and 2.5 V."""
+    data = bench.run("trim", macro(6.5e9, 6.0e9) + sar(), transient(TRIM_END), VECTORS, temp=TRIM_TEMP,
+                     vdd=TRIM_VDD, cosim=True)
+    return latched_code(data, bench.vddd)
+
+
+def gain_at(bench, name, code, frf, window_length, rf_dbm=RF_DBM, temp=None, vdd=None):
+    """Gain at a fixed code from one short run, read after the tail and lines settle."""
+    flo = frf - IF_HZ
+    window = (GAIN_SETTLE, GAIN_SETTLE + window_length)
+    data = bench.run(name, macro(frf, flo, rf_dbm=rf_dbm) + fixed_code(code), transient(window[1]),
+                     ["v(ifp)", "v(ifn)"], temp=temp, vdd=vdd)
+    return gain_db(data, frf, flo, window, rf_dbm=rf_dbm)
 
 
 def supply_mw(data, vdd, window):
