@@ -8,7 +8,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff typical clean
+.PHONY: all test signoff typical plots clean
 
 all: netlists cosim layout
 
@@ -29,6 +29,10 @@ signoff: all
 
 typical: all
 	signoff sim signoff/downmixer.toml system --corner tt
+
+# Datasheet curves, redrawn from the result folders of the last make signoff
+plots:
+	$(PYTHON) -m doc.plots --results build/signoff/downmixer --out doc
 
 clean:
 	rm -rf build

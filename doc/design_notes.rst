@@ -212,3 +212,63 @@ limit. The drawing routes the two LO phases of each cell alike but not
 identically, and the extraction gives LON 0.4 fF more than LOP in each cell,
 which is a likely cause. No run has isolated it. The pad change does not touch the LO-to-RF path, so isolation was not
 run again for the last column; the full sign-off run gives it.
+
+Compression at 10.6 GHz
+-----------------------
+
+The model bench's compression sweep at typical (``signoff sim
+signoff/downmixer.toml model --corner tt``, extracted core) put the input 1 dB
+compression point at -15.2 dBm and the fitted intercept at -5.5 dBm. At that
+point the IF tone is about 0.28 V peak across the 100 ohm load, so each
+follower swings about 2.8 mA into its 50 ohm half of the load, which is the
+2.5 mA that its sink carries. The compression is therefore set by the emitter
+followers' class-A current and not by the degenerated RF pair. Short sweeps at
+typical and code 16, with the sweep levels of the model bench on copies of
+the sign-off netlists, moved the fitted intercept very little for slips in the
+RF path's bias. VLOB lowered by 0.53 V (RD twice its length) left it at
+-5.6 dBm. Slips in the followers moved it, but not far. The sinks' reference
+NMOS at ten times its width gave -14.2 dBm, and a follower at Nx = 1, on one
+side or on both, raised it to -4.9 and -2.7 dBm, because it also took gain.
+
+Only slips that cut both follower sinks by about ten times took the intercept
+below -18 dBm, and then only just, because the gain falls with the current. The
+planted fault of the model (the PMOS that feeds the sink reference at 2 um for
+20 um) gave -18.74 dBm at typical, -19.65 dBm at slow and -17.85 dBm at fast
+on a patched copy (``signoff sim signoff/downmixer.toml model``), with the gain
+at 6.5 GHz down to 0.1 to 3.4 dB at code 0. It is caught at typical and slow
+with 0.7 and 1.7 dB to spare.
+
+The first sweep ran from -40 dBm in steps of 3 to 5 dB. With a fault that
+compresses early, fewer than two of its levels lay within the fit's 1 dB, and
+the bench stopped instead of printing a low intercept. The sweep now holds -35
+and -30 dBm as well.
+
+The model's trim conditions
+---------------------------
+
+The first model bench trimmed the model on the corner's own gain table, while
+the transistors trim at 27 C and 2.5 V. At slow and fast the two trims would then
+run at different temperatures and supplies, and agree_6p5_db would hold the
+gain's drift as well as the model's error. The bench now also reads the gains at
+6.5 GHz at the trim conditions, the model trims on those, and its IF tone is then
+read with the corner's table at the latched code, as the transistors' is.
+
+Flow traps
+----------
+
+Four traps of the stock OpenROAD flow were met while closing the trim logic
+(``python3 -m flow.run``).
+
+- A core area of 20 to 124 um snapped to rows of 3.78 um and came out 98.28 um
+  high, under the 100 um that the power ring needs. The core's edges are now set
+  on the site grid.
+- This version of the flow places the fill cells after detailed routing, so the
+  router's violation count would not cover them. A hook places them before
+  routing. The router then went from 35 violations in its first pass to none in
+  its fourth.
+- The final metrics file names the instance count twice (with and without
+  fill), and a plain JSON reader keeps the last. The script refuses a repeated
+  name and reads the standard-cell count.
+- check_setup warned that rst_n had no input delay although it carries a
+  5 ns maximum-delay bound. It now has a zero input delay, and the script
+  fails on any check_setup warning.

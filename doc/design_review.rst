@@ -108,3 +108,49 @@ of the system bench's last 20 ns at typical in the same run.
      - The row's description now says that its figure is VDD power only. The
        README, the design notes and the power bench's log say the same.
      - Row power, read against the power bench's log.
+
+Findings while the model and the logic were built
+-------------------------------------------------
+
+These findings came from the model bench's runs at typical on the extracted
+core (``signoff sim signoff/downmixer.toml model --corner tt``), from short
+sweeps on patched copies of its netlists, and from the whole ``make signoff``
+run that the README's results come from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The first model bench trimmed the model on the corner's own gains, while
+       the transistors trim at 27 C and 2.5 V. At slow and fast the agreement
+       figure would have held the gain's drift with temperature and supply as
+       well as the model's error.
+     - minor
+     - The model trims on gains read at the trim conditions and is then read
+       with the corner's gains at its latched code.
+     - Row model_agreement, 0.005 to 0.131 dB over the corners.
+   * - R11
+     - The compression at 10.6 GHz is set by the followers' 2.5 mA class-A
+       current, not by the RF pair (input 1 dB point -15.26 dBm at typical).
+       Slips in the RF path's bias barely moved the intercept, and only a slip
+       that cuts both follower sinks to a tenth took it below -18 dBm, by 0.7 to
+       1.7 dB at typical and slow.
+     - minor
+     - No change to the design. The planted fault of the model is that slip, and
+       its margin is written down.
+     - Fault buffer_sink_feed_width, caught by iip3_10g6.
+   * - R12
+     - The model bench adds about 6.3 CPU-minutes at each corner, and its fault
+       reruns it at every corner. ``make signoff`` took 21.4 minutes on
+       8 cores, 11.3 of them in the faults.
+     - minor
+     - The gain table uses five codes, and the logic bench's tables two. The
+       fault aims at the model because the specification asks for one that
+       moves a model figure.
+     - The CI time recorded in the README. A 2-core machine was not tried.

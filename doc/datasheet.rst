@@ -1,0 +1,444 @@
+blanketband_downmixer datasheet
+===============================
+
+blanketband_downmixer is a down-conversion mixer macro on IHP SG13G2 for the
+ultra-wideband receiver of a wearable patient monitor. It converts an RF input
+from 3.1 to 10.6 GHz to a 500 MHz IF with a conversion gain trimmed to 8.0 dB,
+from a 2.25 to 2.75 V supply over -20 to 85 C. The LO is always low-side, 0.5 GHz
+below the RF.
+
+Two identical double-balanced npn13G2 Gilbert cells tap a lumped RF line and a
+pair of lumped LO lines. The lines absorb the cells' input capacitance, so the
+RF port stays matched across the band (the distributed technique). The cells sum
+their IF currents on shared rppd loads, and emitter followers drive the IF load.
+A 5-bit DAC trims the cells' tail current, and a small synchronous logic block
+(trim_sar) runs the production trim and holds the code.
+
+Conversion gain is the power delivered into the 100 ohm differential IF load
+over the power available from the 50 ohm RF source.
+
+Block diagram
+-------------
+
+::
+
+   RF (50 ohm)                         LOP, LON (100 ohm differential)
+      |                                       |
+   rf_line  L/2 - tap1 - L - tap2 - L/2 - 50R to VBIAS      lo_line x2, 50R to VLOB
+      | tap1, tap2                            | tap1, tap2
+      |     50R - rf_line replica - ref1, ref2 to the Q2 bases
+   +--+---------------------------------------+--------------------------+
+   | mixer_core: gilbert_cell A and B, loads RL with CL, QREF, VBIAS cap |
+   +--------------------------+---------------------------+--------------+
+                              | IFP_C, IFN_C              | VBIAS (IREF)
+                          if_buffer                   trim_dac (T[4:0])
+                              | IFP, IFN                  |
+               100 ohm differential, 1 pF each side      bias (IBIAS, PTAT)
+                                                          |
+                                              trim_sar (VDDD, 1.2 V logic)
+
+mixer_core (the two cells, their loads and the tail mirror) is drawn in Magic.
+The lines, bias, DAC and IF buffer are schematics, and the line inductors are
+lumped models with a Q of 10 at 6 GHz placed outside the core.
+
+.. image:: mixer_core.png
+   :alt: The drawn mixer_core
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - RF
+     - in
+     - 50 ohm, -40 dBm in production
+     - AC-coupled on chip
+   * - LOP, LON
+     - in
+     - 0 dBm available from a 100 ohm differential source
+     - each line terminated by 50 ohm to VLOB
+   * - IFP, IFN
+     - out
+     - 100 ohm differential load with 1 pF to ground on each side
+     - DC about VDD - 1.2 V
+   * - IBIAS
+     - in
+     - 50 uA into the pin at 27 C, PTAT
+     - from the bench in this release
+   * - T[4:0]
+     - in
+     - 1.2 V CMOS from trim_sar
+     - gain falls as the code rises
+   * - VDD, GND
+     - supply
+     - 2.25 to 2.75 V
+     -
+   * - clk
+     - in (trim_sar)
+     - VDDD CMOS, at most 50 MHz
+     - from the tester
+   * - rst_n
+     - in (trim_sar)
+     - VDDD CMOS
+     - asynchronous, active low
+   * - start, strobe, above
+     - in (trim_sar)
+     - VDDD CMOS
+     - moved by the tester on the falling clk edge
+   * - trim[4:0], done
+     - out (trim_sar)
+     - VDDD CMOS
+     - trim[4:0] drives T[4:0]
+   * - VDDD
+     - supply (trim_sar)
+     - 1.08 to 1.32 V
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDD
+     - 2.25 to 2.75 V
+   * - VDDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - RF frequency
+     - 3.1 to 10.6 GHz
+   * - LO frequency
+     - RF - 0.5 GHz, 0 dBm
+   * - Trim conditions
+     - 27 C, 2.5 V, once per part
+
+The corners of the results below are typical (tt, 2.5 V, 27 C), slow (ss,
+2.25 V, -20 C, resistors, capacitors and HBTs wcs) and fast (ff, 2.75 V, 85 C,
+all bcs).
+
+Results
+-------
+
+Every figure comes from one run of ``make signoff`` on this tree, which runs
+``signoff run`` on each configuration in signoff/. The bench named beside each
+figure made it. Transistor figures were simulated with mixer_core as its
+extracted layout and the other blocks as schematics. Model figures come from the
+real-number model, whose parameters the model bench fits to transistor runs at
+the same corner. Logic figures come from Icarus and from the stock OpenROAD
+flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Over the corners
+     - Source
+     - Bench
+   * - Gain at 6.5 GHz after the production trim, logic in d_cosim
+     - 7.0 to 9.0 dB
+     - 7.981 dB (code 17)
+     - 7.981 to 8.079 dB
+     - transistors
+     - system
+   * - Gain at 6.5 GHz, trimmed at 27 C and 2.5 V
+     - 7.0 to 9.0 dB
+     - 8.005 dB
+     - 7.937 to 8.127 dB
+     - transistors
+     - trimmed
+   * - Gain at 3.1 GHz less gain at 6.5 GHz
+     - -1.5 to 1.5 dB
+     - 0.123 dB
+     - -0.207 to 0.460 dB
+     - transistors
+     - trimmed
+   * - Gain at 4.5 GHz less gain at 6.5 GHz
+     - -1.5 to 1.5 dB
+     - 0.074 dB
+     - -0.136 to 0.289 dB
+     - transistors
+     - trimmed
+   * - Gain at 8.5 GHz less gain at 6.5 GHz
+     - -1.5 to 1.5 dB
+     - -0.205 dB
+     - -0.363 to 0.003 dB
+     - transistors
+     - trimmed
+   * - Gain at 10.6 GHz less gain at 6.5 GHz
+     - -1.5 to 1.5 dB
+     - 0.126 dB
+     - -0.112 to 0.375 dB
+     - transistors
+     - trimmed
+   * - Largest RF-port S11 over the band, LO static
+     - at most -7 dB
+     - -14.32 dB
+     - worst -12.27 dB (slow)
+     - transistors
+     - s11
+   * - LO-to-RF isolation at 6 GHz
+     - at least 35 dB
+     - 95.88 dB
+     - worst 95.80 dB (slow), and 57.80 dB in the worst of 5 mismatch samples at typical
+     - transistors
+     - isolation
+   * - Trim code against an exhaustive sweep
+     - at most 1 LSB
+     - 0, 0 and 1 LSB over 3 mismatch samples
+     - 0 LSB at slow and fast
+     - transistors
+     - trim
+   * - IIP3 at 10.6 GHz
+     - at least -18 dBm
+     - -5.59 dBm
+     - worst -7.61 dBm (slow)
+     - model
+     - model
+   * - Model against transistors, trimmed gain at 6.5 GHz
+     - at most 0.5 dB
+     - 0.131 dB
+     - worst 0.131 dB
+     - model and transistors
+     - model
+   * - VDD power after the trim, LO on
+     - at most 53 mW
+     - 38.78 mW
+     - typical only
+     - transistors
+     - power
+   * - Largest base-collector forward bias, 2.25 V, -20 C
+     - at most 0.3 V
+     - 0.132 V
+     - worst 0.138 V (slow)
+     - transistors
+     - headroom
+   * - Largest collector-emitter voltage, 2.75 V
+     - at most 1.5 V
+     - 1.428 V
+     - worst 1.448 V (slow process at 85 C)
+     - transistors
+     - headroom
+   * - IF-buffer peaking between its source and load
+     - at most 3 dB
+     - 0.004 dB
+     - worst 0.005 dB (slow)
+     - transistors
+     - stability
+   * - DSB noise figure at 6.5 GHz, an estimate (stretch)
+     - at most 11 dB
+     - 9.23 dB
+     - worst 9.98 dB (slow)
+     - transistors, .noise
+     - noise
+   * - Logic bench failures
+     - 0
+     - 0
+     - no analog corner
+     - logic and model
+     - logic_bench
+   * - Codes on which the logic bench's trim landed
+     - at least 32
+     - 32
+     - no analog corner
+     - logic and model
+     - logic_bench
+   * - Output bits unknown after reset
+     - 0
+     - 0
+     - no analog corner
+     - logic, Icarus
+     - logic_reset
+   * - Detailed-route violations
+     - 0
+     - 0
+     - one flow run
+     - OpenROAD flow
+     - flow
+   * - Setup and hold slack at slow Liberty, 5 % derate
+     - at least 0 ns
+     - 3.841 and 0.353 ns
+     - one flow run
+     - OpenROAD flow
+     - flow
+   * - Setup and hold slack at fast Liberty, 5 % derate
+     - at least 0 ns
+     - 4.517 and 0.118 ns
+     - one flow run
+     - OpenROAD flow
+     - flow
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis.
+The noise bench runs ``.noise`` at 6.5 GHz with the quad held switched by DC on
+the LO taps and converts the result to a DSB figure with the hard-switching
+factor pi^2/8.
+
+Power
+-----
+
+The macro draws 38.78 mW from VDD at the typical corner after the trim (code
+17), with the LO on, read from a transient by the power bench on transistors. At
+code 0, the highest tail current, it draws 49.42 mW. The trim logic runs in
+d_cosim during these runs, so its VDDD power is not simulated. The OpenROAD
+flow's estimate for the logic is 42.7 uW on VDDD at 50 MHz, from OpenSTA with
+the typical Liberty (1.2 V, 25 C), the clock toggling every cycle and every other
+input 0.1 times a cycle. Flip-flop internal power is 72 % of it. The logic
+only works during the trim. If the clock is stopped after it, leakage alone
+remains, about 11 nW in the same estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Typical power
+     - Source
+   * - VDD
+     - 38.78 mW
+     - transistors, power bench
+   * - VDDD, clk at 50 MHz
+     - 0.043 mW
+     - OpenROAD flow's estimate, flow bench
+   * - Sum
+     - 38.82 mW
+     -
+
+LO leakage at the IF port
+-------------------------
+
+The system bench reads the LO component in the differential IF load after the
+trim. It is -66.76 dBm at typical, -63.13 dBm at slow and -62.85 dBm at fast,
+about 31 dB below the -32 dBm IF tone of production. No row of the
+specification judges it, and it was not simulated under mismatch.
+
+Trim procedure
+--------------
+
+Trim is set once per part at 27 C and 2.5 V. The tester applies -40 dBm at
+6.5 GHz to RF and 0 dBm at 6.0 GHz to the LO, and compares the IF power with
+-32.0 dBm, which is 8.0 dB of gain. trim_sar's clock is 50 MHz and rises at
+multiples of 20 ns. The tester moves start, strobe and above on falling edges.
+The times below are those of the benches, counted from the start of the run.
+
+1. The tester holds rst_n low and releases it at 15 ns. trim and done are 0.
+2. The tester raises start on the falling edge at 30 ns and drops it at 50 ns.
+   The rising edge at 40 ns loads code 16 (10000) and puts bit 4 under test.
+3. The tester waits 20 ns for the tail current to settle. The trim bench found
+   the IF power within 0.02 dB of its final value 18 to 22 ns after a 0 to 16
+   code step, near the start of the reading window.
+4. From 60 to 70 ns the tester reads the IF power over five IF periods. It sets
+   above high if the power is above -32.0 dBm and low otherwise.
+5. The tester raises strobe on the falling edge at 70 ns, with above valid, and
+   drops it at 90 ns. The rising edge at 80 ns keeps the bit under test if above
+   is high (the gain is still too high, so more code), clears it otherwise, and
+   sets the next lower bit.
+6. Steps 3 to 5 repeat every 40 ns for bits 3, 2, 1 and 0. The reading windows
+   are 100 to 110, 140 to 150, 180 to 190 and 220 to 230 ns.
+7. The rising edge at 240 ns takes the fifth strobe, latches the code and raises
+   done. From then on the code holds until the next start or reset, and further
+   strobes are ignored.
+
+The latched code is the highest code whose gain is at or above 8.0 dB, so the
+trimmed gain lies within one LSB above target at the trim conditions. The whole trim takes 250 ns. The untrimmed gain at 6.5 GHz from the
+trimmed bench shows the range that the trim covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+     - Trimmed code
+   * - tt
+     - 9.855 dB
+     - 8.139 dB
+     - 5.647 dB
+     - 17
+   * - slow
+     - 8.904 dB
+     - 7.164 dB
+     - 4.580 dB
+     - 8
+   * - fast
+     - 10.65 dB
+     - 8.945 dB
+     - 6.501 dB
+     - 23
+
+.. image:: trim_sequence.png
+   :alt: The production trim at typical on transistors
+
+The real-number model
+---------------------
+
+model/downmixer_model.sv is a real-number SystemVerilog model of the macro for
+long sweeps and for the logic's bench. Its IF output is the RF input times the
+voltage gain at the RF frequency and the trim code, less a cubic term, mixed with
+the LO. Its parameters are a gain table against frequency and code and a cubic
+coefficient. The model bench fits them at each corner to transistor runs: gains
+at the five band frequencies and codes 0, 8, 16, 24 and 31, the same gains at
+6.5 GHz at the trim conditions, and a compression sweep at 10.6 GHz from -40 to
+-2 dBm at the trimmed code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cubic coefficient
+     - Input 1 dB compression at 10.6 GHz
+     - IIP3 at 10.6 GHz
+     - Trimmed code, transistors and model
+   * - tt
+     - 48.3 /V2
+     - -15.26 dBm
+     - -5.59 dBm
+     - 17 and 16
+   * - slow
+     - 76.9 /V2
+     - -17.22 dBm
+     - -7.61 dBm
+     - 8 and 8
+   * - fast
+     - 30.9 /V2
+     - -13.28 dBm
+     - -3.65 dBm
+     - 23 and 22
+
+The compression point comes from the transistor sweep and the intercept from the
+model's two-tone run. At 10.6 GHz the compression is set by the emitter
+followers' class-A current.
+
+Curves
+------
+
+.. image:: gain_band.png
+   :alt: Trimmed gain against RF frequency at three corners
+
+.. image:: gain_code.png
+   :alt: Gain at 6.5 GHz against trim code at slow and fast
+
+.. image:: s11.png
+   :alt: RF-port S11 over the band at three corners
+
+The curves are drawn by ``make plots`` (doc/plots.py) from the result folders
+of the same ``make signoff`` run. The gain against code comes from the trim
+bench's exhaustive sweep, which runs at slow and fast process at the trim
+conditions.
+
+Limits of this release
+----------------------
+
+Only mixer_core is drawn. Its extraction is capacitance only, so wire resistance
+is not simulated, and density and antenna rules were not run. IBIAS and the
+clocks come from the bench. The trim logic has been through the stock OpenROAD
+flow for its route and timing, but the flow's own LVS was not run. The noise
+figure is an estimate from ``.noise``.

@@ -67,6 +67,11 @@ it.
 
 ## Results
 
+doc/datasheet.rst is the datasheet for a designer who places the macro: ports,
+operating conditions, results with the source of each figure, power, the trim
+procedure step by step and the main curves. `make signoff` on this tree gives
+`SIGNOFF PASS` for both configurations.
+
 All figures below come from one run of `make signoff` on this tree. mixer_core
 is the extracted layout in every run, and the other blocks are their
 schematics, since only the core is drawn. signoff's own table and values.csv mark
@@ -96,9 +101,14 @@ resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with bcs. Rows with
 | vce_high | at most 1.5 V | 1.428 V (85 C) | worst 1.448 V (slow, 85 C), 52 mV inside | headroom |
 | stability_if_buffer | at most 3 dB | 0.004 dB | worst 0.005 dB (slow) | stability |
 | nf_dsb_6g5 (stretch) | at most 11 dB | 9.23 dB | worst 9.98 dB (slow) | noise |
-| iip3_10g6, model_agreement | | open | | model, not built yet |
-| logic_bench, logic_bench_checks, logic_reset | | open | | not built yet |
-| route_violations and the four slack rows | | open | | flow, not built yet |
+| iip3_10g6 (model) | at least -18 dBm | -5.59 dBm | worst -7.61 dBm (slow) | model |
+| model_agreement | at most 0.5 dB | 0.131 dB | worst 0.131 dB | model |
+| logic_bench | 0 failures | 0 | no analog corner | logic_bench |
+| logic_bench_checks | at least 32 | 32 | no analog corner | logic_bench |
+| logic_reset | 0 unknown bits | 0 | no analog corner | logic_reset |
+| route_violations | 0 | 0 | one flow run | flow |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 3.841 ns, 0.353 ns | one flow run | flow |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | 4.517 ns, 0.118 ns | one flow run | flow |
 
 The worst collector-emitter voltage is on the quad, xcore.xb_xq3 (Q3 of cell B)
 at code 31 with the LO at 6.0 GHz, as the headroom bench's log names it.
@@ -112,7 +122,22 @@ adds noise at the Q2 bases, which raised the estimate from the first cut's
 
 The power row's figure is the VDD power of the macro at the typical corner
 after the trim, with the LO on, taken from a transient. The trim logic runs in
-d_cosim, so its VDDD power is not simulated and is not in this figure.
+d_cosim, so its VDDD power is not simulated and is not in this figure. The
+OpenROAD flow estimates the logic at 42.7 uW on VDDD with the clock at 50 MHz,
+which brings the sum to 38.82 mW.
+
+The model bench fits the real-number model (model/downmixer_model.sv) at each
+corner to transistor runs: gains at the five band frequencies and codes 0, 8,
+16, 24 and 31, the same gains at 6.5 GHz at the trim conditions, and a
+compression sweep at 10.6 GHz. The model trims with the logic, and its IIP3 comes
+from a two-tone run in Icarus. The input 1 dB compression point at 10.6 GHz is
+-15.26 dBm at typical, set by the emitter followers' class-A current.
+
+The logic bench trims the model with trim_sar to each of the 32 codes and checks
+every step, the hold after done, a restart and a reset in the middle of a
+search. The flow bench takes trim_sar through the kit's stock OpenROAD flow at
+50 MHz (flow/run.py) and times it at the slow and fast Liberty with a 5 % derate.
+Its 60 cells sit in a core of 102 by 102 um, which the power ring needs.
 
 The system bench also prints the LO at the IF load, lo_if_dbm, which no row
 judges. It is -66.76 dBm at typical, -63.13 dBm at slow and -62.85 dBm at fast,
@@ -129,10 +154,9 @@ same run. 8.0 dB lies between codes 0 and 31 at every process.
 
 VDD power at code 0 is 49.4 mW at typical. The IF power settles within
 0.02 dB of its final value 18 to 22 ns after a 0 to 16 code step, inside the
-40 ns trim step. The run of both configurations took 40 CPU-minutes, 6.6
-minutes on 8 cores. The whole of .ci/run on a fresh clone with an empty HOME,
-from the package installs to the last verdict, took 7.1 minutes on 8 cores
-(41 CPU-minutes).
+40 ns trim step. The run of both configurations took 21.4 minutes on 8 cores.
+In downmixer, signoff's spec check took 9.9 minutes and its three planted
+faults 11.3 minutes.
 
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
@@ -141,7 +165,24 @@ the other blocks' schematics, as the sign-off does. Every figure there met its
 limit. The closest were vce_high at 1.466 V, with resistors and capacitors bcs and HBTs
 wcs, and gain_6g5 at 7.685 dB at ff, 85 C and 2.25 V.
 
-Items that are not built yet, and the reason for each, are in signoff/pending.
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy
+of the project, must be caught in every sign-off run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| rf_termination_length | the RF line's termination drawn ten times too long | s11 |
+| buffer_sink_feed_width | the PMOS feeding the IF-buffer sink reference at 2 um for 20 um | iip3_10g6 on the model |
+| quad_base_lo_phase | a quad base of the drawn core strapped to the wrong LO phase | LVS of mixer_core |
+| sar_above_inverted | trim_sar keeping the bit under test when above is low | logic_bench |
+
+In the same run every fault was caught. The model's fault is caught with little
+margin: its intercept read -19.65 dBm at slow and -17.85 dBm at fast, and two
+of the three corners fell below the limit. The intercept is set by the
+followers' current, and the gain falls with it. The design notes give the
+search for this fault.
+
+signoff/pending lists what is not met or not built, with the reason for each.
+It is empty in this release.
 
 ## Tools
 
@@ -153,8 +194,9 @@ everything that failed is listed in signoff/pending with its reason.
 Besides signoff, the flow uses ngspice 45 with its XSPICE d_cosim and Icarus
 Verilog, xschem for the netlists, Magic for the drawn core, the Python of
 `$PYTHON_EXE` with the klayout module for the kit's PCells and the core's
-picture, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy
-and pytest.
+picture, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for the
+trim logic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3
+with numpy, matplotlib and pytest.
 
 ## Commands
 
@@ -168,17 +210,16 @@ Run the tests:
     make test
 
 `make signoff` runs `signoff run` on every configuration in signoff/, as CI does
-after the tests. `make layout` builds the drawn core, `make picture` redraws
+after the tests. `make plots` redraws the datasheet's curves from its result
+folders. `make layout` builds the drawn core, `make picture` redraws
 doc/mixer_core.png from it, and `make crossings` runs the benches at the corner
 crossings and writes doc/crossings.rst.
 
 ## Trim
 
-The tester applies -40 dBm at 6.5 GHz with the LO at 6.0 GHz and pulses start.
-The logic sets code 16. For each of five steps of two clock cycles (40 ns at
-50 MHz) the tester waits for the tail to settle, reads the IF power against
--32.0 dBm over five IF periods, and returns above with a one-cycle strobe on the
-falling clock edge. The logic keeps the bit under test while the IF power is
-above target, clears it otherwise, and sets the next bit. After the fifth strobe
-it latches the code and raises done. Trim is set once per process at 27 C and
-2.5 V, and gain falls as the code rises.
+The tester applies -40 dBm at 6.5 GHz with the LO at 6.0 GHz, pulses start,
+and answers five strobes, 40 ns apart, with the IF power against -32.0 dBm.
+trim_sar keeps each bit while the gain is still above target, latches the code
+after the fifth strobe and raises done. Trim is set once per process at 27 C and
+2.5 V, and gain falls as the code rises. The datasheet gives the sequence step
+by step with its timing.
