@@ -156,7 +156,9 @@ VDD power at code 0 is 49.4 mW at typical. The IF power settles within
 0.02 dB of its final value 18 to 22 ns after a 0 to 16 code step, inside the
 40 ns trim step. The run of both configurations took 21.4 minutes on 8 cores.
 In downmixer, signoff's spec check took 9.9 minutes and its three planted
-faults 11.3 minutes.
+faults 11.3 minutes. The whole of .ci/run on a fresh clone with an empty HOME,
+from the package installs to the last verdict, took 21.3 minutes on 8 cores and
+gave the same figures.
 
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
