@@ -148,55 +148,55 @@ flow.
      - 7.0 to 9.0 dB
      - 7.981 dB (code 17)
      - 7.981 to 8.079 dB
-     - transistors
+     - transistors, extracted core
      - system
    * - Gain at 6.5 GHz, trimmed at 27 C and 2.5 V
      - 7.0 to 9.0 dB
      - 8.005 dB
      - 7.937 to 8.127 dB
-     - transistors
+     - transistors, extracted core
      - trimmed
    * - Gain at 3.1 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
      - 0.123 dB
      - -0.207 to 0.460 dB
-     - transistors
+     - transistors, extracted core
      - trimmed
    * - Gain at 4.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
      - 0.074 dB
      - -0.136 to 0.289 dB
-     - transistors
+     - transistors, extracted core
      - trimmed
    * - Gain at 8.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
      - -0.205 dB
      - -0.363 to 0.003 dB
-     - transistors
+     - transistors, extracted core
      - trimmed
    * - Gain at 10.6 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
      - 0.126 dB
      - -0.112 to 0.375 dB
-     - transistors
+     - transistors, extracted core
      - trimmed
    * - Largest RF-port S11 over the band, LO static
      - at most -7 dB
      - -14.32 dB
      - worst -12.27 dB (slow)
-     - transistors
+     - transistors, extracted core
      - s11
    * - LO-to-RF isolation at 6 GHz
      - at least 35 dB
      - 95.88 dB
      - worst 95.80 dB (slow), and 57.80 dB in the worst of 5 mismatch samples at typical
-     - transistors
+     - transistors, extracted core
      - isolation
    * - Trim code against an exhaustive sweep
      - at most 1 LSB
      - 0, 0 and 1 LSB over 3 mismatch samples
      - 0 LSB at slow and fast
-     - transistors
+     - transistors, extracted core
      - trim
    * - IIP3 at 10.6 GHz
      - at least -18 dBm
@@ -208,37 +208,37 @@ flow.
      - at most 0.5 dB
      - 0.131 dB
      - worst 0.131 dB
-     - model and transistors
+     - model, and transistors with the extracted core
      - model
    * - VDD power after the trim, LO on
      - at most 53 mW
      - 38.78 mW
      - typical only
-     - transistors
+     - transistors, extracted core
      - power
    * - Largest base-collector forward bias, 2.25 V, -20 C
      - at most 0.3 V
      - 0.132 V
      - worst 0.138 V (slow)
-     - transistors
+     - transistors, extracted core
      - headroom
    * - Largest collector-emitter voltage, 2.75 V
      - at most 1.5 V
      - 1.428 V
      - worst 1.448 V (slow process at 85 C)
-     - transistors
+     - transistors, extracted core
      - headroom
    * - IF-buffer peaking between its source and load
      - at most 3 dB
      - 0.004 dB
      - worst 0.005 dB (slow)
-     - transistors
+     - transistors, extracted core
      - stability
    * - DSB noise figure at 6.5 GHz, an estimate (stretch)
      - at most 11 dB
      - 9.23 dB
      - worst 9.98 dB (slow)
-     - transistors, .noise
+     - transistors, extracted core, .noise
      - noise
    * - Logic bench failures
      - 0
@@ -303,7 +303,7 @@ remains, about 11 nW in the same estimate.
      - Source
    * - VDD
      - 38.78 mW
-     - transistors, power bench
+     - transistors, extracted core, power bench
    * - VDDD, clk at 50 MHz
      - 0.043 mW
      - OpenROAD flow's estimate, flow bench

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from benches import system, tester  # noqa: E402
-from measure import MeasureError, decode_code, parse_figures, read_wrdata, s11_max_db  # noqa: E402
+from measure import MeasureError, parse_figures, read_wrdata, s11_max_db  # noqa: E402
 from measure.checks import parse_number  # noqa: E402
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "downmixer.limits.toml"
@@ -143,10 +143,8 @@ def trim_sequence(folder):
 
     codes = []
     for cycle in range(cycles):
-        middle = (cycle + 0.5) * tester.CLOCK_PERIOD
-        levels = [float(np.interp(middle, t, data[pin])) for pin in pins]
         try:
-            codes.append(decode_code(levels, high))
+            codes.append(tester.code_at(data, (cycle + 0.5) * tester.CLOCK_PERIOD, high))
         except MeasureError:
             codes.append(None)
     return t, data["v(ifp)"] - data["v(ifn)"], data["v(done)"], codes
