@@ -17,12 +17,27 @@ ifreeze_p2 0 xdut.lp2 dc 5m
 ifreeze_n1 xdut.ln1 0 dc 5m
 ifreeze_n2 xdut.ln2 0 dc 5m
 
+* differential test current into the core loads, for their transimpedance to the IF load
+iinject_p 0 xdut.ifpc dc 0 ac 0
+iinject_n xdut.ifnc 0 dc 0 ac 0
+
 .control
 set num_threads=1
-noise v(ifp,ifn) vrf lin 3 6.4G 6.6G
-setplot noise1
+set filetype=ascii
+
+* each device's share at 6.5 GHz, and at the IF for the IF chain's own noise
+noise v(ifp,ifn) vrf lin 1 6.5G 6.5G 1
+write noise_rf.raw all
+noise v(ifp,ifn) vrf lin 1 0.5G 0.5G 1
+write noise_if.raw all
+
+alter @vrf[acmag] = 0
+alter @iinject_p[acmag] = 1m
+alter @iinject_n[acmag] = 1m
+ac lin 13 0.5G 6.5G
+let transimpedance = mag(v(ifp)-v(ifn))/1m
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt inoise_spectrum
+wrdata transimpedance.txt transimpedance
 .endc
 .end

@@ -19,8 +19,10 @@ ac dec 100 0.1G 50G
 let buffer_gain = db((v(ifp)-v(ifn))/(v(xdut.ifpc)-v(xdut.ifnc)))
 meas ac gain_0p5_db find buffer_gain at=0.5G
 meas ac gain_max_db max buffer_gain from=0.1G to=50G
+meas ac gain_above_1g_db max buffer_gain from=1G to=50G
 let peaking = gain_max_db - gain_0p5_db
-print peaking
+let rise = gain_above_1g_db - gain_0p5_db
 echo "peaking_db = $&peaking"
+echo "rise_above_1g_db = $&rise"
 .endc
 .end

@@ -194,18 +194,19 @@ foreach x {-9.6 8.0} {
 }
 
 # RLP and RLN each as two halves in the order P N N P, centred on the IF axis
+set load_width 4.0
 paint_box m6 -46.0 75.0 46.0 79.0
 foreach {x0 line} {-13.0 66.0 -6.0 63.0 1.0 63.0 8.0 66.0} {
     place rload $x0 70.0
-    set centre [expr {$x0 + 2.5}]
-    paint_box m2 $x0 69.47 [expr {$x0 + 5.0}] 69.97
-    via via1 $x0 69.52 [expr {$x0 + 5.0}] 69.92
+    set centre [expr {$x0 + $load_width / 2}]
+    paint_box m2 $x0 69.47 [expr {$x0 + $load_width}] 69.97
+    via via1 $x0 69.52 [expr {$x0 + $load_width}] 69.92
     paint_box m3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] 69.97
     via via2 [expr {$centre - 1.0}] 69.47 [expr {$centre + 1.0}] 69.97
     via via3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] [expr {$line + 2.0}]
 
-    paint_box m2 $x0 72.43 [expr {$x0 + 5.0}] 72.93
-    via via1 $x0 72.48 [expr {$x0 + 5.0}] 72.88
+    paint_box m2 $x0 72.43 [expr {$x0 + $load_width}] 72.93
+    via via1 $x0 72.48 [expr {$x0 + $load_width}] 72.88
     paint_box m3 [expr {$centre - 1.0}] 72.43 [expr {$centre + 1.0}] 77.5
     via via2 [expr {$centre - 1.0}] 72.43 [expr {$centre + 1.0}] 72.93
     stack 3 5 [expr {$centre - 1.0}] 75.5 [expr {$centre + 1.0}] 77.5

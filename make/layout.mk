@@ -11,7 +11,7 @@ DEVICE_npn4 := npn13G2 Nx=4
 DEVICE_npn1 := npn13G2 Nx=1
 DEVICE_rdegen := rppd w=25u l=0.5u b=0
 DEVICE_rref := rppd w=1u l=1.565u b=0
-DEVICE_rload := rppd w=5u l=2.4u b=0
+DEVICE_rload := rppd w=4u l=2.4u b=0
 DEVICE_cload := cmim w=25.8u l=25.8u
 DEVICE_cdec := cmim w=41u l=41u
 DEVICE_ptap := ptap1 w=1u l=1u

@@ -2,10 +2,13 @@
 
 from .checks import MeasureError
 from .figures import decode_code, parse_figures, print_figure, worst
+from .rawfile import read_ascii_raw
 from .rf import (
+    device_noise_powers,
     differential_component_dbm,
     differential_tone_power_dbm,
     dsb_noise_figure_db,
+    if_referred_noise_factor,
     noise_figure_db,
     s11_max_db,
     tone_power_dbm,
@@ -16,13 +19,16 @@ from .wrdata import read_wrdata
 __all__ = [
     "MeasureError",
     "decode_code",
+    "device_noise_powers",
     "differential_component_dbm",
     "differential_tone_power_dbm",
     "dsb_noise_figure_db",
+    "if_referred_noise_factor",
     "noise_figure_db",
     "parse_figures",
     "period_power",
     "print_figure",
+    "read_ascii_raw",
     "read_wrdata",
     "resample",
     "s11_max_db",

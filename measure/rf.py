@@ -95,3 +95,57 @@ def dsb_noise_figure_db(frozen_db):
     if frozen_db < 0.0:
         raise MeasureError(f"frozen noise figure {frozen_db} dB is below 0 dB")
     return frozen_db + 10.0 * math.log10(math.pi**2 / 8.0)
+
+
+def device_noise_powers(names, densities, total_name="onoise_spectrum", tolerance=0.01):
+    """Output noise power density of each device from ngspice's noise contributions.
+
+    ngspice lists a device's total as onoise_DEVICE and its generators as onoise_DEVICE_GENERATOR,
+    so a name that extends another listed name by an underscore is a generator and is left out.
+    The device totals must add up to the total output noise within the relative tolerance.
+    """
+    names = list(names)
+    densities = finite_array(densities, "densities")
+    if len(names) != densities.size:
+        raise MeasureError(f"{len(names)} names for {densities.size} densities")
+    if total_name not in names:
+        raise MeasureError(f"the noise record holds no {total_name}")
+    listed = set(names)
+    powers = {}
+    for name, density in zip(names, densities):
+        if not name.startswith("onoise_") or name == total_name:
+            continue
+        parts = name.split("_")
+        if any("_".join(parts[:end]) in listed for end in range(2, len(parts))):
+            continue
+        powers[name[len("onoise_"):]] = powers.get(name[len("onoise_"):], 0.0) + float(density) ** 2
+    total = float(densities[names.index(total_name)]) ** 2
+    if not powers or total <= 0.0:
+        raise MeasureError("the noise record holds no device contributions")
+    if abs(sum(powers.values()) / total - 1.0) > tolerance:
+        raise MeasureError(f"device contributions add up to {sum(powers.values()) / total:.4f} of the total")
+    return powers, total
+
+
+def if_referred_noise_factor(frozen_factor, total_rf, chain_rf, chain_if, transimpedance_rf, transimpedance_if):
+    """Frozen-quad noise factor with the IF chain's own noise taken at the IF.
+
+    With the quad frozen, the RF tone and every source ahead of the core loads reach the IF
+    output at the RF frequency, where the load capacitance and any IF low-pass cut them, while
+    the IF chain adds its noise after that cut. In the mixer the wanted tone reaches the loads at
+    the IF. So the chain's noise at the RF frequency (chain_rf) is replaced by its noise at the IF
+    (chain_if) scaled by the squared ratio of the load-to-output transimpedance at the RF and at
+    the IF. All noise powers are output densities of the frozen runs.
+    """
+    frozen_factor = positive_number(frozen_factor, "frozen_factor")
+    total_rf = positive_number(total_rf, "total_rf")
+    chain_rf = finite_number(chain_rf, "chain_rf")
+    chain_if = finite_number(chain_if, "chain_if")
+    if chain_rf < 0.0 or chain_if < 0.0 or chain_rf > total_rf:
+        raise MeasureError(f"IF chain noise {chain_rf:g} and {chain_if:g} do not fit the total {total_rf:g}")
+    ratio = positive_number(transimpedance_rf, "transimpedance_rf") / positive_number(transimpedance_if,
+                                                                                       "transimpedance_if")
+    factor = frozen_factor * (1.0 - (chain_rf - chain_if * ratio**2) / total_rf)
+    if factor < 1.0:
+        raise MeasureError(f"noise factor {factor:.4f} is below 1")
+    return factor

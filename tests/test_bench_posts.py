@@ -63,20 +63,117 @@ def test_s11_worst_point_at_either_end(tmp_path, peak_at):
     assert parse_figures(result.stdout, ["s11_max_db"])["s11_max_db"] == pytest.approx(-8.0, abs=1e-4)
 
 
-def test_noise_of_a_6_db_frozen_figure(tmp_path):
-    density = math.sqrt(4 * BOLTZMANN * 300.15 * 50 * 10 ** 0.6)
-    write_record(tmp_path / "noise.txt", ("frequency", np.array([6.4e9, 6.5e9, 6.6e9])),
-                 [("inoise_spectrum", np.array([2 * density, density, 3 * density]))])
+def write_raw(path, frequency, columns, plot="Noise Spectral Density Curves"):
+    """An ngspice ASCII rawfile of one point."""
+    lines = ["Title: test record", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(columns) + 1}",
+             "No. Points: 1", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(columns, start=1)]
+    lines += ["Values:", f" 0\t{frequency:.15e}"] + [f"\t{value:.15e}" for _, value in columns]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_columns(frozen_db, total, chain):
+    """Contributions of a source, one RF-side resistor and one IF-chain follower, with generators."""
+    density = math.sqrt(4 * BOLTZMANN * 300.15 * 50 * 10 ** (frozen_db / 10))
+    source = total / 10 ** (frozen_db / 10)
+    line = total - chain - source
+    return [("inoise_spectrum", density), ("onoise_spectrum", math.sqrt(total)),
+            ("onoise_rrf", math.sqrt(source)), ("onoise_rrf_thermal", math.sqrt(source)),
+            ("onoise_n.xdut.xrf.xr1.nr1", math.sqrt(line)), ("onoise_n.xdut.xrf.xr1.nr1_body", math.sqrt(line / 2)),
+            ("onoise_n.xdut.xrf.xr1.nr1_body", math.sqrt(line / 2)),
+            ("onoise_q.xdut.xbuf.xqp.qnpn13g2", math.sqrt(chain)),
+            ("onoise_q.xdut.xbuf.xqp.qnpn13g2_ic", math.sqrt(chain))]
+
+
+def write_noise_records(folder, rf_chain=2e-18, if_chain=1e-17, transimpedance=(100.0, 10.0)):
+    write_raw(folder / "noise_rf.raw", 6.5e9, noise_columns(6.0, 4e-18, rf_chain))
+    write_raw(folder / "noise_if.raw", 0.5e9, noise_columns(6.0, 4e-17, if_chain))
+    frequency = np.linspace(0.5e9, 6.5e9, 13)
+    values = np.interp(frequency, [0.5e9, 6.5e9], transimpedance)
+    write_record(folder / "transimpedance.txt", ("frequency", frequency), [("transimpedance", values)])
+
+
+def test_noise_takes_the_if_chain_at_the_if(tmp_path):
+    # Frozen factor 10^0.6, half of the 6.5 GHz output noise from the follower, whose noise at the IF
+    # counts with (10/100)^2: 3.981 * (1 - (2e-18 - 1e-17 * 0.01) / 4e-18) = 2.090, or 3.201 dB.
+    write_noise_records(tmp_path)
     result = run_post("benches.noise_post", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = parse_figures(result.stdout, ["nf_frozen_6p5_db", "nf_dsb_6p5_db"])
-    assert figures["nf_frozen_6p5_db"] == pytest.approx(6.0, abs=0.001)
-    assert figures["nf_dsb_6p5_db"] == pytest.approx(6.912, abs=0.001)
+    figures = parse_figures(result.stdout, ["nf_frozen_6p5_db", "nf_dsb_6p5_db", "nf_frozen_uncorrected_6p5_db",
+                                            "if_chain_share_6p5"])
+    assert figures["nf_frozen_uncorrected_6p5_db"] == pytest.approx(6.0, abs=0.001)
+    assert figures["nf_frozen_6p5_db"] == pytest.approx(3.201, abs=0.002)
+    assert figures["nf_dsb_6p5_db"] == pytest.approx(3.201 + 0.912, abs=0.002)
+    assert figures["if_chain_share_6p5"] == pytest.approx(0.5, abs=1e-4)
 
 
-def test_noise_refuses_a_record_without_6p5_ghz(tmp_path):
-    write_record(tmp_path / "noise.txt", ("frequency", np.array([6.4e9, 6.6e9])),
-                 [("inoise_spectrum", np.array([1e-9, 1e-9]))])
+def test_noise_without_an_if_chain_share_keeps_the_frozen_figure(tmp_path):
+    write_noise_records(tmp_path, rf_chain=1e-30, if_chain=1e-30)
+    result = run_post("benches.noise_post", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert parse_figures(result.stdout, ["nf_frozen_6p5_db"])["nf_frozen_6p5_db"] == pytest.approx(6.0, abs=0.001)
+
+
+@pytest.mark.parametrize("damage", ["missing_if", "wrong_frequency", "garbled", "totals", "no_transimpedance_point"])
+def test_noise_refuses_a_broken_record(tmp_path, damage):
+    write_noise_records(tmp_path)
+    if damage == "missing_if":
+        (tmp_path / "noise_if.raw").unlink()
+    elif damage == "wrong_frequency":
+        write_raw(tmp_path / "noise_rf.raw", 6.4e9, noise_columns(6.0, 4e-18, 2e-18))
+    elif damage == "garbled":
+        text = (tmp_path / "noise_rf.raw").read_text().splitlines()
+        text[-1] = "\tbad"
+        (tmp_path / "noise_rf.raw").write_text("\n".join(text) + "\n")
+    elif damage == "totals":
+        columns = noise_columns(6.0, 4e-18, 2e-18)
+        columns[1] = ("onoise_spectrum", math.sqrt(8e-18))
+        write_raw(tmp_path / "noise_rf.raw", 6.5e9, columns)
+    else:
+        frequency = np.array([0.5e9, 1.0e9])
+        write_record(tmp_path / "transimpedance.txt", ("frequency", frequency), [("transimpedance", frequency * 0 + 5)])
     result = run_post("benches.noise_post", tmp_path)
     assert result.returncode != 0
     assert "nf_dsb_6p5_db" not in result.stdout
+
+
+def write_if_record(folder, lo_peak, if_peak):
+    time = np.linspace(0, 8e-9, 4001)
+    lo = lo_peak / 2 * np.cos(2 * np.pi * 6e9 * time + 0.4)
+    intermediate = if_peak / 2 * np.cos(2 * np.pi * 0.5e9 * time - 1.1)
+    write_record(folder / "lo_leak.txt", ("time", time),
+                 [("v(ifp)", 1.3 + lo + intermediate), ("v(ifn)", 1.3 - lo - intermediate)])
+
+
+def test_lo_leak_of_known_tones(tmp_path):
+    # 1 mV and 10 mV differential peaks into 100 ohm are -53.01 and -33.01 dBm
+    write_if_record(tmp_path, 1e-3, 10e-3)
+    result = run_post("benches.lo_leak_post", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["lo_if_dbm", "if_dbm"])
+    assert figures["lo_if_dbm"] == pytest.approx(-53.01, abs=0.01)
+    assert figures["if_dbm"] == pytest.approx(-33.01, abs=0.01)
+
+
+def test_lo_leak_doubles_with_its_tone(tmp_path):
+    write_if_record(tmp_path, 2e-3, 10e-3)
+    result = run_post("benches.lo_leak_post", tmp_path)
+    assert parse_figures(result.stdout, ["lo_if_dbm"])["lo_if_dbm"] == pytest.approx(-53.01 + 6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_lo_leak_refuses_a_broken_record(tmp_path, damage):
+    write_if_record(tmp_path, 1e-3, 10e-3)
+    path = tmp_path / "lo_leak.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[1000] = lines[1000].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        time = np.linspace(0, 5e-9, 2501)
+        write_record(path, ("time", time), [("v(ifp)", np.cos(time)), ("v(ifn)", np.cos(time))])
+    result = run_post("benches.lo_leak_post", tmp_path)
+    assert result.returncode != 0
+    assert "lo_if_dbm" not in result.stdout

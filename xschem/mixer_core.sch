@@ -68,7 +68,7 @@ C {lab_pin.sym} 120 180 0 1 {name=l12 lab=outp}
 C {lab_pin.sym} 120 220 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 0 340 0 1 {name=l14 lab=gnd}
 C {sg13g2_pr/rppd.sym} 400 -260 0 0 {name=RLP
-w=10e-6
+w=8e-6
 l=2.40e-6
 model=rppd
 body=gnd
@@ -78,7 +78,7 @@ m=1}
 C {lab_pin.sym} 400 -310 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 -210 0 1 {name=l16 lab=outp}
 C {sg13g2_pr/rppd.sym} 560 -260 0 0 {name=RLN
-w=10e-6
+w=8e-6
 l=2.40e-6
 model=rppd
 body=gnd
@@ -136,8 +136,9 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l66 lab=vbias}
 C {lab_pin.sym} 1000 170 0 1 {name=l67 lab=gnd}
-T {RLP RLN 69 ohm shared loads
-set so 8.0 dB falls near mid code} 360 -400 0 0 0.2 0.2 {}
+T {RLP RLN 86 ohm shared loads, raised from 69 ohm
+to win back the IF low-pass loss in the buffer,
+drawn as two 4 um halves each} 360 -400 0 0 0.2 0.2 {}
 T {QREF1 to QREF4 Nx=1 diodes, 62 uA each
 four repeated units average the 10 percent
 area mismatch of the kit model} 360 320 0 0 0.2 0.2 {}
