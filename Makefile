@@ -4,11 +4,18 @@ export PDK_ROOT ?= /opt/pdk
 # The kit's xschem and ngspice set-up read PDK, which a shell may point at another kit.
 export PDK := ihp-sg13g2
 
-PYTHON ?= python3
+# The Python packages of requirements.txt go into a virtual environment under build/. Its bin
+# comes first on PATH in every recipe, so that the python3 of signoff's command benches, in the
+# project and in each planted-fault copy, is the environment's too.
+VENV := build/venv
+BASE_PYTHON := $(shell command -v python3)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff typical plots clean
+.PHONY: all venv test signoff typical plots clean distclean
 
 all: netlists cosim layout
 
@@ -17,22 +24,36 @@ include make/cosim.mk
 include make/crossings.mk
 include make/layout.mk
 
-test: all
+# A change of requirements.txt builds the environment afresh.
+$(VENV)/installed: requirements.txt
+	$(if $(BASE_PYTHON),,$(error python3 is not on PATH))
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+venv: $(VENV)/installed
+
+test: all venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all venv
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
 	  cat build/signoff-$$(basename $$config .toml).log; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-typical: all
+typical: all venv
 	signoff sim signoff/downmixer.toml system --corner tt
 
 # Datasheet curves, redrawn from the result folders of the last make signoff
-plots:
+plots: venv
 	$(PYTHON) -m doc.plots --results build/signoff/downmixer --out doc
 
+# Everything built but the Python environment, which distclean removes too
 clean:
+	[ ! -d build ] || find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +
+
+distclean:
 	rm -rf build

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from measure import MeasureError, parse_figures
 
+from benches.spice import children_cpu
+
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
 
 # A hang guard only. Every bench ends by $finish at a fixed simulated time.
@@ -25,6 +27,7 @@ def run_icarus(folder, top, sources, plusargs, names):
 
     binary = folder / f"{top}.vvp"
     compile_log = folder / f"{top}.compile.log"
+    before = children_cpu()
     with open(compile_log, "w") as log:
         result = subprocess.run(["iverilog", *IVERILOG_FLAGS, "-s", top, "-o", str(binary), *map(str, sources)],
                                 cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -38,6 +41,7 @@ def run_icarus(folder, top, sources, plusargs, names):
                                     stderr=subprocess.STDOUT, timeout=HANG_SECONDS)
     except subprocess.TimeoutExpired as error:
         raise MeasureError(f"{top} hung for {HANG_SECONDS} s") from error
+    print(f"icarus {top}: CPU time {children_cpu() - before:.1f} s", flush=True)
     text = run_log.read_text(errors="replace")
     if result.returncode != 0 or "FATAL" in text.upper() or "$finish called" not in text:
         lines = [line for line in text.splitlines() if line.strip()]

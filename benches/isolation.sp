@@ -18,5 +18,7 @@ tran 4p 12n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata isolation.txt v(rf)
+* Run time, read by the CPU summary of CI
+rusage totalcputime
 .endc
 .end

@@ -18,5 +18,7 @@ tran 4p 8n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata lo_leak.txt v(ifp) v(ifn)
+* Run time, read by the CPU summary of CI
+rusage totalcputime
 .endc
 .end

@@ -39,5 +39,7 @@ let transimpedance = mag(v(ifp)-v(ifn))/1m
 set wr_singlescale
 set wr_vecnames
 wrdata transimpedance.txt transimpedance
+* Run time, read by the CPU summary of CI
+rusage totalcputime
 .endc
 .end

@@ -23,5 +23,7 @@ sp lin 151 3.1G 10.6G
 set wr_singlescale
 set wr_vecnames
 wrdata s11.txt s_1_1
+* Run time, read by the CPU summary of CI
+rusage totalcputime
 .endc
 .end

@@ -24,6 +24,12 @@ def _require(name):
     return value
 
 
+def children_cpu():
+    """User and system CPU seconds of the processes that this one has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 class Bench:
     """The corner that signoff gives a command bench, and its run folders."""
 
@@ -36,6 +42,8 @@ class Bench:
         self.vdd = float(_require("SIGNOFF_VDD"))
         self.temp = float(_require("SIGNOFF_TEMP"))
         self.vddd = float(_require("SIGNOFF_VDDD"))
+        # Seed of a mismatch sample, None at a process corner
+        self.seed = os.environ.get("SIGNOFF_SEED") or None
         for path in (self.header, self.netlist, self.root / TOP_NETLIST):
             if not path.is_file():
                 raise MeasureError(f"{path} is missing")
@@ -89,10 +97,10 @@ class Bench:
         ])
         (folder / "deck.sp").write_text(deck)
 
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        before = children_cpu()
         with open(folder / "deck.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        cpu = children_cpu() - before
 
         text = (folder / "deck.log").read_text(errors="replace")
         fatal = [line for line in text.splitlines() if _FATAL.match(line)]

@@ -24,5 +24,7 @@ let peaking = gain_max_db - gain_0p5_db
 let rise = gain_above_1g_db - gain_0p5_db
 echo "peaking_db = $&peaking"
 echo "rise_above_1g_db = $&rise"
+* Run time, read by the CPU summary of CI
+rusage totalcputime
 .endc
 .end

@@ -1,11 +1,14 @@
 """The production tester around the downmixer, and the checks on its trim runs."""
 
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from measure import MeasureError, decode_code, differential_component_dbm, resample
+
+from benches.spice import children_cpu
 
 FIXTURE = Path("benches/macro.spice")
 RF_DBM = -40.0
@@ -21,6 +24,12 @@ START_SAMPLE = 40e-9
 STEP = 40e-9
 STEPS = 5
 DETECT_WINDOW = 10e-9
+# Detector energy on its 1 pF at the target power over one window
+DETECT_ENERGY = 10 ** (TARGET_DBM / 10) * 1e-3 * DETECT_WINDOW / 1e-12
+# The tester's flop takes the comparator this long after a window ends. The clock crosses its
+# threshold 50 ps into its 100 ps fall, and the clock bridge and inverter (10 ps each) lag the
+# comparator's bridge (10 ps) by 10 ps.
+FLOP_SAMPLE_DELAY = 60e-12
 DONE_BY = START_SAMPLE + STEPS * STEP + 5e-9
 TRIM_END = 250e-9
 SOURCE_OHMS = 200
@@ -39,6 +48,15 @@ BAND = [
 ]
 PINS = ["t4", "t3", "t2", "t1", "t0"]
 VECTORS = [f"v({pin})" for pin in PINS] + ["v(done)", "v(ifp)", "v(ifn)", "i(vdd)"]
+
+# Trim logic alone in Icarus, its strobes answered from fixed-code runs
+LOGIC_SOURCES = ("benches/logic/trim_steps.sv", "rtl/trim_sar.sv")
+LOGIC_FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
+LOGIC_GRID = 100e-12
+# Two rising edges past the transistor trim's end, so that the hold check sees the logic clocked
+LOGIC_END = TRIM_END + 2 * CLOCK_PERIOD
+# A strobe run goes on a little past the flop's sample
+STROBE_RUN_MARGIN = 100e-12
 
 
 def code_sample(k):
@@ -98,29 +116,12 @@ def _pwl(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def sar():
-    """Tester and trim logic in d_cosim. The logic's outputs drive T[4:0] through bridges."""
-    strobe_edges = []
-    reset_edges = []
-    for k in range(STEPS):
-        strobe_edges += [code_sample(k) + 30e-9, code_sample(k) + 50e-9]
-        start, _ = detect_window(k)
-        reset_edges += [start - 300e-12, start - 100e-12]
-    resistors = "\n".join(f"r{pin} {pin}_bridge {pin} {SOURCE_OHMS}" for pin in PINS)
-    energy = 10 ** (TARGET_DBM / 10) * 1e-3 * DETECT_WINDOW / 1e-12
+def _detector(reset_edges):
+    """The tester's IF power detector, its energy reset before each window."""
     omega = 2 * math.pi * IF_HZ
     inductance = 3 * 100 / omega
     capacitance = 1 / (omega**2 * inductance)
-    return f"""
-vclock clock_level 0 pulse(0 1 0 100p 100p {CLOCK_PERIOD / 2 * 1e9 - 0.1:.4f}n {CLOCK_PERIOD * 1e9:.4f}n)
-vreset reset_level 0 {_pwl([15e-9])}
-vstart start_level 0 {_pwl([START_SAMPLE - 10e-9, START_SAMPLE + 10e-9])}
-vstrobe strobe_level 0 {_pwl(strobe_edges)}
-atester_in [clock_level reset_level start_level strobe_level] [clk rst_n start strobe] tester_adc
-.model tester_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
-
-* band-pass, square law over whole IF periods, and comparator
-bif_difference if_difference 0 v=v(ifp)-v(ifn)
+    return f"""bif_difference if_difference 0 v=v(ifp)-v(ifn)
 lband1 if_difference band1 {inductance:.6g}
 cband1 band1 band1_out {capacitance:.6g}
 rband1 band1_out 0 100
@@ -133,7 +134,28 @@ cenergy energy 0 1p
 vdetect_reset detect_reset 0 {_pwl(reset_edges)}
 sdetect_reset energy 0 detect_reset 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-bcompare above_level 0 v=v(energy) > {energy:.6g} ? 1 : 0
+"""
+
+
+def sar():
+    """Tester and trim logic in d_cosim. The logic's outputs drive T[4:0] through bridges."""
+    strobe_edges = []
+    reset_edges = []
+    for k in range(STEPS):
+        strobe_edges += [code_sample(k) + 30e-9, code_sample(k) + 50e-9]
+        start, _ = detect_window(k)
+        reset_edges += [start - 300e-12, start - 100e-12]
+    resistors = "\n".join(f"r{pin} {pin}_bridge {pin} {SOURCE_OHMS}" for pin in PINS)
+    return f"""
+vclock clock_level 0 pulse(0 1 0 100p 100p {CLOCK_PERIOD / 2 * 1e9 - 0.1:.4f}n {CLOCK_PERIOD * 1e9:.4f}n)
+vreset reset_level 0 {_pwl([15e-9])}
+vstart start_level 0 {_pwl([START_SAMPLE - 10e-9, START_SAMPLE + 10e-9])}
+vstrobe strobe_level 0 {_pwl(strobe_edges)}
+atester_in [clock_level reset_level start_level strobe_level] [clk rst_n start strobe] tester_adc
+.model tester_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
+
+* band-pass, square law over whole IF periods, and comparator
+{_detector(reset_edges)}bcompare above_level 0 v=v(energy) > {DETECT_ENERGY:.6g} ? 1 : 0
 atester_compare [above_level] [above_now] tester_adc
 aclock_inverter clk clk_n tester_inverter
 aabove above_now clk_n null null above null tester_flop
@@ -149,6 +171,13 @@ abridge [trim4 trim3 trim2 trim1 trim0 trim_done] [t4_bridge t3_bridge t2_bridge
 rdone done_bridge done {SOURCE_OHMS}
 cdone done 0 10f
 """
+
+
+def strobe_detector():
+    """The tester's detector alone, reset for one window that follows time 0 by as long as the
+    trim's windows follow their code steps."""
+    start = detect_window(0)[0] - code_sample(0)
+    return "\n* band-pass and square law over whole IF periods\n" + _detector([start - 300e-12, start - 100e-12])
 
 
 def code_at(data, time, vddd):
@@ -195,11 +224,130 @@ def gain_db(data, frf, flo, window, rf_dbm=RF_DBM):
                                       points=points) - rf_dbm
 
 
+def logic_line(line):
+    """One line of the Icarus bench: ("step", step, code), ("level", time, code, done), ("end", time)
+    or ("finish",) for Icarus's own last line.
+
+    An unknown level, a garbled line or any other line fails.
+    """
+    words = line.split()
+    if len(words) == 4 and words[0] == "step" and words[2] == "code" and words[1].isdigit() \
+            and words[3].isdigit():
+        return "step", int(words[1]), int(words[3])
+    if len(words) == 4 and words[0] == "level" and words[1].isdigit() and len(words[2]) == 5 \
+            and len(words[3]) == 1 and not set(words[2] + words[3]) - {"0", "1"}:
+        return "level", int(words[1]) * 1e-12, int(words[2], 2), int(words[3])
+    if len(words) == 2 and words[0] == "end" and words[1].isdigit():
+        return "end", int(words[1]) * 1e-12
+    if len(words) == 6 and words[1:4] == ["$finish", "called", "at"]:
+        return ("finish",)
+    raise MeasureError(f"trim logic printed an unexpected or unknown line: {line.strip()!r}")
+
+
+def logic_code(text):
+    """Code latched in the Icarus bench's output, read as from the T pins and done of a transistor
+    record, 1 V high.
+
+    The output must hold five steps in order, levels from time 0 and its end at LOGIC_END. done must
+    rise after the fifth strobe and stay high, and the code must hold from DONE_BY to LOGIC_END.
+    """
+    items = [logic_line(line) for line in text.splitlines() if line.strip()]
+    steps = [item[1] for item in items if item[0] == "step"]
+    levels = [item[1:] for item in items if item[0] == "level"]
+    ends = [item[1] for item in items if item[0] == "end"]
+    if steps != list(range(STEPS)):
+        raise MeasureError(f"trim logic asked for steps {steps}, not 0 to {STEPS - 1}")
+    if len(ends) != 1 or not math.isclose(ends[0], LOGIC_END, abs_tol=1e-15):
+        raise MeasureError(f"trim logic did not end once at {LOGIC_END * 1e9:g} ns")
+    if items[-1] != ("finish",) or items.count(("finish",)) != 1:
+        raise MeasureError("trim logic did not finish once, after its end")
+    if not levels or levels[0][0] != 0.0:
+        raise MeasureError("trim logic printed no level at time 0")
+
+    time = np.arange(0.0, LOGIC_END + LOGIC_GRID / 2, LOGIC_GRID)
+    codes = np.zeros(time.size, dtype=int)
+    done = np.zeros(time.size)
+    for start, code, level in levels:
+        later = time >= start - LOGIC_GRID / 100
+        codes[later] = code
+        done[later] = level
+    data = {"time": time, "v(done)": done}
+    for bit, pin in zip(range(4, -1, -1), PINS):
+        data[f"v({pin})"] = ((codes >> bit) & 1).astype(float)
+    return latched_code(data, 1.0, (DONE_BY, LOGIC_END))
+
+
+def stepped_trim(folder, above_target, root=Path(".")):
+    """Code that trim_sar latches in Icarus when above_target(step, code) answers each of its steps."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [(Path(root) / source).resolve() for source in LOGIC_SOURCES]
+    for source in sources:
+        if not source.is_file():
+            raise MeasureError(f"{source} is missing")
+
+    binary = folder / "trim_steps.vvp"
+    start = children_cpu()
+    built = subprocess.run(["iverilog", *LOGIC_FLAGS, "-s", "trim_steps", "-o", str(binary), *map(str, sources)],
+                           cwd=folder, capture_output=True, text=True)
+    cpu = children_cpu() - start
+    if built.returncode != 0:
+        raise MeasureError(f"trim logic did not compile: {(built.stdout + built.stderr).strip()[:300]}")
+
+    # A line that cannot be read stops the run at once: the logic would otherwise wait for an answer.
+    lines = []
+    with subprocess.Popen(["vvp", "-n", str(binary)], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as logic:
+        try:
+            for line in logic.stdout:
+                lines.append(line)
+                item = logic_line(line) if line.strip() else ()
+                if item[:1] == ("step",):
+                    above = above_target(item[1], item[2])
+                    if not isinstance(above, bool):
+                        raise MeasureError(f"the answer at step {item[1]} is {above!r}, not True or False")
+                    logic.stdin.write(f"{int(above)}\n")
+                    logic.stdin.flush()
+        finally:
+            (folder / "trim_steps.log").write_text("".join(lines))
+            logic.stdin.close()
+
+        # The fixed-code runs were reaped and counted already, so the wait counts the logic alone.
+        start = children_cpu()
+        status = logic.wait()
+        cpu += children_cpu() - start
+    print(f"trim logic in Icarus: CPU time {cpu:.1f} s", flush=True)
+    if status != 0:
+        raise MeasureError(f"trim logic exited with status {status}")
+    return logic_code("".join(lines))
+
+
+def strobe_answer(bench, name, code):
+    """The tester's answer for one code at the trim conditions, from one run with the code held from time 0.
+
+    The run holds the tester's detector. Its comparator and flop are read from the energy at the
+    instant that the flop would take it, since their events would double the run's time points.
+    """
+    window = (detect_window(0)[0] - code_sample(0), detect_window(0)[1] - code_sample(0))
+    sample = window[1] + FLOP_SAMPLE_DELAY
+    data = bench.run(name, macro(6.5e9, 6.0e9) + fixed_code(code) + strobe_detector(),
+                     transient(sample + STROBE_RUN_MARGIN), ["v(energy)"], temp=TRIM_TEMP, vdd=TRIM_VDD)
+    energy = float(np.interp(sample, data["time"], data["v(energy)"]))
+    if energy <= 0.0:
+        raise MeasureError(f"run {name}: the detector holds no energy at the flop's sample")
+    margin = 10 * math.log10(energy / DETECT_ENERGY)
+    print(f"{name}: detector {margin:+.3f} dB from the target at the flop's sample", flush=True)
+    return energy > DETECT_ENERGY
+
+
 def production_trim(bench):
-    """Code that the logic latches at the corner's process, 27 C and 2.5 V."""
-    data = bench.run("trim", macro(6.5e9, 6.0e9) + sar(), transient(TRIM_END), VECTORS, temp=TRIM_TEMP,
-                     vdd=TRIM_VDD, cosim=True)
-    return latched_code(data, bench.vddd)
+    """Code that the logic latches at the corner's process, 27 C and 2.5 V.
+
+    trim_sar runs in Icarus. Each strobe is answered by the tester's own detector in a run of the
+    macro at the code under test, read as long after the code is set as in the whole trim run.
+    """
+    return stepped_trim(bench.folder / "trim_logic",
+                        lambda step, code: strobe_answer(bench, f"trim_step{step}_code{code:02d}", code), bench.root)
 
 
 def gain_at(bench, name, code, frf, window_length, rf_dbm=RF_DBM, temp=None, vdd=None):

@@ -1,4 +1,4 @@
-"""Trim by the logic against an exhaustive sweep of the 32 codes, and the tail settling time."""
+"""Trim by the logic against an exhaustive sweep of the 32 codes, and the tail settling time at the process corners."""
 
 import numpy as np
 
@@ -30,16 +30,23 @@ def main():
         print(f"code {sweep:2d}: {gains[-1]:.3f} dB", flush=True)
     best = int(np.argmin(np.abs(np.array(gains) - TARGET_DB)))
 
-    step = tester.fixed_code(0, then=16, at=STEP_AT)
-    data = bench.run("settle", tester.macro(FRF, FLO) + step, tester.transient(SETTLE_STOP), ["v(ifp)", "v(ifn)"])
-    ends = np.arange(STEP_AT + 2e-9, SETTLE_STOP + 1e-12, 2e-9)
-    gains_after = [tester.gain_db(data, FRF, FLO, (end - 2e-9, end)) for end in ends]
-    settled = settle_time(ends, np.array(gains_after), STEP_AT, SETTLE_TOLERANCE_DB, 3)
+    # The tester's step length follows the process corners, so a mismatch sample skips the settling run.
+    settled = None
+    if bench.seed is None:
+        step = tester.fixed_code(0, then=16, at=STEP_AT)
+        data = bench.run("settle", tester.macro(FRF, FLO) + step, tester.transient(SETTLE_STOP),
+                         ["v(ifp)", "v(ifn)"])
+        ends = np.arange(STEP_AT + 2e-9, SETTLE_STOP + 1e-12, 2e-9)
+        gains_after = [tester.gain_db(data, FRF, FLO, (end - 2e-9, end)) for end in ends]
+        settled = settle_time(ends, np.array(gains_after), STEP_AT, SETTLE_TOLERANCE_DB, 3)
 
     print_figure("code_error_lsb", abs(code - best))
     print_figure("code", code)
     print_figure("best_code", best)
-    print_figure("settle_ns", settled * 1e9)
+    if settled is None:
+        print(f"no settling run in mismatch sample {bench.seed}", flush=True)
+    else:
+        print_figure("settle_ns", settled * 1e9)
 
 
 if __name__ == "__main__":

@@ -163,6 +163,9 @@ def main():
         reports[corner] = read(report)
         check_constraints(reports[corner])
 
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"flow and timing: CPU time {usage.ru_utime + usage.ru_stime:.1f} s", flush=True)
+
     final = read(logs / "6_report.json")
     figures = {
         "route_violations": route_violations(read(logs / "5_2_route.json")),

@@ -3,6 +3,6 @@
 CROSSINGS_BUILD ?= build/crossings
 
 .PHONY: crossings
-crossings: all
+crossings: all venv
 	@mkdir -p $(CROSSINGS_BUILD)
 	$(PYTHON) -m crossings.table --out $(CROSSINGS_BUILD) --doc doc/crossings.rst

@@ -28,6 +28,7 @@ def copy_project(folder, cosim_model, patch=None):
     """A copy of the bench scripts with the stand-in in place of the macro."""
     shutil.copytree(ROOT / "benches", folder / "benches", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "measure", folder / "measure", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
     (folder / "build" / "cosim").mkdir(parents=True)
     (folder / "build" / "netlist").mkdir(parents=True)
     shutil.copy(cosim_model, folder / "build" / "cosim" / "trim_cosim.vvp")
@@ -36,7 +37,7 @@ def copy_project(folder, cosim_model, patch=None):
         subprocess.run(["patch", "-p1", "-s", "-i", str(PLANTED / patch)], cwd=folder, check=True)
 
 
-def run_bench(folder, name):
+def run_bench(folder, name, **settings):
     (folder / "run").mkdir()
     (folder / "spice").mkdir()
     (folder / "spice" / ".spiceinit").write_text("set num_threads=1\n")
@@ -50,6 +51,7 @@ def run_bench(folder, name):
         "SIGNOFF_TEMP": "27",
         "SIGNOFF_VDDD": "1.2",
         "SPICE_USERINIT_DIR": str(folder / "spice"),
+        **settings,
     })
     return subprocess.run([sys.executable, "-m", f"benches.{name}"], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=600)
@@ -116,6 +118,28 @@ def test_trim_on_the_standin(tmp_path, cosim_model):
     assert figures["best_code"] == 13
     assert figures["code_error_lsb"] == 0
     assert 0 < figures["settle_ns"] <= 4
+
+
+def test_trim_in_a_mismatch_sample_leaves_the_settling_run_out(tmp_path, cosim_model):
+    copy_project(tmp_path, cosim_model)
+    result = run_bench(tmp_path, "trim", SIGNOFF_SEED="2")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["code_error_lsb", "code", "best_code"])
+    assert figures == {"code_error_lsb": 0, "code": 13, "best_code": 13}
+    assert "settle_ns" not in result.stdout
+    assert "no settling run in mismatch sample 2" in result.stdout
+    assert not (tmp_path / "run" / "settle").exists()
+
+
+def test_power_on_the_standin(tmp_path, cosim_model):
+    # The stand-in's 250 ohm and the 50 uA bias source draw 25.125 mW at 2.5 V, at any code.
+    copy_project(tmp_path, cosim_model)
+    result = run_bench(tmp_path, "power")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["supply_mw", "supply_code0_mw", "code"])
+    assert figures["code"] == 13
+    assert figures["supply_mw"] == pytest.approx(25.125, abs=0.005)
+    assert figures["supply_code0_mw"] == pytest.approx(25.125, abs=0.005)
 
 
 def record(done_at, codes, vddd=1.2):

@@ -9,7 +9,9 @@ module production_tester #(
     parameter real LO_HZ = 6.0e9,
     parameter real IF_HZ = 0.5e9,
     parameter real RF_DBM = -40.0,
-    parameter real TARGET_DBM = -32.0
+    parameter real TARGET_DBM = -32.0,
+    // Step of the RF samples and of the IF read
+    parameter real SAMPLE_PS = 1.0
 ) (
     output real  rf,
     output real  rf_hz,
@@ -22,7 +24,6 @@ module production_tester #(
 );
 
   localparam real PI = 3.141592653589793;
-  localparam real SAMPLE_PS = 1.0;
   localparam real CLOCK_PS = 20000.0;
   localparam real DETECT_PS = 10000.0;
   localparam real LOAD_OHMS = 100.0;

@@ -1,0 +1,1 @@
+cd . && stdbuf -oL ngspice -b run.sp
