@@ -86,6 +86,10 @@ class Bench:
             "btemperature temperature_used 0 v=temper",
             ".control",
             "set num_threads=1",
+            # ngspice drops the truncation tolerance to 1 once any event-driven device is present,
+            # which doubles the time points of a trim run. xtrtol keeps the default of 7 that the
+            # fixed-code runs use.
+            "set xtrtol=7",
             "save " + " ".join(vectors),
             control,
             "set wr_singlescale",
