@@ -5,6 +5,16 @@ from measure import print_figure
 from benches import tester
 from benches.spice import Bench, main_guard
 
+# Dense sweep on multiples of 0.5 GHz up to 12 GHz, where a 2 ns window holds whole RF, LO and IF
+# periods, with the row frequencies added. Those take the rows' own runs.
+SWEEP_WINDOW = 2e-9
+SWEEP = sorted({step * 0.5e9 for step in range(7, 25)} | {frequency for frequency, _, _ in tester.BAND})
+
+
+def frequency_label(frequency):
+    """Name of a frequency in figures, 3p1 for 3.1 GHz."""
+    return f"{frequency / 1e9:.1f}".replace(".", "p")
+
 
 def main():
     bench = Bench()
@@ -15,6 +25,11 @@ def main():
         gains[label] = tester.gain_at(bench, f"gain_{label}", code, frf, window_length)
     untrimmed = {mid: tester.gain_at(bench, f"untrimmed_code{mid}", mid, 6.5e9, 2e-9) for mid in (16, 0, 31)}
 
+    sweep = {frf: gains[label] for frf, label, _ in tester.BAND}
+    for frf in SWEEP:
+        if frf not in sweep:
+            sweep[frf] = tester.gain_at(bench, f"band_{frequency_label(frf)}", code, frf, SWEEP_WINDOW)
+
     print_figure("gain_6p5_db", gains["6p5"])
     for label in ("3p1", "4p5", "8p5", "10p6"):
         print_figure(f"dev_{label}_db", gains[label] - gains["6p5"])
@@ -22,6 +37,8 @@ def main():
     print_figure("untrimmed_6p5_db", untrimmed[16])
     print_figure("gain_code0_6p5_db", untrimmed[0])
     print_figure("gain_code31_6p5_db", untrimmed[31])
+    for frf in SWEEP:
+        print_figure(f"band_{frequency_label(frf)}_db", sweep[frf])
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from benches import system, tester  # noqa: E402
+from benches import system, tester, trimmed  # noqa: E402
 from measure import MeasureError, parse_figures, read_wrdata, s11_max_db  # noqa: E402
 from measure.checks import parse_number  # noqa: E402
 
@@ -21,6 +21,10 @@ CORNERS = ("tt", "slow", "fast")
 TRIM_CORNERS = ("slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 BAND_GHZ = {"3p1": 3.1, "4p5": 4.5, "6p5": 6.5, "8p5": 8.5, "10p6": 10.6}
+SWEEP_GHZ = [frequency / 1e9 for frequency in trimmed.SWEEP]
+RF_TOP_GHZ = 10.6
+# Figures print with four digits, so a row's gain and the sweep's differ by rounding alone.
+AGREEMENT_DB = 0.01
 TARGET_DB = tester.TARGET_DBM - tester.RF_DBM
 CODES = 32
 SIZE = (6, 4)
@@ -74,6 +78,17 @@ def band_gains(folder):
     centre = figures["gain_6p5_db"]
     gains = [centre + (0.0 if name == "6p5" else figures[f"dev_{name}_db"]) for name in BAND_GHZ]
     return np.array(gains), integer(figures["code"], f"code in {folder}")
+
+
+def sweep_gains(folder, band):
+    """Trimmed gain in dB at each frequency of the dense sweep, checked against the rows' gains."""
+    names = [f"band_{trimmed.frequency_label(frequency)}_db" for frequency in trimmed.SWEEP]
+    figures = parse_figures(read_text(folder / "command.log"), names)
+    for name, gain in zip(BAND_GHZ, band):
+        swept = figures[f"band_{name}_db"]
+        if abs(swept - gain) > AGREEMENT_DB:
+            raise MeasureError(f"{folder}: band_{name}_db = {swept:g} differs from the rows' {gain:.4g} dB")
+    return np.array([figures[name] for name in names])
 
 
 def trim_folder(spec, corner):
@@ -157,17 +172,23 @@ def finish(figure, axes, title, run, path, results):
     plt.close(figure)
 
 
-def draw_gain_band(bands, limits, run, path, results):
+def draw_gain_band(bands, dense, limits, run, path, results):
     figure, axes = plt.subplots(figsize=SIZE)
-    frequency = list(BAND_GHZ.values())
-    for limit in limits:
-        axes.axhline(limit, color="0.75", linewidth=0.8)
-    axes.text(frequency[0], limits[1], " gain limits at 6.5 GHz", va="bottom", fontsize=8, color="0.45")
+    rows = list(BAND_GHZ.values())
+    axes.axhspan(limits[0], limits[1], color="0.93", linewidth=0)
+    axes.text(rows[0], limits[1], " gain limits at 6.5 GHz", va="top", fontsize=8, color="0.45")
+    axes.axvspan(RF_TOP_GHZ, SWEEP_GHZ[-1], color="0.85", alpha=0.5, linewidth=0)
+    axes.text(SWEEP_GHZ[-1], limits[1], "above the band ", ha="right", va="top", fontsize=8, color="0.45")
+    for frequency in rows:
+        axes.axvline(frequency, color="0.7", linewidth=0.6, linestyle=":")
     for corner, (gains, code) in bands.items():
-        axes.plot(frequency, gains, "o-", color=COLOURS[corner], label=f"{corner}, code {code}")
+        axes.plot(SWEEP_GHZ, dense[corner], ".-", color=COLOURS[corner], label=f"{corner}, code {code}")
+        axes.plot(rows, gains, "o", color=COLOURS[corner], markersize=8, markerfacecolor="none")
+    axes.plot([], [], "o", color="0.3", markersize=8, markerfacecolor="none", label="row frequencies")
     axes.set_xlabel("RF frequency (GHz)")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.set_xticks(frequency)
+    axes.set_xlim(SWEEP_GHZ[0] - 0.2, SWEEP_GHZ[-1] + 0.2)
+    axes.set_xticks(rows + [SWEEP_GHZ[-1]])
     axes.legend(fontsize=8, loc="lower left")
     finish(figure, axes, "Trimmed conversion gain, LO 0.5 GHz below RF", run, path, results)
 
@@ -259,6 +280,7 @@ def main(arguments=None):
     try:
         gain_limits, s11_limit = spec_limits()
         bands = {corner: band_gains(spec / "trimmed" / corner) for corner in CORNERS}
+        dense = {corner: sweep_gains(spec / "trimmed" / corner, bands[corner][0]) for corner in CORNERS}
         trims = {corner: trim_folder(spec, corner) for corner in TRIM_CORNERS}
         sweeps = {corner: (*code_gains(folder), conditions) for corner, (folder, conditions) in trims.items()}
         curves = {corner: s11_db(spec / "s11" / corner) for corner in CORNERS}
@@ -276,7 +298,7 @@ def main(arguments=None):
         print(f"plots: {undecided} clock cycles of the trim hold an undecided level, drawn shaded", file=sys.stderr)
 
     options.out.mkdir(parents=True, exist_ok=True)
-    draw_gain_band(bands, gain_limits, runs["gain_band"], options.out / "gain_band.png", results)
+    draw_gain_band(bands, dense, gain_limits, runs["gain_band"], options.out / "gain_band.png", results)
     draw_gain_code(sweeps, runs["gain_code"], options.out / "gain_code.png", results)
     draw_s11(curves, s11_limit, runs["s11"], options.out / "s11.png", results)
     draw_trim_sequence(sequence, runs["trim_sequence"], options.out / "trim_sequence.png", results)

@@ -46,10 +46,41 @@ def test_isolation_of_a_1_mv_leak(tmp_path):
     assert parse_figures(result.stdout, ["lo_rf_db"])["lo_rf_db"] == pytest.approx(50.0, abs=0.01)
 
 
+@pytest.mark.parametrize("amplitude, dbm", [(10e-3, -30.0), (20e-3, -23.979)])
+def test_second_lo_harmonic_of_a_known_tone(tmp_path, amplitude, dbm):
+    time = np.linspace(0, 12e-9, 12001)
+    rf = (1e-3 * np.cos(2 * np.pi * 6e9 * time + 0.3) + amplitude * np.cos(2 * np.pi * 12e9 * time - 1.1)
+          + 30e-3 * np.cos(2 * np.pi * 18e9 * time))
+    write_record(tmp_path / "isolation.txt", ("time", time), [("v(rf)", rf)])
+    result = run_post("benches.isolation_post", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["lo_rf_db", "lo2_rf_dbm"])
+    assert figures["lo2_rf_dbm"] == pytest.approx(dbm, abs=0.01)
+    assert figures["lo_rf_db"] == pytest.approx(50.0, abs=0.01)
+
+
 def test_isolation_fails_without_its_record(tmp_path):
     result = run_post("benches.isolation_post", tmp_path)
     assert result.returncode != 0
     assert "lo_rf_db" not in result.stdout
+    assert "lo2_rf_dbm" not in result.stdout
+
+
+@pytest.mark.parametrize("fault", ["garbled value", "no v(rf)", "ends at 10 ns"])
+def test_isolation_fails_on_a_bad_record(tmp_path, fault):
+    stop = 10e-9 if fault == "ends at 10 ns" else 12e-9
+    time = np.linspace(0, stop, 6001)
+    name = "v(lo)" if fault == "no v(rf)" else "v(rf)"
+    write_record(tmp_path / "isolation.txt", ("time", time), [(name, 1e-3 * np.cos(2 * np.pi * 12e9 * time))])
+    if fault == "garbled value":
+        lines = (tmp_path / "isolation.txt").read_text().splitlines()
+        lines[3000] = lines[3000].replace("e", "x", 1)
+        (tmp_path / "isolation.txt").write_text("\n".join(lines) + "\n")
+    result = run_post("benches.isolation_post", tmp_path)
+    assert result.returncode != 0
+    assert "bench failed" in result.stdout
+    assert "lo_rf_db" not in result.stdout
+    assert "lo2_rf_dbm" not in result.stdout
 
 
 @pytest.mark.parametrize("peak_at", [0, -1])

@@ -11,7 +11,7 @@ import pytest
 
 from measure import MeasureError, parse_figures
 
-from benches import tester
+from benches import tester, trimmed
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "standin"
@@ -99,6 +99,17 @@ def test_trimmed_on_the_standin(tmp_path, cosim_model):
     assert figures["untrimmed_6p5_db"] == pytest.approx(7.6, abs=0.05)
     assert figures["gain_code0_6p5_db"] == pytest.approx(10.0, abs=0.05)
     assert figures["gain_code31_6p5_db"] == pytest.approx(5.35, abs=0.05)
+
+    names = [f"band_{trimmed.frequency_label(frequency)}_db" for frequency in trimmed.SWEEP]
+    band = parse_figures(result.stdout, names)
+    assert len(names) == 20
+    assert band["band_3p5_db"] == pytest.approx(8.05, abs=0.05)
+    assert band["band_12p0_db"] == pytest.approx(8.05, abs=0.05)
+    for label in ("3p1", "4p5", "6p5", "8p5", "10p6"):
+        row = figures["gain_6p5_db"] + (0 if label == "6p5" else figures[f"dev_{label}_db"])
+        assert band[f"band_{label}_db"] == pytest.approx(row, abs=0.01)
+        assert not (tmp_path / "run" / f"band_{label}").exists()
+    assert (tmp_path / "run" / "band_7p0").is_dir()
 
 
 def test_trimmed_fails_with_a_deleted_subrun(tmp_path, cosim_model):

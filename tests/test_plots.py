@@ -55,6 +55,15 @@ def test_band_gain_is_centre_plus_deviation():
     assert code == 17
 
 
+def test_dense_sweep_in_frequency_order():
+    folder = CASE / "spec" / "trimmed" / "tt"
+    gains = plots.sweep_gains(folder, plots.band_gains(folder)[0])
+    assert plots.SWEEP_GHZ == pytest.approx([3.1, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 9.5,
+                                             10.0, 10.5, 10.6, 11.0, 11.5, 12.0])
+    assert gains == pytest.approx([8.5, 8.25, 8.0, 7.75, 7.875, 8.0, 8.0, 8.0, 8.0, 8.125, 8.125, 8.125, 8.0, 7.875,
+                                   7.5, 7.125, 7.0, 6.875, 6.75, 6.5])
+
+
 def test_gain_against_code_and_latched_code():
     folder, conditions = plots.trim_folder(CASE / "spec", "fast")
     gains, latched = plots.code_gains(folder)
@@ -125,6 +134,11 @@ def test_missing_input_fails(tree, tmp_path, missing, match):
     ("trimmed/slow/command.log", "dev_8p5_db = -0.25", "dev_8p5_db = -0.2.5", "dev_8p5_db"),
     ("trimmed/tt/command.log", "dev_10p6_db = -1.0\n", "", "dev_10p6_db is missing"),
     ("trimmed/tt/command.log", "code = 17", "code = 17.5", "not an integer"),
+    ("trimmed/fast/command.log", "band_11p5_db = 8.857", "band_11p5_db = 8.8.57", "band_11p5_db"),
+    ("trimmed/slow/command.log", "band_7p0_db = 7.438\n", "", "band_7p0_db is missing"),
+    ("trimmed/tt/command.log", "band_5p0_db = 7.875", "band_5p0_db = 7.875\nband_5p0_db = 7.875", "appears 2 times"),
+    ("trimmed/tt/command.log", "band_8p5_db = 8.125", "band_8p5_db = 8.25", "differs from the rows'"),
+    ("trimmed/slow/command.log", "band_3p1_db = 7.75", "band_3p1_db = 7.735", "differs from the rows'"),
     ("trim/fast_temp_27_vdd_2.5/command.log", "code 12: 9.500 dB", "code 12: 9.5x0 dB", "code 12"),
     ("trim/fast_temp_27_vdd_2.5/command.log", "code 12: 9.500 dB", "code 12 9.500 dB", "garbled"),
     ("trim/fast_temp_27_vdd_2.5/command.log", "code 31: 7.125 dB\n", "", "[31]"),

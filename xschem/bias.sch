@@ -44,8 +44,14 @@ N 1140 210 1140 230 {lab=sn1}
 N 1140 290 1140 310 {lab=gnd}
 N 1140 -330 1140 -350 {lab=vdd}
 N 1140 -270 1140 -250 {lab=vlob}
-N 1300 -330 1300 -350 {lab=vlob}
-N 1300 -270 1300 -250 {lab=gnd}
+N 1780 -330 1780 -350 {lab=vlob}
+N 1780 -270 1780 -250 {lab=gnd}
+N 1860 -330 1860 -350 {lab=vlob}
+N 1860 -270 1860 -250 {lab=gnd}
+N 1940 -330 1940 -350 {lab=vlob}
+N 1940 -270 1940 -250 {lab=gnd}
+N 2020 -330 2020 -350 {lab=vlob}
+N 2020 -270 2020 -250 {lab=gnd}
 N 560 -90 560 -110 {lab=iref}
 N 560 -30 560 -10 {lab=gnd}
 N 1620 -330 1620 -350 {lab=vlob}
@@ -185,14 +191,38 @@ b=0
 m=1}
 C {lab_pin.sym} 1140 -350 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1140 -250 0 1 {name=l36 lab=vlob}
-C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=CD
+C {sg13g2_pr/cap_cmim.sym} 1780 -300 0 0 {name=CD1
 model=cap_cmim
-w=82e-6
-l=82e-6
+w=41e-6
+l=41e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1300 -350 0 1 {name=l37 lab=vlob}
-C {lab_pin.sym} 1300 -250 0 1 {name=l38 lab=gnd}
+C {lab_pin.sym} 1780 -350 0 1 {name=l102 lab=vlob}
+C {lab_pin.sym} 1780 -250 0 1 {name=l103 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1860 -300 0 0 {name=CD2
+model=cap_cmim
+w=41e-6
+l=41e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1860 -350 0 1 {name=l104 lab=vlob}
+C {lab_pin.sym} 1860 -250 0 1 {name=l105 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1940 -300 0 0 {name=CD3
+model=cap_cmim
+w=41e-6
+l=41e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1940 -350 0 1 {name=l106 lab=vlob}
+C {lab_pin.sym} 1940 -250 0 1 {name=l107 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 2020 -300 0 0 {name=CD4
+model=cap_cmim
+w=41e-6
+l=41e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2020 -350 0 1 {name=l108 lab=vlob}
+C {lab_pin.sym} 2020 -250 0 1 {name=l109 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 560 -60 0 0 {name=CW1
 model=cparasitic
 C=10f
@@ -227,8 +257,9 @@ T {MN1 with RN1 12x
 0.6 mA PTAT VLOB sink} 1080 350 0 0 0.2 0.2 {}
 T {RD 800 ohm VLOB = VDD - 0.78 V
 at 27 C and 2.5 V} 1100 -200 0 0 0.2 0.2 {}
-T {CD 10 pF VLOB decoupling
-where the LO terminations return} 1100 -120 0 0 0.2 0.2 {}
+T {CD1 to CD4 10 pF VLOB decoupling
+where the LO terminations return, in four
+units as one MIM may not exceed 5625 um2} 1740 -480 0 0 0.2 0.2 {}
 T {Wire estimates} 520 40 0 0 0.2 0.2 {}
 T {npn13G2 scales its junctions with Nx.
 The kit's MOS subcircuits compute junction areas and perimeters
