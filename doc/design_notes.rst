@@ -132,6 +132,202 @@ cut's schematic netlists, with and without the replica, went from 7.82 to
 9.21 dB at typical and from 8.86 to 9.95 dB at slow, inside the stretch row's
 11 dB.
 
+LO leaking to the IF under mismatch
+-----------------------------------
+
+The released macro put -66.8 dBm of the 6.0 GHz LO into the IF load on the
+matched netlist, but -45.6 to -31.0 dBm in 10 fixed-seed mismatch samples at
+typical. The LO-leak bench (benches/lo_leak.sp) reads the same figure from an
+8 ns transient at code 16 with -40 dBm of RF at 6.5 GHz, without the trim
+transient. On the released netlists it read -66.48 dBm matched and -45.31 to
+-31.31 dBm over the same 10 samples (``signoff sim signoff/downmixer.toml
+lo_leak --corner tt --samples 10``, extracted core), within 0.5 dB of the
+system bench sample by sample.
+
+We found the mechanism with copies of those 10 sample runs in which the kit's
+mismatch switch (``mm_ok=0``) was set on every device outside one group, so that
+only that group drew. These runs were made with a scratch script that is not
+committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices that draw mismatch
+     - LO at the IF load, 10 samples
+   * - All
+     - -45.3 to -31.3 dBm
+   * - None
+     - -66.4 to -65.7 dBm
+   * - RF pairs (Q1A, Q1B, Q2A, Q2B of both cells)
+     - -54.5 to -32.8 dBm
+   * - Quads
+     - -69.3 to -61.1 dBm
+   * - RF-pair degeneration RE
+     - -69.1 to -62.2 dBm
+   * - Loads RL, tail mirror, every block outside the core
+     - -65.8 dBm or lower
+
+The RF pairs' area draws set the leak. Each cell's Q1 and Q2 take their DC
+current from VBIAS through their own degeneration, so an area error of the
+kit's 10 percent at one sigma moves a transistor's current by about 7 percent.
+The DC difference between nc1 and nc2 then flows through quads that switch at
+the LO, which chop it into a square wave at fLO in the differential load current.
+A DC current drawn from nc1 of cell A in the matched netlist showed that path
+directly: 50, 100 and 200 uA gave -55.4, -48.4 and -42.0 dBm, against
+-66.5 dBm with none, and left the IF tone where it was. A difference of 0.2 to
+0.7 mA, which the samples' draws give, accounts for the whole spread. The quads'
+own offsets mostly change their duty cycle, which gives 2 fLO rather than fLO.
+
+Since the leak is a DC offset translated to fLO, no balancing at the RF pair
+holds it without matching, and the fix is a steeper IF low-pass. The IF stays at
+0.5 GHz, while the LO is at least 2.6 GHz. The options below were tried on copies
+of the released sign-off netlists, with the extracted core. The noise figures
+use the noise bench's method described under "Noise estimate with an IF
+low-pass". The last two columns show whether the trim still brackets 8.0 dB
+at the trim conditions, at the two ends of the process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Worst of 10 samples
+     - Noise estimate, tt and slow
+     - Slow, code 0
+     - Fast, code 31
+   * - A: released design
+     - -31.3 dBm
+     - 8.61 and 8.86 dB
+     - 8.83 dB
+     - 6.54 dB
+   * - B: A without the replica line
+     - -26.8 dBm
+     - 6.99 and 7.43 dB
+     - 8.79 dB
+     - 6.48 dB
+   * - C: A with one RC section (150 ohm, 0.3 pF) at each buffer input
+     - -38.2 dBm
+     - 8.95 and 9.26 dB
+     - 8.53 dB
+     - 6.51 dB
+   * - D: A with two RC sections
+     - -47.1 dBm
+     - 9.77 and 10.24 dB
+     - 7.70 dB
+     - 6.12 dB
+   * - E: A with three RC sections
+     - -51.6 dBm
+     - 9.94 and 10.46 dB
+     - 6.98 dB
+     - 5.71 dB
+   * - F: E with 86 ohm loads and 40 ohm in each follower collector
+     - -51.4 dBm
+     - 9.51 and 9.97 dB
+     - 8.50 dB
+     - 7.40 dB
+   * - G: F without the replica line
+     - -47.0 dBm
+     - 8.22 and 8.89 dB
+     - 8.48 dB
+     - 7.38 dB
+
+Options C to E cost 0.3 to 1.9 dB of IF gain at slow, where the passives' wcs
+corner lowers the poles, and E leaves the slow process short of 8.0 dB even at
+code 0. Option F wins that gain back with larger loads (86 ohm, the rppd halves
+4 um wide instead of 5 um). The loads' extra drop would take the followers past
+1.5 V collector-emitter at 2.75 V, 85 C and code 0 (1.391 V on the released
+design, plus about 0.13 V), so each follower collector now has 40 ohm of rppd
+that takes 0.1 V. The three sections are 150 ohm with 0.2 pF, 49 ohm with
+0.2 pF and 400 ohm with 0.15 pF, all rppd and cap_cmim, in if_buffer.
+
+The replica line still earns its place. Without it the matched leak rises by
+about 35 dB, and option G misses the -50 dBm aim by 3 dB, for 1.3 dB less noise
+estimate at typical. Option F is the design.
+
+Noise estimate with an IF low-pass
+----------------------------------
+
+The noise bench freezes the quad by DC on the LO taps and runs ``.noise`` at
+6.5 GHz, so in that run the RF tone passes the whole IF path at 6.5 GHz. With the
+IF low-pass of option F in the buffer, the tone and every noise source ahead of
+the core loads were cut by more than 20 dB there, while the buffer's own noise
+was not, and the first estimate read 25.7 dB at typical. In the mixer the wanted
+tone reaches the loads at 0.5 GHz, where the low-pass passes it.
+
+The bench now keeps the frozen run at 6.5 GHz for everything ahead of the loads
+and takes the IF chain (the buffer with its low-pass, and the IF load) at the
+IF. It runs ``.noise`` at 6.5 GHz and at 0.5 GHz with each device's share, and
+an ``.ac`` run of the transimpedance from a differential current at the core
+loads to the IF load. The post adds up the device totals, checks that they make
+the total output noise, and replaces the chain's share at 6.5 GHz by its share
+at 0.5 GHz scaled by the squared transimpedance ratio between 6.5 and 0.5 GHz.
+The old reading is still printed as ``nf_frozen_uncorrected_6p5_db``.
+
+On the released design the correction lowers the estimate from 9.23 to 8.61 dB
+at typical and from 9.98 to 8.86 dB at slow, because the 1 pF across each load
+already cut the tone at 6.5 GHz by about 11 dB against 0.5 GHz. These figures
+come from copies of the released sign-off runs of the noise bench with the new
+deck, extracted core.
+
+2 fLO at the RF port
+--------------------
+
+The isolation bench now also prints the 12 GHz power that reaches the RF
+source, ``lo2_rf_dbm``. On the released design it read -35.26, -36.03 and
+-34.89 dBm at tt, slow and fast and -35.83 to -34.79 dBm over the five mismatch
+samples (``signoff sim signoff/downmixer.toml isolation``, extracted core). In
+hand-run copies of the schematic isolation deck at tt, each quad's common
+emitters swung 89 mV at 12 GHz, the RF taps carried 6.6 and 13.4 mV, and the
+IF loads' common mode carried 22 mV at 12 GHz, close to antiphase with the
+emitters. The tries below were made in such copies at tt with the LO at
+6 GHz, schematic core, and the gain is that of fixed-code transients at code 16.
+With no change they read -34.57 dBm and 8.325, 8.294 and 8.508 dB at 3.1, 6.5
+and 10.6 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - 2 fLO at the RF port
+     - Gain at 3.1, 6.5 and 10.6 GHz
+   * - LO 3 dB weaker at the quads
+     - -37.8 dBm
+     - 8.206, 8.158 and 8.237 dB
+   * - LO 6 dB weaker at the quads
+     - -41.4 dBm
+     - 7.922, 7.859 and 7.835 dB
+   * - 100 fF from each quad emitter node to ground
+     - -35.1 dBm
+     - 8.182, 7.834 and 7.828 dB
+   * - 300 fF from each quad emitter node to ground
+     - -37.1 dBm
+     - 7.512, 6.555 and 6.537 dB
+   * - Cascode of 2 x Nx = 10 over each RF pair, base on an ideal 1.25 V
+     - -78.6 dBm
+     - 8.175, 7.999 and 7.687 dB
+   * - RF line at 40 ohm
+     - -36.2 dBm
+     - 8.066, 7.521 and 7.188 dB
+   * - 75 fF cmim from each tap of both RF lines to both IF loads, tap pads
+       10.5 to 3.5 um
+     - -47.1 dBm
+     - 8.184, 8.041 and 8.312 dB
+
+The weaker LO costs gain and band slope. Capacitance on the emitter nodes does
+little, since they behave as a voltage source. The cascode nearly removes the
+path, but it already puts the RF pair 0.35 V and itself 0.23 V into forward
+bias at typical, which active_cold cannot hold at 2.25 V and -20 C.
+
+The last try cancels the current that Q1's collector-base capacitance drives
+into each tap with the loads' common mode, which carries the 2 fLO in antiphase.
+On copies of the released sign-off netlists with the extracted core it read
+-50.94, -53.19 and -49.76 dBm at tt, slow and fast, with every row met. It
+cost three codes of the trim range at slow (the slow trim latched code 5 instead
+of 8), 0.55 dB of noise estimate at slow (10.53 dB by the old method) and 1.3 dB
+of S11 at tt, and it rests on the phase of the loads' common mode. The IF
+low-pass against the LO leak needs that slow trim range, since with it the slow
+trim already latches code 5, and its larger loads move that phase. So the change
+was not kept, and 2 fLO at the RF port stays at about -35 dBm. It gates nothing.
+
 MIM area limit
 --------------
 
@@ -139,6 +335,11 @@ The first drawing of the core placed CDEC as one 82 um square cap_cmim, and the
 kit's DRC refused it (MIM.g, at most 5625 um2 a device) in ``signoff run
 signoff/mixer_core.toml --only drc,lvs``. CDEC is now four 41 um
 squares in the schematic and in the layout, with the same total area.
+Bias's VLOB capacitor CD, one 82 um square as well, is split the same way into
+CD1 to CD4 in its schematic, before the bias is drawn. The stability bench at
+typical and the isolation bench at every corner read the same figures before
+and after the split (``signoff sim signoff/downmixer.toml stability --corner
+tt`` and ``signoff sim signoff/downmixer.toml isolation``, extracted core).
 
 Slips in the drawing
 --------------------
@@ -272,3 +473,40 @@ Four traps of the stock OpenROAD flow were met while closing the trim logic
 - check_setup warned that rst_n had no input delay although it carries a
   5 ns maximum-delay bound. It now has a zero input delay, and the script
   fails on any check_setup warning.
+
+CI time
+-------
+
+CI on a clean clone of the released macro took 91 CPU-minutes, and the 250 ns
+production-trim transient in d_cosim cost about 200 CPU-s each time it ran. Two
+changes took most of that out without moving a figure.
+
+The trimmed, power and model benches now take their code from trim_sar in
+Icarus (benches/logic/trim_steps.sv), driven strobe by strobe from Python. Each
+strobe is answered by one 31 ns fixed-code run at 27 C and 2.5 V that holds the
+tester's own band-pass and square-law detector, read 20 ns after the code is
+set as in the whole trim. The system and trim benches keep the whole trim in
+d_cosim. A shorter read was tried first, the IF power over 2 ns after 6 ns. It
+latched code 22 instead of 23 at fast on the released design, because the
+tester's detector integrates for about 10.1 ns (it starts 40 ps before its
+window and the flop samples 60 ps after it) and reads up to 0.09 dB above the
+IF power, while the deciding steps lay 0.023 to 0.049 dB from the threshold. On
+the released design the stepped trim gave the same codes as the whole trim at
+tt, slow and fast (17, 8 and 23) and the same figures in the trimmed, model and
+power benches to the last printed digit (``signoff sim signoff/downmixer.toml
+trimmed power model``, old and new benches, extracted core).
+
+ngspice drops its truncation tolerance from 7 to 1 as soon as any event-driven
+device is in the deck. A run of the macro at a fixed code read 20,286 time points
+in 80 ns without such a device and 33,359 with a lone digital clock that drives
+nothing, and the same 33,359 without one when trtol was set to 1. The d_cosim
+runs now set ngspice's ``xtrtol`` to 7, the tolerance of every fixed-code run.
+The system bench then gave the same codes (19, 7 and 27) and gains within
+0.001 dB at tt, slow and fast, and the trim bench the same codes at slow, fast
+and its three samples (``signoff sim signoff/downmixer.toml system trim``,
+extracted core). A trim transient fell from about 180 to 95 CPU-s.
+
+The trim bench also skips its 60 ns settling run in mismatch samples, since
+settle_ns is read at slow and fast, and the logic bench's model tester samples
+the IF every 4 ps instead of every 1 ps, with the same 32 landings and the same
+166 failures under the planted logic fault.

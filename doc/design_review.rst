@@ -154,3 +154,51 @@ run that the README's results come from.
        fault aims at the model because the specification asks for one that
        moves a model figure.
      - The CI time recorded in the README. A 2-core machine was not tried.
+
+Review of the work beyond the specification
+-------------------------------------------
+
+A second review read the plan's steps beyond the specification against the
+released macro, by hand calculation. Two further findings (B5 and B6) came from
+runs of the released design with more mismatch samples than the sign-off takes.
+The rows below are those that the current release builds on. B1 to B3 concern
+the LO-leak self-test, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B4
+     - A second variant rerunning every bench and fault, and a self-test on
+       transistors, would bring CI to about 314 CPU-minutes against its budget
+       of 200, about 157 minutes on 2 cores against 120.
+     - serious
+     - The production trim of the trimmed, power and model benches steps
+       trim_sar in Icarus on short transistor runs, the d_cosim runs keep
+       ngspice's truncation tolerance at 7, and the trim bench's samples skip
+       the settling run.
+     - The CPU summary that .ci/run prints at its end, each bench's sum and the
+       whole run's.
+   * - B5
+     - The LO at the IF load, -66.8 dBm on the matched netlist, read -45.6 to
+       -31.0 dBm over 10 mismatch samples at typical. The RF pairs' area draws
+       leave a DC difference between the quad pairs' tails, which the quads chop
+       to fLO.
+     - serious
+     - Three RC sections at the buffer inputs with 86 ohm loads and 40 ohm in
+       each follower collector. The replica line is kept, since without it the
+       worst sample is 4 dB higher.
+     - Bench lo_leak with rows lo_if_leak (every corner) and
+       lo_if_leak_mismatch (10 samples at typical), at most -50 dBm each.
+   * - B6
+     - Every healthy macro puts about -35 dBm of 2 fLO on the RF port, which lies
+       inside 3.1 to 10.6 GHz for an LO below 5.3 GHz. No row judges it.
+     - minor
+     - Printed and given in the datasheet. Tries to lower it are in the design
+       notes.
+     - The isolation bench's lo2_rf_dbm at every corner.
