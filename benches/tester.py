@@ -326,7 +326,7 @@ def strobe_answer(bench, name, code):
     """The tester's answer for one code at the trim conditions, from one run with the code held from time 0.
 
     The run holds the tester's detector. Its comparator and flop are read from the energy at the
-    instant that the flop would take it, since their events would double the run's time points.
+    instant that the flop would take it, which keeps event-driven devices out of the run.
     """
     window = (detect_window(0)[0] - code_sample(0), detect_window(0)[1] - code_sample(0))
     sample = window[1] + FLOP_SAMPLE_DELAY

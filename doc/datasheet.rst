@@ -10,7 +10,9 @@ below the RF.
 Two identical double-balanced npn13G2 Gilbert cells tap a lumped RF line and a
 pair of lumped LO lines. The lines absorb the cells' input capacitance, so the
 RF port stays matched across the band (the distributed technique). The cells sum
-their IF currents on shared rppd loads, and emitter followers drive the IF load.
+their IF currents on shared rppd loads, and emitter followers behind a
+three-section RC low-pass drive the IF load. The low-pass keeps the LO out of
+the IF load even where the RF pairs' mismatch leaks it.
 A 5-bit DAC trims the cells' tail current, and a small synchronous logic block
 (trim_sar) runs the production trim and holds the code.
 
@@ -31,7 +33,7 @@ Block diagram
    | mixer_core: gilbert_cell A and B, loads RL with CL, QREF, VBIAS cap |
    +--------------------------+---------------------------+--------------+
                               | IFP_C, IFN_C              | VBIAS (IREF)
-                          if_buffer                   trim_dac (T[4:0])
+                   if_buffer (RC low-pass)            trim_dac (T[4:0])
                               | IFP, IFN                  |
                100 ohm differential, 1 pF each side      bias (IBIAS, PTAT)
                                                           |
@@ -146,38 +148,38 @@ flow.
      - Bench
    * - Gain at 6.5 GHz after the production trim, logic in d_cosim
      - 7.0 to 9.0 dB
-     - 7.981 dB (code 17)
-     - 7.981 to 8.079 dB
+     - 8.034 dB (code 19)
+     - 8.023 to 8.034 dB
      - transistors, extracted core
      - system
    * - Gain at 6.5 GHz, trimmed at 27 C and 2.5 V
      - 7.0 to 9.0 dB
-     - 8.005 dB
-     - 7.937 to 8.127 dB
+     - 8.062 dB
+     - 8.040 to 8.273 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 3.1 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.123 dB
-     - -0.207 to 0.460 dB
+     - 0.032 dB
+     - -0.328 to 0.455 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 4.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.074 dB
-     - -0.136 to 0.289 dB
+     - 0.085 dB
+     - -0.174 to 0.371 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 8.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.205 dB
-     - -0.363 to 0.003 dB
+     - -0.285 dB
+     - -0.496 to -0.032 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 10.6 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.126 dB
-     - -0.112 to 0.375 dB
+     - -0.034 dB
+     - -0.356 to 0.293 dB
      - transistors, extracted core
      - trimmed
    * - Largest RF-port S11 over the band, LO static
@@ -188,58 +190,64 @@ flow.
      - s11
    * - LO-to-RF isolation at 6 GHz
      - at least 35 dB
-     - 95.88 dB
-     - worst 95.80 dB (slow), and 57.80 dB in the worst of 5 mismatch samples at typical
+     - 96.42 dB
+     - worst 95.87 dB (slow), and 57.60 dB in the worst of 5 mismatch samples at typical
      - transistors, extracted core
      - isolation
    * - Trim code against an exhaustive sweep
      - at most 1 LSB
-     - 0, 0 and 1 LSB over 3 mismatch samples
-     - 0 LSB at slow and fast
+     - 1, 1 and 0 LSB over 3 mismatch samples
+     - 0 LSB at slow, 1 LSB at fast
      - transistors, extracted core
      - trim
    * - IIP3 at 10.6 GHz
      - at least -18 dBm
-     - -5.59 dBm
-     - worst -7.61 dBm (slow)
+     - -3.59 dBm
+     - worst -6.59 dBm (slow)
      - model
      - model
    * - Model against transistors, trimmed gain at 6.5 GHz
      - at most 0.5 dB
-     - 0.131 dB
-     - worst 0.131 dB
+     - 0.035 dB
+     - worst 0.035 dB
      - model, and transistors with the extracted core
      - model
    * - VDD power after the trim, LO on
      - at most 53 mW
-     - 38.78 mW
+     - 37.60 mW
      - typical only
      - transistors, extracted core
      - power
    * - Largest base-collector forward bias, 2.25 V, -20 C
      - at most 0.3 V
-     - 0.132 V
-     - worst 0.138 V (slow)
+     - 0.140 V
+     - worst 0.175 V (fast process at -20 C)
      - transistors, extracted core
      - headroom
    * - Largest collector-emitter voltage, 2.75 V
      - at most 1.5 V
-     - 1.428 V
-     - worst 1.448 V (slow process at 85 C)
+     - 1.388 V
+     - worst 1.428 V (fast process at -20 C)
      - transistors, extracted core
      - headroom
-   * - IF-buffer peaking between its source and load
+   * - IF-buffer gain above its 0.5 GHz gain, 0.1 to 50 GHz
      - at most 3 dB
-     - 0.004 dB
-     - worst 0.005 dB (slow)
+     - 0.789 dB
+     - worst 1.091 dB (slow)
      - transistors, extracted core
      - stability
    * - DSB noise figure at 6.5 GHz, an estimate (stretch)
      - at most 11 dB
-     - 9.23 dB
-     - worst 9.98 dB (slow)
+     - 9.50 dB
+     - worst 9.96 dB (slow)
      - transistors, extracted core, .noise
      - noise
+   * - LO at the IF load, code 16, row of the project's own
+     - at most -50 dBm
+     - -87.86 dBm
+     - worst -78.52 dBm (fast), and -51.41 dBm in the worst of 10 mismatch samples at typical
+     - transistors, extracted core
+     - lo_leak
    * - Logic bench failures
      - 0
      - 0
@@ -280,15 +288,21 @@ flow.
 The noise figure is an estimate, because ngspice has no periodic noise analysis.
 The noise bench runs ``.noise`` at 6.5 GHz with the quad held switched by DC on
 the LO taps and converts the result to a DSB figure with the hard-switching
-factor pi^2/8.
+factor pi^2/8. The noise of the IF chain (the buffer with its low-pass, and the
+IF load) is taken from a second run at 0.5 GHz, where the mixer's wanted tone
+reaches it.
+
+The IF buffer's largest gain from 0.1 to 50 GHz lies at 0.1 GHz, above the
+low-pass's droop at 0.5 GHz. Above 1 GHz its gain stays 1.46 to 2.48 dB below the
+0.5 GHz gain, so the followers show no peaking.
 
 Power
 -----
 
-The macro draws 38.78 mW from VDD at the typical corner after the trim (code
-17), with the LO on, read from a transient by the power bench on transistors. At
-code 0, the highest tail current, it draws 49.42 mW. The trim logic runs in
-d_cosim during these runs, so its VDDD power is not simulated. The OpenROAD
+The macro draws 37.60 mW from VDD at the typical corner after the trim (code
+19), with the LO on, read by the power bench from a 30 ns fixed-code transient
+at the latched code on transistors. At code 0, the highest tail current, it
+draws 49.37 mW. The trim logic's VDDD power is not simulated. The OpenROAD
 flow's estimate for the logic is 42.7 uW on VDDD at 50 MHz, from OpenSTA with
 the typical Liberty (1.2 V, 25 C), the clock toggling every cycle and every other
 input 0.1 times a cycle. Flip-flop internal power is 72 % of it. The logic
@@ -302,22 +316,38 @@ remains, about 11 nW in the same estimate.
      - Typical power
      - Source
    * - VDD
-     - 38.78 mW
+     - 37.60 mW
      - transistors, extracted core, power bench
    * - VDDD, clk at 50 MHz
      - 0.043 mW
      - OpenROAD flow's estimate, flow bench
    * - Sum
-     - 38.82 mW
+     - 37.64 mW
      -
 
 LO leakage at the IF port
 -------------------------
 
 The system bench reads the LO component in the differential IF load after the
-trim. It is -66.76 dBm at typical, -63.13 dBm at slow and -62.85 dBm at fast,
-about 31 dB below the -32 dBm IF tone of production. No row of the
-specification judges it, and it was not simulated under mismatch.
+trim. It is -87.99 dBm at typical, -85.19 dBm at slow and -83.00 dBm at fast,
+about 51 dB or more below the -32 dBm IF tone of production. The LO-leak bench
+reads the same figure at code 16 without the trim, and a row of the project's
+own bounds it at -50 dBm at every corner and in each of 10 mismatch samples at
+typical. The samples read -65.45 to -51.41 dBm. The leak under mismatch comes
+from the RF pairs' area mismatch, which leaves a DC difference between the
+quad pairs' tails that the quads chop to fLO, and the RC low-pass in the buffer
+holds it.
+
+LO harmonic at the RF port
+--------------------------
+
+Every part puts some 2 fLO on its RF port, because the quads' common emitters
+swing at twice the LO and couple back through the RF pairs' collector-base
+capacitance. The isolation bench reads -35.26 dBm of 12 GHz into the 50 ohm
+source at typical, -36.03 dBm at slow and -34.88 dBm at fast, and -35.82 to
+-34.78 dBm over five mismatch samples at typical (transistors, extracted core).
+With the LO below 5.3 GHz this harmonic falls inside 3.1 to 10.6 GHz, where the
+UWB emission mask allows -41.3 dBm/MHz. No row judges it.
 
 Trim procedure
 --------------
@@ -359,20 +389,20 @@ trimmed bench shows the range that the trim covers.
      - Code 31
      - Trimmed code
    * - tt
-     - 9.855 dB
-     - 8.139 dB
-     - 5.647 dB
-     - 17
+     - 10.22 dB
+     - 8.479 dB
+     - 5.952 dB
+     - 19
    * - slow
-     - 8.904 dB
-     - 7.164 dB
-     - 4.580 dB
-     - 8
+     - 8.750 dB
+     - 6.971 dB
+     - 4.339 dB
+     - 5
    * - fast
-     - 10.65 dB
-     - 8.945 dB
-     - 6.501 dB
-     - 23
+     - 11.45 dB
+     - 9.739 dB
+     - 7.270 dB
+     - 27
 
 .. image:: trim_sequence.png
    :alt: The production trim at typical on transistors
@@ -398,20 +428,20 @@ at the five band frequencies and codes 0, 8, 16, 24 and 31, the same gains at
      - IIP3 at 10.6 GHz
      - Trimmed code, transistors and model
    * - tt
-     - 48.3 /V2
-     - -15.26 dBm
-     - -5.59 dBm
-     - 17 and 16
+     - 30.4 /V2
+     - -13.53 dBm
+     - -3.59 dBm
+     - 19 and 19
    * - slow
-     - 76.9 /V2
-     - -17.22 dBm
-     - -7.61 dBm
-     - 8 and 8
+     - 60.8 /V2
+     - -16.52 dBm
+     - -6.59 dBm
+     - 5 and 5
    * - fast
-     - 30.9 /V2
-     - -13.28 dBm
-     - -3.65 dBm
-     - 23 and 22
+     - 12.8 /V2
+     - -10.31 dBm
+     - 0.19 dBm
+     - 27 and 27
 
 The compression point comes from the transistor sweep and the intercept from the
 model's two-tone run. At 10.6 GHz the compression is set by the emitter
@@ -430,7 +460,9 @@ Curves
    :alt: RF-port S11 over the band at three corners
 
 The curves are drawn by ``make plots`` (doc/plots.py) from the result folders
-of the same ``make signoff`` run. The gain against code comes from the trim
+of the same ``make signoff`` run. The gain against frequency is the trimmed
+bench's sweep at 3.1 and 10.6 GHz and at every 0.5 GHz from 3.5 to 12 GHz, with
+the five row frequencies circled and the specification's gain band shaded. The gain against code comes from the trim
 bench's exhaustive sweep, which runs at slow and fast process at the trim
 conditions.
 

@@ -66,3 +66,14 @@ def increasing(array, name):
         raise MeasureError(f"{name} needs at least 2 points, got {array.size}")
     if not np.all(np.diff(array) > 0.0):
         raise MeasureError(f"{name} is not strictly increasing")
+
+
+def read_text_lines(path, kind):
+    """Lines of an ASCII file, or a MeasureError that names the file and what it should be."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path} is not {kind}") from error

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .checks import MeasureError, parse_number
+from .checks import MeasureError, parse_number, read_text_lines
 
 
 def _header_count(lines, key, path):
@@ -20,13 +20,7 @@ def read_ascii_raw(path):
 
     Names may repeat, as noise contributions of one device can, so they come back as a list.
     """
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    except UnicodeDecodeError as error:
-        raise MeasureError(f"{path} is not an ASCII rawfile") from error
+    lines = read_text_lines(path, "an ASCII rawfile")
 
     plot = next((line[len("Plotname:"):].strip() for line in lines if line.startswith("Plotname:")), None)
     if plot is None:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .checks import MeasureError, is_number, parse_number
+from .checks import MeasureError, is_number, parse_number, read_text_lines
 
 
 def _columns(header):
@@ -32,13 +32,7 @@ def read_wrdata(path, names):
     if len(set(names)) != len(names):
         raise MeasureError(f"duplicate name requested: {names}")
 
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    except UnicodeDecodeError as error:
-        raise MeasureError(f"{path} is not a text file") from error
+    lines = read_text_lines(path, "a text file")
 
     while lines and not lines[-1].strip():
         lines.pop()

@@ -9,6 +9,7 @@ import pytest
 from measure import MeasureError
 
 from benches import tester
+from tests.test_logic_benches import edit_logic, project_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "sar_above_inverted.patch"
@@ -30,22 +31,6 @@ level 240000 01101 1
 end 290000
 benches/logic/trim_steps.sv:62: $finish called at 290000 (1ps)
 """
-
-
-def project_copy(folder, patch=None):
-    for part in ("rtl", "benches/logic"):
-        shutil.copytree(ROOT / part, folder / part)
-    if patch is not None:
-        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
-    return folder
-
-
-def edit_logic(folder, old, new):
-    path = folder / "rtl" / "trim_sar.sv"
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} not found once in trim_sar.sv"
-    path.write_text(text.replace(old, new))
 
 
 def plant(kcode, asked=None):

@@ -7,9 +7,10 @@ ultra-wideband receiver of a wearable patient monitor. It converts 3.1 to
 cells tap a lumped RF line and a pair of lumped LO lines, which absorb the
 cells' input capacitance (the distributed technique), and sum their IF currents
 on shared rppd loads. A replica of the RF line drives each cell's reference
-transistors, so that both halves of every RF pair see one source. A 5-bit DAC trims the cells' tail current, emitter
-followers drive the IF load, and a small SystemVerilog block runs the
-production trim.
+transistors, so that both halves of every RF pair see one source. A 5-bit DAC
+trims the cells' tail current. Emitter followers behind a three-section RC
+low-pass drive the IF load, and a small SystemVerilog block runs the production
+trim.
 
 Conversion gain is the power delivered into the 100 ohm differential IF load
 over the power available from the 50 ohm RF source. The LO is always low-side,
@@ -27,7 +28,7 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
    | mixer_core: gilbert_cell A and B, loads RL with CL, QREF, VBIAS cap |
    +--------------------------+---------------------------+--------------+
                               | IFP_C, IFN_C              | VBIAS (IREF)
-                          if_buffer                   trim_dac (T[4:0])
+                   if_buffer (RC low-pass)            trim_dac (T[4:0])
                               | IFP, IFN                  |
                100 ohm differential, 1 pF each side      bias (IBIAS, PTAT)
                                                           |
@@ -37,12 +38,12 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 | Block | Source | Content |
 |---|---|---|
 | gilbert_cell | xschem/gilbert_cell.sch | RF pair Q1 (two Nx = 10) and its AC-ground twin Q2 with rppd degeneration, quad Q3 to Q6 |
-| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two cells, shared loads with their 1 pF IF low-pass, tail mirror QREF, VBIAS decoupling, drawn in Magic |
+| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two cells, shared 86 ohm loads with 1 pF across each, tail mirror QREF, VBIAS decoupling, drawn in Magic |
 | rf_line, lo_line | xschem/rf_line.sch, lo_line.sch | 5 pF DC block, two constant-k sections with half-sections, tap padding, 50 ohm termination; a second rf_line with a 50 ohm input feeds the Q2 bases |
 | line_inductor | spice/line_inductor.spice | lumped L with series R for a Q of 10 at 6 GHz, the only ideal element |
-| bias | xschem/bias.sch | IBIAS master, PMOS turnaround into IREF, VLOB generator, NMOS reference for the sinks |
+| bias | xschem/bias.sch | IBIAS master, PMOS turnaround into IREF, VLOB generator with its decoupling in four MIM squares, NMOS reference for the sinks |
 | trim_dac | xschem/trim_dac.sch | 31 unit HBT mirrors in binary groups, each group switched by an lv NMOS |
-| if_buffer | xschem/if_buffer.sch | two emitter followers with degenerated hv NMOS sinks |
+| if_buffer | xschem/if_buffer.sch | three RC sections of IF low-pass at each input, two emitter followers with 40 ohm in each collector and degenerated hv NMOS sinks |
 | downmixer | xschem/downmixer.sch | the macro |
 | trim_sar | rtl/trim_sar.sv | successive-approximation search and code latch |
 
@@ -53,7 +54,7 @@ that IHP's KLayout PCells draw one at a time (layout/device.py). `make layout`
 builds build/layout/mixer_core.gds. Each cell's RF pair stands in the order
 Q1A, Q2A, Q2B, Q1B, the quad is a cross-coupled 2 by 2, the two cells are
 mirrored about the IF axis, QREF1 to QREF4 stand between the RF pairs, and the
-loads are split in halves in the order P, N, N, P. The script's comments say
+loads are split in 4 um wide halves in the order P, N, N, P. The script's comments say
 what each placement matches. doc/mixer_core.png is drawn from the built GDS by
 layout/picture.py (`make picture`).
 
@@ -76,33 +77,33 @@ All figures below come from one run of `make signoff` on this tree. mixer_core
 is the extracted layout in every run, and the other blocks are their
 schematics, since only the core is drawn. signoff's own table and values.csv mark
 these rows "met on the schematic", which seems to follow the undrawn blocks in
-the same run. The runs do simulate the extracted core, whose 166 wiring
-capacitors stand in each run's cells.spice. The
-typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V, -20 C with wcs
-resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with bcs. Rows with
-`at` conditions run at those supplies and temperatures on each process.
+the same run. The runs do simulate the extracted core, whose wiring capacitors
+stand in each run's cells.spice. The typical corner is tt, 2.5 V and 27 C; slow
+is ss, 2.25 V, -20 C with wcs resistors, capacitors and HBTs; fast is ff,
+2.75 V, 85 C with bcs. Rows with `at` conditions run at those supplies and
+temperatures on each process.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| function_tt | 7.0 to 9.0 dB | 7.981 dB (code 17) | typical only | system |
-| function | 7.0 to 9.0 dB | 7.981 dB | 7.981 to 8.079 dB | system |
-| gain_6g5 | 7.0 to 9.0 dB | 8.005 dB | 7.937 to 8.127 dB | trimmed |
-| flat_3g1 | -1.5 to 1.5 dB | 0.123 dB | -0.207 to 0.460 dB | trimmed |
-| flat_4g5 | -1.5 to 1.5 dB | 0.074 dB | -0.136 to 0.289 dB | trimmed |
-| flat_8g5 | -1.5 to 1.5 dB | -0.205 dB | -0.363 to 0.003 dB | trimmed |
-| flat_10g6 | -1.5 to 1.5 dB | 0.126 dB | -0.112 to 0.375 dB | trimmed |
+| function_tt | 7.0 to 9.0 dB | 8.034 dB (code 19) | typical only | system |
+| function | 7.0 to 9.0 dB | 8.034 dB | 8.023 to 8.034 dB | system |
+| gain_6g5 | 7.0 to 9.0 dB | 8.062 dB | 8.040 to 8.273 dB | trimmed |
+| flat_3g1 | -1.5 to 1.5 dB | 0.032 dB | -0.328 to 0.455 dB | trimmed |
+| flat_4g5 | -1.5 to 1.5 dB | 0.085 dB | -0.174 to 0.371 dB | trimmed |
+| flat_8g5 | -1.5 to 1.5 dB | -0.285 dB | -0.496 to -0.032 dB | trimmed |
+| flat_10g6 | -1.5 to 1.5 dB | -0.034 dB | -0.356 to 0.293 dB | trimmed |
 | s11 | at most -7 dB | -14.32 dB | worst -12.27 dB (slow) | s11 |
-| lo_rf_isolation | at least 35 dB | 95.88 dB | worst 95.80 dB (slow) | isolation |
-| lo_rf_isolation_mismatch | at least 35 dB | 57.80 dB worst of 5 samples | typical only | isolation |
-| trim_code | at most 1 LSB | slow and fast only | 0 (slow), 0 (fast) | trim |
-| trim_code_mismatch | at most 1 LSB | 0, 0, 1 over 3 samples | typical only | trim |
-| power | at most 53 mW | 38.78 mW of VDD power (code 17) | typical only | power |
-| active_cold | at most 0.3 V | 0.132 V | worst 0.138 V (slow) | headroom |
-| vce_high | at most 1.5 V | 1.428 V (85 C) | worst 1.448 V (slow, 85 C), 52 mV inside | headroom |
-| stability_if_buffer | at most 3 dB | 0.004 dB | worst 0.005 dB (slow) | stability |
-| nf_dsb_6g5 (stretch) | at most 11 dB | 9.23 dB | worst 9.98 dB (slow) | noise |
-| iip3_10g6 (model) | at least -18 dBm | -5.59 dBm | worst -7.61 dBm (slow) | model |
-| model_agreement | at most 0.5 dB | 0.131 dB | worst 0.131 dB | model |
+| lo_rf_isolation | at least 35 dB | 96.42 dB | worst 95.87 dB (slow) | isolation |
+| lo_rf_isolation_mismatch | at least 35 dB | 57.60 dB worst of 5 samples | typical only | isolation |
+| trim_code | at most 1 LSB | slow and fast only | 0 (slow), 1 (fast) | trim |
+| trim_code_mismatch | at most 1 LSB | 1, 1, 0 over 3 samples | typical only | trim |
+| power | at most 53 mW | 37.60 mW of VDD power (code 19) | typical only | power |
+| active_cold | at most 0.3 V | 0.140 V | worst 0.175 V (fast process at -20 C) | headroom |
+| vce_high | at most 1.5 V | 1.388 V (-20 C) | worst 1.428 V (fast process at -20 C) | headroom |
+| stability_if_buffer | at most 3 dB | 0.789 dB | worst 1.091 dB (slow) | stability |
+| nf_dsb_6g5 (stretch) | at most 11 dB | 9.50 dB | worst 9.96 dB (slow) | noise |
+| iip3_10g6 (model) | at least -18 dBm | -3.59 dBm | worst -6.59 dBm (slow) | model |
+| model_agreement | at most 0.5 dB | 0.035 dB | worst 0.035 dB | model |
 | logic_bench | 0 failures | 0 | no analog corner | logic_bench |
 | logic_bench_checks | at least 32 | 32 | no analog corner | logic_bench |
 | logic_reset | 0 unknown bits | 0 | no analog corner | logic_reset |
@@ -110,28 +111,62 @@ resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with bcs. Rows with
 | setup_slack_slow, hold_slack_slow | at least 0 ns | 3.841 ns, 0.353 ns | one flow run | flow |
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 4.517 ns, 0.118 ns | one flow run | flow |
 
-The worst collector-emitter voltage is on the quad, xcore.xb_xq3 (Q3 of cell B)
-at code 31 with the LO at 6.0 GHz, as the headroom bench's log names it.
+Two rows are the project's own and stand in signoff/downmixer.toml, not in the
+locked limits. The LO-leak bench (benches/lo_leak.sp) runs the macro for 8 ns at
+code 16 with -40 dBm of RF at 6.5 GHz and reads the 6.0 GHz LO in the IF load.
+
+| Row | Limit | Typical | Over all runs | Bench |
+|---|---|---|---|---|
+| lo_if_leak | at most -50 dBm | -87.86 dBm | worst -78.52 dBm (fast) | lo_leak |
+| lo_if_leak_mismatch | at most -50 dBm | -51.41 dBm worst of 10 samples, -65.45 dBm best | typical only | lo_leak |
+
+The leak under mismatch comes from the RF pairs' area draws. They leave a DC
+difference between the tails of each cell's two quad pairs, and the quads chop
+it to fLO. No balancing holds that without matching, so the buffer inputs carry
+three RC sections of IF low-pass (150 ohm with 0.2 pF, 49 ohm with 0.2 pF,
+400 ohm with 0.15 pF), and the loads grew from 69 to 86 ohm to win back the
+gain that the low-pass takes at 0.5 GHz. Each follower collector carries 40 ohm
+of rppd, so that the larger loads keep the followers below 1.5 V
+collector-emitter. On the released design the same samples read -45.3 to
+-31.3 dBm. The design notes give the runs that found the path and each option
+that was tried, with its leak and noise figures.
+
+The worst base-collector bias is on the quad, xcore.xb_xq3 (Q3 of cell B), at
+code 0 with the LO at 10.1 GHz, and the worst collector-emitter voltage is on
+the bias block's QT at code 31, both at fast process and -20 C, as the headroom
+bench's log names them. The
+stability row's largest gain now lies at 0.1 GHz, above the low-pass's droop at
+0.5 GHz. Above 1 GHz the gain stays 1.46 to 2.48 dB below its 0.5 GHz value, so
+the follower shows no peaking.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the
 noise bench runs `.noise` at 6.5 GHz with the quad held fully switched by DC
 pushed into the LO taps, and converts that frozen figure to a DSB figure with
-the hard-switching factor of pi^2/8 (0.91 dB). The replica line's termination
-adds noise at the Q2 bases, which raised the estimate from the first cut's
-7.82 dB.
+the hard-switching factor of pi^2/8 (0.91 dB). In that frozen run the tone
+reaches the loads at 6.5 GHz, where the IF low-pass cuts it, so the bench takes
+the IF chain's own noise (buffer, low-pass and IF load) from a second `.noise`
+run at 0.5 GHz and refers it with the loads' transimpedance at both
+frequencies. On copies of the released design's sign-off runs this method reads
+8.61 dB at typical and 8.86 dB at slow, against 9.23 and 9.98 dB by the old one.
 
 The power row's figure is the VDD power of the macro at the typical corner
-after the trim, with the LO on, taken from a transient. The trim logic runs in
-d_cosim, so its VDDD power is not simulated and is not in this figure. The
+after the trim, with the LO on, read from a 30 ns fixed-code run at the latched
+code. The trim logic takes no VDD, and its VDDD power is not simulated. The
 OpenROAD flow estimates the logic at 42.7 uW on VDDD with the clock at 50 MHz,
-which brings the sum to 38.82 mW.
+which brings the sum to 37.64 mW.
+
+The system and trim benches run the whole 250 ns production trim with trim_sar
+in d_cosim. The trimmed, power and model benches take their code from trim_sar
+in Icarus, stepped strobe by strobe, and each strobe is answered by the tester's
+own detector in a 31 ns fixed-code run at 27 C and 2.5 V. Both ways latch the
+same codes in this run: 19 at tt, 5 at slow and 27 at fast.
 
 The model bench fits the real-number model (model/downmixer_model.sv) at each
 corner to transistor runs: gains at the five band frequencies and codes 0, 8,
 16, 24 and 31, the same gains at 6.5 GHz at the trim conditions, and a
 compression sweep at 10.6 GHz. The model trims with the logic, and its IIP3 comes
 from a two-tone run in Icarus. The input 1 dB compression point at 10.6 GHz is
--15.26 dBm at typical, set by the emitter followers' class-A current.
+-13.53 dBm at typical, set by the emitter followers' class-A current.
 
 The logic bench trims the model with trim_sar to each of the 32 codes and checks
 every step, the hold after done, a restart and a reset in the middle of a
@@ -139,33 +174,59 @@ search. The flow bench takes trim_sar through the kit's stock OpenROAD flow at
 50 MHz (flow/run.py) and times it at the slow and fast Liberty with a 5 % derate.
 Its 60 cells sit in a core of 102 by 102 um, which the power ring needs.
 
-The system bench also prints the LO at the IF load, lo_if_dbm, which no row
-judges. It is -66.76 dBm at typical, -63.13 dBm at slow and -62.85 dBm at fast,
-against the IF tone at -32 dBm.
+The system bench also prints the LO at the IF load after the trim, lo_if_dbm.
+It is -87.99 dBm at typical, -85.19 dBm at slow and -83.00 dBm at fast, against
+the IF tone at -32 dBm.
+
+The isolation bench also prints the 2 fLO (12 GHz) that reaches the RF source,
+lo2_rf_dbm, which no row judges. It is -35.26 dBm at typical, -36.03 dBm at slow,
+-34.88 dBm at fast and -35.82 to -34.78 dBm over the five mismatch samples. With
+the LO below 5.3 GHz it falls inside 3.1 to 10.6 GHz. The design notes give the
+tries to lower it, and why none was kept.
 
 The trimmed bench also reads the untrimmed gain at 6.5 GHz at three codes, in the
 same run. 8.0 dB lies between codes 0 and 31 at every process.
 
 | Corner | Code 0 | Code 16 | Code 31 | Trimmed code |
 |---|---|---|---|---|
-| tt | 9.855 dB | 8.139 dB | 5.647 dB | 17 |
-| slow | 8.904 dB | 7.164 dB | 4.580 dB | 8 |
-| fast | 10.65 dB | 8.945 dB | 6.501 dB | 23 |
+| tt | 10.22 dB | 8.479 dB | 5.952 dB | 19 |
+| slow | 8.750 dB | 6.971 dB | 4.339 dB | 5 |
+| fast | 11.45 dB | 9.739 dB | 7.270 dB | 27 |
 
-VDD power at code 0 is 49.4 mW at typical. The IF power settles within
+It also reads the trimmed gain across the band, at 3.1 and 10.6 GHz and at every
+0.5 GHz from 3.5 to 12 GHz (band_3p5_db and so on), which gain_band.png draws.
+From 3.1 to 12 GHz it spans 7.777 to 8.147 dB at typical, 7.772 to 8.727 dB at
+slow and 7.712 to 8.576 dB at fast.
+
+VDD power at code 0 is 49.37 mW at typical. The IF power settles within
 0.02 dB of its final value 18 to 22 ns after a 0 to 16 code step, inside the
-40 ns trim step. The run of both configurations took 21.4 minutes on 8 cores.
-In downmixer, signoff's spec check took 9.9 minutes and its three planted
-faults 11.3 minutes. The whole of .ci/run on a fresh clone with an empty HOME,
-from the package installs to the last verdict, took 21.3 minutes on 8 cores and
-gave the same figures.
+40 ns trim step.
+
+The run of both configurations took 13.9 minutes on 8 cores and 55 CPU-minutes.
+The whole of .ci/run on a fresh clone with nothing beside it and an empty HOME,
+from the package installs to the last verdict, took 16.0 minutes on 8 cores and
+56.5 CPU-minutes, and gave the same figures. .ci/run prints each bench's CPU sum
+and the whole run's at its end (measure/cpu.py). In that run the largest sums
+were the trim bench (821 CPU-s over its 5 runs), the model bench (652 CPU-s) and
+its planted fault (677 CPU-s), the trimmed bench (367 CPU-s) and the system bench
+(278 CPU-s, and 82 CPU-s more for `make typical`). The command benches count the
+CPU time of each ngspice, Icarus and flow run, and the decks count ngspice's own
+run time, which this build reports as elapsed time.
+
+The released macro's CI took 91 CPU-minutes. The trimmed, power and model benches
+now step trim_sar in Icarus on short transistor runs instead of the 250 ns
+d_cosim trim, the d_cosim runs keep ngspice's truncation tolerance at 7, and the
+trim bench's mismatch samples skip the settling run. The design notes give the
+runs that show that none of these moved a code or a gain.
 
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
 `make crossings`, which CI does not run. Its runs use the extracted core and
-the other blocks' schematics, as the sign-off does. Every figure there met its
-limit. The closest were vce_high at 1.466 V, with resistors and capacitors bcs and HBTs
-wcs, and gain_6g5 at 7.685 dB at ff, 85 C and 2.25 V.
+the other blocks' schematics, as the sign-off does. The table there is from this
+design, and every figure met its limit. The closest were gain_6g5 at 7.79 dB at
+ff, 85 C and 2.25 V, and vce_high at 1.428 V on the fast process at the row's own
+2.75 V and -20 C, as in the sign-off. The LO-leak rows are the project's own and
+are not run at the crossings.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to a copy
 of the project, must be caught in every sign-off run.
@@ -178,9 +239,9 @@ of the project, must be caught in every sign-off run.
 | sar_above_inverted | trim_sar keeping the bit under test when above is low | logic_bench |
 
 In the same run every fault was caught. The model's fault is caught with little
-margin: its intercept read -19.65 dBm at slow and -17.85 dBm at fast, and two
-of the three corners fell below the limit. The intercept is set by the
-followers' current, and the gain falls with it. The design notes give the
+margin: its intercept read -18.84 dBm at typical, -19.22 dBm at slow and
+-18.26 dBm at fast, so every corner fell below the limit. The intercept is set
+by the followers' current, and the gain falls with it. The design notes give the
 search for this fault.
 
 signoff/pending lists what is not met or not built, with the reason for each.
@@ -198,7 +259,9 @@ Verilog, xschem for the netlists, Magic for the drawn core, the Python of
 `$PYTHON_EXE` with the klayout module for the kit's PCells and the core's
 picture, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for the
 trim logic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3
-with numpy, matplotlib and pytest.
+with numpy, matplotlib and pytest. The make targets install those three packages
+from requirements.txt into build/venv on first use and put it first on PATH, so
+that signoff's command benches run the same Python.
 
 ## Commands
 
@@ -211,11 +274,13 @@ Run the tests:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, as CI does
-after the tests. `make plots` redraws the datasheet's curves from its result
-folders. `make layout` builds the drawn core, `make picture` redraws
+Both commands set up the Python environment themselves, so they are all that a
+fresh clone needs besides the tools above. `make signoff` runs `signoff run` on
+every configuration in signoff/, as CI does after the two commands. `make plots`
+redraws the datasheet's curves from its result folders. `make layout` builds the drawn core, `make picture` redraws
 doc/mixer_core.png from it, and `make crossings` runs the benches at the corner
-crossings and writes doc/crossings.rst.
+crossings and writes doc/crossings.rst. `make clean` removes what was built but
+the Python environment, and `make distclean` removes that too.
 
 ## Trim
 
