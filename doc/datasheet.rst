@@ -214,7 +214,7 @@ flow.
      - model
    * - VDD power after the trim, LO on
      - at most 53 mW
-     - 37.60 mW
+     - 37.59 mW
      - typical only
      - transistors, extracted core
      - power
@@ -299,10 +299,10 @@ low-pass's droop at 0.5 GHz. Above 1 GHz its gain stays 1.46 to 2.48 dB below th
 Power
 -----
 
-The macro draws 37.60 mW from VDD at the typical corner after the trim (code
-19), with the LO on, read by the power bench from a 30 ns fixed-code transient
-at the latched code on transistors. At code 0, the highest tail current, it
-draws 49.37 mW. The trim logic's VDDD power is not simulated. The OpenROAD
+The macro draws 37.59 mW from VDD at the typical corner after the trim (code
+19), with the LO on, read from a transient by the power bench on transistors. At
+code 0, the highest tail current, it draws 49.37 mW. The trim logic runs in
+d_cosim during these runs, so its VDDD power is not simulated. The OpenROAD
 flow's estimate for the logic is 42.7 uW on VDDD at 50 MHz, from OpenSTA with
 the typical Liberty (1.2 V, 25 C), the clock toggling every cycle and every other
 input 0.1 times a cycle. Flip-flop internal power is 72 % of it. The logic
@@ -316,13 +316,13 @@ remains, about 11 nW in the same estimate.
      - Typical power
      - Source
    * - VDD
-     - 37.60 mW
+     - 37.59 mW
      - transistors, extracted core, power bench
    * - VDDD, clk at 50 MHz
      - 0.043 mW
      - OpenROAD flow's estimate, flow bench
    * - Sum
-     - 37.64 mW
+     - 37.63 mW
      -
 
 LO leakage at the IF port

@@ -481,20 +481,23 @@ CI on a clean clone of the released macro took 91 CPU-minutes, and the 250 ns
 production-trim transient in d_cosim cost about 200 CPU-s each time it ran. Two
 changes took most of that out without moving a figure.
 
-The trimmed, power and model benches now take their code from trim_sar in
-Icarus (benches/logic/trim_steps.sv), driven strobe by strobe from Python. Each
+The trimmed and model benches now take their code from trim_sar in Icarus
+(benches/logic/trim_steps.sv), driven strobe by strobe from Python. Each
 strobe is answered by one 31 ns fixed-code run at 27 C and 2.5 V that holds the
 tester's own band-pass and square-law detector, read 20 ns after the code is
-set as in the whole trim. The system and trim benches keep the whole trim in
-d_cosim. A shorter read was tried first, the IF power over 2 ns after 6 ns. It
+set as in the whole trim. The system, trim and power benches keep the whole
+trim in d_cosim, the power bench because the specification's power row reads
+the power after a trim with the logic in d_cosim. A shorter read was tried first, the IF power over 2 ns after 6 ns. It
 latched code 22 instead of 23 at fast on the released design, because the
 tester's detector integrates for about 10.1 ns (it starts 40 ps before its
 window and the flop samples 60 ps after it) and reads up to 0.09 dB above the
 IF power, while the deciding steps lay 0.023 to 0.049 dB from the threshold. On
 the released design the stepped trim gave the same codes as the whole trim at
-tt, slow and fast (17, 8 and 23) and the same figures in the trimmed, model and
-power benches to the last printed digit (``signoff sim signoff/downmixer.toml
-trimmed power model``, old and new benches, extracted core).
+tt, slow and fast (17, 8 and 23) and the same figures in the trimmed and model
+benches to the last printed digit (``signoff sim signoff/downmixer.toml
+trimmed model``, old and new benches, extracted core). On the current design the
+stepped trim latched 19, 5 and 27 at tt, slow and fast, the codes of the system
+bench at tt and of the trim bench at slow and fast.
 
 ngspice drops its truncation tolerance from 7 to 1 as soon as any event-driven
 device is in the deck. A run of the macro at a fixed code read 20,286 time points

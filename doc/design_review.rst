@@ -178,7 +178,7 @@ the LO-leak self-test, which is not built yet.
        transistors, would bring CI to about 314 CPU-minutes against its budget
        of 200, about 157 minutes on 2 cores against 120.
      - serious
-     - The production trim of the trimmed, power and model benches steps
+     - The production trim of the trimmed and model benches steps
        trim_sar in Icarus on short transistor runs, the d_cosim runs keep
        ngspice's truncation tolerance at 7, and the trim bench's samples skip
        the settling run.

@@ -97,7 +97,7 @@ temperatures on each process.
 | lo_rf_isolation_mismatch | at least 35 dB | 57.60 dB worst of 5 samples | typical only | isolation |
 | trim_code | at most 1 LSB | slow and fast only | 0 (slow), 1 (fast) | trim |
 | trim_code_mismatch | at most 1 LSB | 1, 1, 0 over 3 samples | typical only | trim |
-| power | at most 53 mW | 37.60 mW of VDD power (code 19) | typical only | power |
+| power | at most 53 mW | 37.59 mW of VDD power (code 19) | typical only | power |
 | active_cold | at most 0.3 V | 0.140 V | worst 0.175 V (fast process at -20 C) | headroom |
 | vce_high | at most 1.5 V | 1.388 V (-20 C) | worst 1.428 V (fast process at -20 C) | headroom |
 | stability_if_buffer | at most 3 dB | 0.789 dB | worst 1.091 dB (slow) | stability |
@@ -150,13 +150,13 @@ frequencies. On copies of the released design's sign-off runs this method reads
 8.61 dB at typical and 8.86 dB at slow, against 9.23 and 9.98 dB by the old one.
 
 The power row's figure is the VDD power of the macro at the typical corner
-after the trim, with the LO on, read from a 30 ns fixed-code run at the latched
-code. The trim logic takes no VDD, and its VDDD power is not simulated. The
+after the trim, with the LO on, taken from a transient. The trim logic runs in
+d_cosim, so its VDDD power is not simulated and is not in this figure. The
 OpenROAD flow estimates the logic at 42.7 uW on VDDD with the clock at 50 MHz,
-which brings the sum to 37.64 mW.
+which brings the sum to 37.63 mW.
 
-The system and trim benches run the whole 250 ns production trim with trim_sar
-in d_cosim. The trimmed, power and model benches take their code from trim_sar
+The system, trim and power benches run the whole 250 ns production trim with
+trim_sar in d_cosim. The trimmed and model benches take their code from trim_sar
 in Icarus, stepped strobe by strobe, and each strobe is answered by the tester's
 own detector in a 31 ns fixed-code run at 27 C and 2.5 V. Both ways latch the
 same codes in this run: 19 at tt, 5 at slow and 27 at fast.
@@ -213,8 +213,8 @@ its planted fault (677 CPU-s), the trimmed bench (367 CPU-s) and the system benc
 CPU time of each ngspice, Icarus and flow run, and the decks count ngspice's own
 run time, which this build reports as elapsed time.
 
-The released macro's CI took 91 CPU-minutes. The trimmed, power and model benches
-now step trim_sar in Icarus on short transistor runs instead of the 250 ns
+The released macro's CI took 91 CPU-minutes. The trimmed and model benches now
+step trim_sar in Icarus on short transistor runs instead of the 250 ns
 d_cosim trim, the d_cosim runs keep ngspice's truncation tolerance at 7, and the
 trim bench's mismatch samples skip the settling run. The design notes give the
 runs that show that none of these moved a code or a gain.
