@@ -129,8 +129,8 @@ all bcs).
 Results
 -------
 
-Every figure comes from one run of ``make signoff`` on this tree, which runs
-``signoff run`` on each configuration in signoff/. The bench named beside each
+Every figure comes from one run of ``make signoff`` on a fresh clone of this
+tree, which runs ``signoff run`` on each configuration in signoff/. The bench named beside each
 figure made it. Transistor figures were simulated with mixer_core as its
 extracted layout and the other blocks as schematics. Model figures come from the
 real-number model, whose parameters the model bench fits to transistor runs at

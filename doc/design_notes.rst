@@ -515,5 +515,5 @@ the IF every 4 ps instead of every 1 ps, with the same 32 landings and the same
 166 failures under the planted logic fault.
 
 With the IF low-pass, the LO-leak bench and the band sweep added, the whole of
-.ci/run on a fresh clone took 56.5 CPU-minutes and 16.0 minutes on 8 cores, by
+.ci/run on a fresh clone took 54.6 CPU-minutes and 15.6 minutes on 8 cores, by
 its own CPU summary.

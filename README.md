@@ -73,7 +73,8 @@ operating conditions, results with the source of each figure, power, the trim
 procedure step by step and the main curves. `make signoff` on this tree gives
 `SIGNOFF PASS` for both configurations.
 
-All figures below come from one run of `make signoff` on this tree. mixer_core
+All figures below come from the `make signoff` of one .ci/run on a fresh clone
+of this tree. mixer_core
 is the extracted layout in every run, and the other blocks are their
 schematics, since only the core is drawn. signoff's own table and values.csv mark
 these rows "met on the schematic", which seems to follow the undrawn blocks in
@@ -202,16 +203,15 @@ VDD power at code 0 is 49.37 mW at typical. The IF power settles within
 0.02 dB of its final value 18 to 22 ns after a 0 to 16 code step, inside the
 40 ns trim step.
 
-The run of both configurations took 13.9 minutes on 8 cores and 55 CPU-minutes.
-The whole of .ci/run on a fresh clone with nothing beside it and an empty HOME,
-from the package installs to the last verdict, took 16.0 minutes on 8 cores and
-56.5 CPU-minutes, and gave the same figures. .ci/run prints each bench's CPU sum
-and the whole run's at its end (measure/cpu.py). In that run the largest sums
-were the trim bench (821 CPU-s over its 5 runs), the model bench (652 CPU-s) and
-its planted fault (677 CPU-s), the trimmed bench (367 CPU-s) and the system bench
-(278 CPU-s, and 82 CPU-s more for `make typical`). The command benches count the
-CPU time of each ngspice, Icarus and flow run, and the decks count ngspice's own
-run time, which this build reports as elapsed time.
+The whole of .ci/run on a fresh clone with an empty HOME, from the package
+installs to the last verdict, took 15.6 minutes on 8 cores and 54.6 CPU-minutes.
+.ci/run prints each bench's CPU sum and the whole run's at its end
+(measure/cpu.py). In that run the largest sums were the trim bench (774 CPU-s
+over its 5 runs), the model bench (636 CPU-s) and its planted fault (664 CPU-s),
+the trimmed bench (336 CPU-s) and the system bench (252 CPU-s, and 79 CPU-s more
+for `make typical`). The command benches count the CPU time of each ngspice,
+Icarus and flow run, and the decks count ngspice's own run time, which this
+build reports as elapsed time.
 
 The released macro's CI took 91 CPU-minutes. The trimmed and model benches now
 step trim_sar in Icarus on short transistor runs instead of the 250 ns
