@@ -45,7 +45,7 @@ signoff: all venv
 	done; exit $$status
 
 typical: all venv
-	signoff sim signoff/downmixer.toml system --corner tt
+	signoff sim signoff/downmixer.toml system --corner tt --out build/signoff/typical
 
 # Datasheet curves, redrawn from the result folders of the last make signoff
 plots: venv
