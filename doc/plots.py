@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from benches import system, tester, trimmed  # noqa: E402
+from benches import if_response_post, system, tester, trimmed  # noqa: E402
 from measure import MeasureError, parse_figures, read_wrdata, s11_max_db  # noqa: E402
 from measure.checks import parse_number  # noqa: E402
 
@@ -136,6 +136,14 @@ def s11_db(folder):
     return frequency / 1e9, 20 * np.log10(np.abs(s11)), largest
 
 
+def if_gains(folder):
+    """IF frequency in GHz and conversion gain in dB at each IF tone of the IF-response bench."""
+    names = [f"gain_if_{label}_db" for _, label in if_response_post.IFS]
+    figures = parse_figures(read_text(folder / "post.log"), names)
+    frequency = np.array([frequency / 1e9 for frequency, _ in if_response_post.IFS])
+    return frequency, np.array([figures[name] for name in names])
+
+
 def vddd(folder):
     match = re.search(r"^\.param\s+vddd\s*=\s*(\S+)\s*$", read_text(folder / "header.spice"), re.MULTILINE)
     if not match:
@@ -221,6 +229,22 @@ def draw_s11(curves, limit, run, path, results):
     finish(figure, axes, "RF-port S11, LO static", run, path, results)
 
 
+def draw_if_response(curves, run, path, results):
+    figure, axes = plt.subplots(figsize=SIZE)
+    edges = [frequency / 1e9 for frequency, label in if_response_post.IFS if label in if_response_post.CHANNEL_EDGES]
+    axes.axvspan(*edges, color="0.9", linewidth=0)
+    axes.text(edges[0], 0.02, " UWB channel", transform=axes.get_xaxis_transform(), fontsize=8, color="0.45")
+    for corner, (frequency, gains) in curves.items():
+        centre = gains[list(frequency).index(tester.IF_HZ / 1e9)]
+        axes.plot(frequency, gains, ".-", color=COLOURS[corner], label=corner)
+        axes.hlines([centre - 1.0, centre + 1.0], *edges, color=COLOURS[corner], linewidth=0.8, linestyle=":")
+    axes.set_xlabel("IF frequency (GHz)")
+    axes.set_ylabel("Conversion gain at code 16 (dB)")
+    axes.legend(fontsize=8, loc="lower left")
+    finish(figure, axes, "Gain against IF frequency, LO at 6.0 GHz, dotted: +/-1 dB of the 0.5 GHz gain", run, path,
+           results)
+
+
 def draw_trim_sequence(sequence, run, path, results):
     t, if_voltage, done, codes = sequence
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -285,11 +309,13 @@ def main(arguments=None):
         sweeps = {corner: (*code_gains(folder), conditions) for corner, (folder, conditions) in trims.items()}
         curves = {corner: s11_db(spec / "s11" / corner) for corner in CORNERS}
         sequence = trim_sequence(spec / "system" / "tt")
+        responses = {corner: if_gains(spec / "if_response" / corner) for corner in CORNERS}
         runs = {
             "gain_band": source([spec / "trimmed" / corner for corner in CORNERS], results),
             "gain_code": source([folder for folder, _ in trims.values()], results),
             "s11": source([spec / "s11" / corner for corner in CORNERS], results),
             "trim_sequence": source([spec / "system" / "tt"], results),
+            "if_response": source([spec / "if_response" / corner for corner in CORNERS], results),
         }
     except MeasureError as error:
         sys.exit(f"plots: {error}")
@@ -302,6 +328,7 @@ def main(arguments=None):
     draw_gain_code(sweeps, runs["gain_code"], options.out / "gain_code.png", results)
     draw_s11(curves, s11_limit, runs["s11"], options.out / "s11.png", results)
     draw_trim_sequence(sequence, runs["trim_sequence"], options.out / "trim_sequence.png", results)
+    draw_if_response(responses, runs["if_response"], options.out / "if_response.png", results)
 
 
 if __name__ == "__main__":

@@ -168,34 +168,53 @@ def test_noise_refuses_a_broken_record(tmp_path, damage):
     assert "nf_dsb_6p5_db" not in result.stdout
 
 
-def write_if_record(folder, lo_peak, if_peak):
-    time = np.linspace(0, 8e-9, 4001)
-    lo = lo_peak / 2 * np.cos(2 * np.pi * 6e9 * time + 0.4)
-    intermediate = if_peak / 2 * np.cos(2 * np.pi * 0.5e9 * time - 1.1)
-    write_record(folder / "lo_leak.txt", ("time", time),
-                 [("v(ifp)", 1.3 + lo + intermediate), ("v(ifn)", 1.3 - lo - intermediate)])
+LEAK_LOS = {"2g6": 2.6e9, "6g0": 6.0e9, "10g1": 10.1e9}
 
 
-def test_lo_leak_of_known_tones(tmp_path):
-    # 1 mV and 10 mV differential peaks into 100 ohm are -53.01 and -33.01 dBm
-    write_if_record(tmp_path, 1e-3, 10e-3)
+def write_leak_records(folder, lo_peaks, if_peak=10e-3):
+    """One record for each LO: the LO and the 0.5 GHz IF as differential tones."""
+    time = np.linspace(0, 16e-9, 8001)
+    for label, lo_hz in LEAK_LOS.items():
+        lo = lo_peaks[label] / 2 * np.cos(2 * np.pi * lo_hz * time + 0.4)
+        intermediate = if_peak / 2 * np.cos(2 * np.pi * 0.5e9 * time - 1.1)
+        write_record(folder / f"lo_leak_{label}.txt", ("time", time),
+                     [("v(ifp)", 1.3 + lo + intermediate), ("v(ifn)", 1.3 - lo - intermediate)])
+
+
+def leak_values(stdout):
+    return [float(line.split("=")[1]) for line in stdout.splitlines() if line.startswith("lo_if_dbm =")]
+
+
+def test_lo_leak_of_known_tones_at_each_lo(tmp_path):
+    # 1, 2 and 0.5 mV differential peaks into 100 ohm are -53.01, -46.99 and -59.03 dBm
+    write_leak_records(tmp_path, {"2g6": 1e-3, "6g0": 2e-3, "10g1": 0.5e-3})
     result = run_post("benches.lo_leak_post", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = parse_figures(result.stdout, ["lo_if_dbm", "if_dbm"])
-    assert figures["lo_if_dbm"] == pytest.approx(-53.01, abs=0.01)
-    assert figures["if_dbm"] == pytest.approx(-33.01, abs=0.01)
+    figures = parse_figures(result.stdout, ["lo_if_2g6_dbm", "lo_if_6g0_dbm", "lo_if_10g1_dbm", "if_6g0_dbm"])
+    assert figures["lo_if_2g6_dbm"] == pytest.approx(-53.01, abs=0.01)
+    assert figures["lo_if_6g0_dbm"] == pytest.approx(-46.99, abs=0.01)
+    assert figures["lo_if_10g1_dbm"] == pytest.approx(-59.03, abs=0.01)
+    assert figures["if_6g0_dbm"] == pytest.approx(-33.01, abs=0.01)
+    assert leak_values(result.stdout) == pytest.approx([-53.01, -46.99, -59.03], abs=0.01)
 
 
-def test_lo_leak_doubles_with_its_tone(tmp_path):
-    write_if_record(tmp_path, 2e-3, 10e-3)
+@pytest.mark.parametrize("order", [("2g6", "10g1"), ("10g1", "2g6")])
+def test_lo_leak_keeps_each_lo_apart(tmp_path, order):
+    # A leak at one LO must not show at another, whichever carries it
+    peaks = {"2g6": 1e-6, "6g0": 1e-6, "10g1": 1e-6}
+    peaks[order[0]] = 2e-3
+    write_leak_records(tmp_path, peaks)
     result = run_post("benches.lo_leak_post", tmp_path)
-    assert parse_figures(result.stdout, ["lo_if_dbm"])["lo_if_dbm"] == pytest.approx(-53.01 + 6.02, abs=0.01)
+    figures = parse_figures(result.stdout, [f"lo_if_{order[0]}_dbm", f"lo_if_{order[1]}_dbm"])
+    assert figures[f"lo_if_{order[0]}_dbm"] == pytest.approx(-46.99, abs=0.01)
+    assert figures[f"lo_if_{order[1]}_dbm"] < -100.0
+    assert max(leak_values(result.stdout)) == pytest.approx(-46.99, abs=0.01)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
 def test_lo_leak_refuses_a_broken_record(tmp_path, damage):
-    write_if_record(tmp_path, 1e-3, 10e-3)
-    path = tmp_path / "lo_leak.txt"
+    write_leak_records(tmp_path, {"2g6": 1e-3, "6g0": 1e-3, "10g1": 1e-3})
+    path = tmp_path / "lo_leak_10g1.txt"
     if damage == "missing":
         path.unlink()
     elif damage == "garbled":
@@ -203,8 +222,63 @@ def test_lo_leak_refuses_a_broken_record(tmp_path, damage):
         lines[1000] = lines[1000].replace("e", "x", 1)
         path.write_text("\n".join(lines) + "\n")
     else:
-        time = np.linspace(0, 5e-9, 2501)
+        time = np.linspace(0, 12e-9, 2501)
         write_record(path, ("time", time), [("v(ifp)", np.cos(time)), ("v(ifn)", np.cos(time))])
     result = run_post("benches.lo_leak_post", tmp_path)
     assert result.returncode != 0
-    assert "lo_if_dbm" not in result.stdout
+    assert "lo_if_10g1_dbm" not in result.stdout
+
+
+IF_TONES = {"0g125": 0.125e9, "0g25": 0.25e9, "0g5": 0.5e9, "0g75": 0.75e9, "1g0": 1.0e9}
+
+
+def write_if_response(folder, peaks):
+    """Differential IF tones of the given peaks, with a 6 GHz LO and an RF tone beside them."""
+    time = np.linspace(0, 16e-9, 8001)
+    differential = 3e-3 * np.cos(2 * np.pi * 6e9 * time) + 2e-3 * np.cos(2 * np.pi * 6.5e9 * time)
+    for label, frequency in IF_TONES.items():
+        differential = differential + peaks[label] * np.cos(2 * np.pi * frequency * time + 0.3)
+    write_record(folder / "if_response.txt", ("time", time),
+                 [("v(ifp)", 1.3 + differential / 2), ("v(ifn)", 1.3 - differential / 2)])
+
+
+def test_if_response_of_known_tones(tmp_path):
+    # 20 mV peak into 100 ohm is -27.0 dBm, 27 dB above the -40 dBm RF, and half of it 6.02 dB less
+    peaks = {"0g125": 20e-3, "0g25": 20e-3, "0g5": 20e-3, "0g75": 10e-3, "1g0": 5e-3}
+    write_if_response(tmp_path, peaks)
+    result = run_post("benches.if_response_post", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_figures(result.stdout, ["gain_if_0g5_db", "gain_if_0g75_db", "gain_if_1g0_db"])
+    assert figures["gain_if_0g5_db"] == pytest.approx(13.01, abs=0.01)
+    assert figures["gain_if_0g75_db"] == pytest.approx(13.01 - 6.02, abs=0.01)
+    assert figures["gain_if_1g0_db"] == pytest.approx(13.01 - 12.04, abs=0.01)
+    deviations = [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("if_dev_db")]
+    assert deviations == pytest.approx([0.0, -6.02], abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(40e-3, 10e-3), (10e-3, 40e-3)])
+def test_if_response_edges_in_both_orders(tmp_path, low, high):
+    peaks = {"0g125": 20e-3, "0g25": low, "0g5": 20e-3, "0g75": high, "1g0": 20e-3}
+    write_if_response(tmp_path, peaks)
+    result = run_post("benches.if_response_post", tmp_path)
+    deviations = [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("if_dev_db")]
+    expected = [20 * math.log10(low / 20e-3), 20 * math.log10(high / 20e-3)]
+    assert deviations == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_if_response_refuses_a_broken_record(tmp_path, damage):
+    write_if_response(tmp_path, dict.fromkeys(IF_TONES, 20e-3))
+    path = tmp_path / "if_response.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[500] = lines[500].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        time = np.linspace(0, 12e-9, 2501)
+        write_record(path, ("time", time), [("v(ifp)", np.cos(time)), ("v(ifn)", np.cos(time))])
+    result = run_post("benches.if_response_post", tmp_path)
+    assert result.returncode != 0
+    assert "if_dev_db" not in result.stdout

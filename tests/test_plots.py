@@ -14,7 +14,7 @@ from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "plots"
-NAMES = ("gain_band", "gain_code", "s11", "trim_sequence")
+NAMES = ("gain_band", "gain_code", "s11", "trim_sequence", "if_response")
 
 
 @pytest.fixture
@@ -80,6 +80,12 @@ def test_s11_in_db_and_its_largest():
     assert largest == pytest.approx(-6.0206, abs=1e-4)
 
 
+def test_if_gains_in_frequency_order():
+    frequency, gains = plots.if_gains(CASE / "spec" / "if_response" / "slow")
+    assert frequency == pytest.approx([0.125, 0.25, 0.5, 0.75, 1.0])
+    assert gains == pytest.approx([7.5, 7.25, 7.0, 6.25, 5.0])
+
+
 def test_code_at_each_cycle_middle():
     t, if_voltage, done, codes = plots.trim_sequence(CASE / "spec" / "system" / "tt")
     assert codes == [0, 0, 16, 16, 24, 24, 20, 20, 18, 18, 17, 17, 17, 17]
@@ -120,6 +126,7 @@ def test_schematic_and_mixed_core_views(tree):
     ("s11/tt/cells.spice", "s11/tt/cells.spice"),
     ("system/tt/header.spice", "header.spice"),
     ("system/tt/system/result.txt", "result.txt"),
+    ("if_response/fast/post.log", "if_response/fast/post.log"),
 ])
 def test_missing_input_fails(tree, tmp_path, missing, match):
     path = tree / "spec" / missing
@@ -147,6 +154,8 @@ def test_missing_input_fails(tree, tmp_path, missing, match):
     ("s11/tt/s11.txt", "5.0000000000e-01", "5.0000000000e-0l", "non-numeric"),
     ("system/tt/system/result.txt", "v(done)", "v(d0ne)", "v(done)"),
     ("system/tt/header.spice", ".param vddd=1.2", ".param vdd_digital=1.2", "sets no vddd"),
+    ("if_response/tt/post.log", "gain_if_0g75_db = 7.5\n", "", "gain_if_0g75_db is missing"),
+    ("if_response/slow/post.log", "gain_if_0g25_db = 7.25", "gain_if_0g25_db = 7.2.5", "gain_if_0g25_db"),
 ])
 def test_garbled_input_fails(tree, tmp_path, file, old, new, match):
     path = tree / "spec" / file
