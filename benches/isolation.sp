@@ -11,6 +11,9 @@ vlon lon_source 0 dc 0 sin(0 -0.4472136 6G)
 rlop lop_source lop 50
 rlon lon_source lon 50
 
+* KLU is about a quarter faster on the large core, with the same tones to eight digits
+.options klu
+
 .control
 set num_threads=1
 save v(rf)

@@ -64,7 +64,9 @@ class Bench:
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
 
-        overrides = []
+        # KLU solves the larger core about a quarter faster, with the IF and LO tones equal to eight
+        # digits. The noise deck keeps the default solver, since KLU breaks .noise.
+        overrides = [".options klu"]
         if temp is not None:
             overrides.append(f".temp {temp:g}")
         if vdd is not None:
@@ -75,6 +77,10 @@ class Bench:
             if not model.is_file():
                 raise MeasureError(f"{model} is missing; run make first")
             shutil.copy(model, folder / "trim_cosim.vvp")
+            # The operating point under the logic's bridges failed to converge at fast (gmin and
+            # source stepping both), and 1 Tohm from every node to ground lets it through. It
+            # draws at most 3 pA.
+            overrides.append(".option rshunt=1e12")
 
         deck = "\n".join([
             f"* {name} run of the downmixer benches",

@@ -1,7 +1,7 @@
 # mixer_core drawn in Magic from the kit's PCell devices (build/layout/devices)
 
 gds readonly true
-foreach device {npn10 npn4 npn1 rdegen rref rload cload cdec ptap} {
+foreach device {npn4 npn1 remitter rdegen ccouple rref rload cdec ptap} {
     gds read devices/$device.gds
 }
 
@@ -61,48 +61,89 @@ proc base {x y right low trunk} {
     via via2 $left [expr {$y + $low}] [lindex $trunk 1] [expr {$y + $low + 0.7}]
 }
 
+proc trunk_via {trunk y1 y2} {
+    via via2 [lindex $trunk 0] $y1 [lindex $trunk 1] $y2
+}
+
 # ---------------------------------------------------------------------------
 # gilbert_cell, drawn with the core's centre to its right
 
 load gilbert_cell -silent
 
-set gnd_trunk {-10.6 -8.6}
-set rf_trunk {-7.0 -5.0}
+set rf_trunk {-7.0 -5.4}
 set lon_trunk {-9.6 -8.0}
 set lop_trunk {-6.6 -5.0}
-set nc1_trunk {23.0 25.0}
-set nc2_trunk {26.0 28.0}
-set reference_trunk {29.0 31.0}
+# e1 and e2 run over the RF array, one each side of its middle column
+set e1_trunk {9.25 10.85}
+set e2_trunk {15.95 17.55}
 set outp_trunk {10.0 11.6}
-set outn_trunk {33.0 34.6}
+set gnd_trunk {33.2 34.8}
+set outn_trunk {33.2 34.8}
+set nc1_trunk {35.6 37.2}
+set nc2_trunk {38.0 39.6}
+set reference_trunk {40.4 42.0}
 
-# RF pair in the order Q1A Q2A Q2B Q1B from the top, so that Q1 and Q2 share
-# one centroid. Each degeneration resistor lies under its transistor.
-foreach {y pair} {31.5 q1 21.0 q2 10.5 q2 0.0 q1} {
-    place npn10 0 $y
-    place rdegen -4.175 [expr {$y - 4.94}]
-
-    if {$pair eq "q1"} {
-        collector 0 $y 17.575 $nc1_trunk
-        base 0 $y 17.575 -2.2 $rf_trunk
+# RF pair as one array of 8 rows of 5 Nx=1 units. Each row is all Q1 or all
+# Q2, in the order Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1 from the bottom, so that both halves
+# share the centroid in the middle of the array. Units abut along a row; the
+# 9 um row pitch spreads the array under CC, which is taller than it.
+# Q1 bases go out to the RF trunk at the outer edge, Q2 bases in to the
+# reference trunk, and every collector in to its nc trunk.
+set columns {0 6.7 13.4 20.1 26.8}
+set row_right 27.725
+set remitter_x 32.2
+set row 0
+foreach half {q1 q2 q2 q1 q1 q2 q2 q1} {
+    set y [expr {9.0 * $row}]
+    foreach x $columns {
+        place npn1 $x $y
+    }
+    if {$half eq "q1"} {
+        collector 0 $y $row_right $nc1_trunk
+        base 0 $y $row_right -2.2 $rf_trunk
+        set emitter_trunk $e1_trunk
     } else {
-        collector 0 $y 17.575 $nc2_trunk
-        base 0 $y 17.575 -2.2 $reference_trunk
+        collector 0 $y $row_right $nc2_trunk
+        base 0 $y $row_right -2.2 $reference_trunk
+        set emitter_trunk $e2_trunk
     }
 
-    # emitter out at the right on metal2, down on metal3 to the resistor
-    paint_box m2 17.5 [expr {$y - 0.785}] 21.6 [expr {$y + 0.77}]
-    paint_box m3 20.0 [expr {$y - 4.4}] 21.6 [expr {$y + 0.77}]
-    via via2 20.0 [expr {$y - 0.785}] 21.6 [expr {$y + 0.77}]
-    paint_box m2 -4.155 [expr {$y - 4.4}] 21.6 [expr {$y - 3.95}]
-    via via1 -4.1 [expr {$y - 4.36}] 20.75 [expr {$y - 3.96}]
-    via via2 20.0 [expr {$y - 4.4}] 21.6 [expr {$y - 3.95}]
+    # emitters joined along the row, tapped by the e1 or e2 trunk
+    paint_box m2 -0.925 [expr {$y - 0.785}] [expr {$remitter_x - 1.04}] [expr {$y + 0.77}]
+    trunk_via $emitter_trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
 
-    # resistor foot to ground
-    paint_box m2 [lindex $gnd_trunk 0] [expr {$y - 5.45}] 20.805 [expr {$y - 4.99}]
-    via via1 -4.1 [expr {$y - 5.42}] 20.75 [expr {$y - 5.02}]
-    via via2 [lindex $gnd_trunk 0] [expr {$y - 5.45}] [lindex $gnd_trunk 1] [expr {$y - 4.99}]
+    # RD1 or RD2 unit at the row's end, in the same order as the rows, turned
+    # to run from the emitter strap on its left to the ground trunk
+    place remitter $remitter_x [expr {$y - 1.0}] 270
+    foreach x1 [list [expr {$remitter_x - 1.44}] [expr {$remitter_x + 0.08}]] {
+        paint_box m1 $x1 [expr {$y - 0.785}] [expr {$x1 + 0.4}] [expr {$y + 0.77}]
+        via via1 $x1 [expr {$y - 0.785}] [expr {$x1 + 0.4}] [expr {$y + 0.77}]
+    }
+    paint_box m2 [expr {$remitter_x + 0.08}] [expr {$y - 0.785}] [lindex $gnd_trunk 1] [expr {$y + 0.77}]
+    trunk_via $gnd_trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
+
+    incr row
 }
+
+# RS lies under the array across the feet of the two emitter trunks, with e1
+# on its upper bar and es on its lower bar, so that e1, RS, CC and e2 close
+# within a few um of the array's middle. Each bar is strapped along its full
+# 25 um, as its metal1 alone would add more than RS's own 8 ohm.
+place rdegen 0.9 -5.5
+paint_box m2 0.92 -4.92 25.88 -4.22
+via via1 0.92 -4.92 25.88 -4.52
+trunk_via $e1_trunk -4.92 -4.22
+
+# es climbs from the lower bar to TopMetal1 and on to CC's top plate
+paint_box m2 0.92 -9.5 25.88 -5.58
+via via1 0.92 -5.98 25.88 -5.58
+stack 2 5 0.92 -9.5 25.88 -6.3
+via via5 1.62 -8.9 25.18 -6.9
+paint_box m6 0.92 -9.5 25.88 -3.5
+
+# CC over the array, its Metal5 bottom plate on e2 just above RS
+place ccouple -31.6 -4.7
+stack 3 5 [lindex $e2_trunk 0] -4.4 [lindex $e2_trunk 1] -2.6
 
 # Quad as a cross-coupled 2 x 2: the collectors share a column, the emitters
 # a row, and each LO phase sits on one diagonal, so that every device has one
@@ -110,7 +151,7 @@ foreach {y pair} {31.5 q1 21.0 q2 10.5 q2 0.0 q1} {
 # LOP and LON come down side by side at the cell's outer edge. Each phase has
 # one short base strap and one that runs under the other column, so each
 # crosses the OUTP trunk once and no RF net at all.
-foreach {x y phase} {0 58.0 lop 16 58.0 lon 0 46.0 lon 16 46.0 lop} {
+foreach {x y phase} {0 86.0 lop 16 86.0 lon 0 74.0 lon 16 74.0 lop} {
     place npn4 $x $y
     if {$x == 0} {
         collector $x $y 6.475 $outp_trunk
@@ -120,16 +161,17 @@ foreach {x y phase} {0 58.0 lop 16 58.0 lon 0 46.0 lon 16 46.0 lop} {
         base $x $y 6.475 -3.15 [set ${phase}_trunk]
     }
 }
-foreach {y trunk} [list 58.0 $nc1_trunk 46.0 $nc2_trunk] {
+foreach {y trunk} [list 86.0 $nc1_trunk 74.0 $nc2_trunk] {
     paint_box m2 -0.925 [expr {$y - 0.785}] [lindex $trunk 1] [expr {$y + 0.77}]
-    via via2 [lindex $trunk 0] [expr {$y - 0.785}] [lindex $trunk 1] [expr {$y + 0.77}]
+    trunk_via $trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
 }
 
 foreach {trunk y1 y2} [list \
-        $gnd_trunk -16.0 26.6  $rf_trunk -2.4 30.3  $reference_trunk 8.2 19.8 \
-        $nc1_trunk 1.75 58.9  $nc2_trunk 12.25 46.9 \
-        $lon_trunk 42.8 110.0  $lop_trunk 42.8 110.0 \
-        $outp_trunk 47.75 68.0  $outn_trunk 47.75 65.0] {
+        $rf_trunk -3.0 61.5  $reference_trunk 6.8 52.5 \
+        $e1_trunk -4.92 63.77  $e2_trunk -4.4 54.77  $gnd_trunk -14.0 63.77 \
+        $nc1_trunk 1.85 86.77  $nc2_trunk 10.85 74.77 \
+        $lon_trunk 70.8 108.0  $lop_trunk 70.8 108.0 \
+        $outp_trunk 75.85 96.0  $outn_trunk 75.85 93.0] {
     paint_box m3 [lindex $trunk 0] $y1 [lindex $trunk 1] $y2
 }
 
@@ -137,105 +179,97 @@ foreach {trunk y1 y2} [list \
 # mixer_core: the two cells mirrored about the IF axis at x = 0
 
 load mixer_core -silent
-place gilbert_cell -42.6 0
-place gilbert_cell 42.6 0 h
+place gilbert_cell -51.0 0
+place gilbert_cell 51.0 0 h
 
-# QREF1 to QREF4 between the two RF pairs, one at the height of each RF
-# transistor, so that the mirror averages the gradient the pairs see
-foreach y {0.0 10.5 21.0 31.5} {
+# QREF1 to QREF4 between the two RF arrays, one beside each pair of rows, so
+# that their centroid is the arrays' and the mirror averages the gradient the
+# arrays see
+foreach y {4.5 22.5 40.5 58.5} {
     place npn1 -1.25 $y
-    place rref 3.25 [expr {$y - 1.3}]
+    place rref 3.25 [expr {$y - 7.28}]
     collector -1.25 $y 0.925 {-7.0 -5.4}
     base -1.25 $y 0.925 -2.2 {-7.0 -5.4}
 
     paint_box m2 -0.4 [expr {$y - 0.785}] 4.45 [expr {$y + 0.77}]
-    via via1 3.27 [expr {$y + 0.345}] 4.23 [expr {$y + 0.745}]
-    paint_box m2 3.17 [expr {$y - 1.8}] 7.0 [expr {$y - 1.36}]
-    via via1 3.27 [expr {$y - 1.78}] 4.23 [expr {$y - 1.38}]
-    via via2 5.4 [expr {$y - 1.8}] 7.0 [expr {$y - 1.36}]
+    via via1 3.27 [expr {$y - 0.2}] 4.23 [expr {$y + 0.2}]
+    paint_box m2 3.17 [expr {$y - 7.81}] 7.0 [expr {$y - 7.31}]
+    via via1 3.27 [expr {$y - 7.76}] 4.23 [expr {$y - 7.36}]
+    via via2 5.4 [expr {$y - 7.81}] 7.0 [expr {$y - 7.31}]
 }
-paint_box m3 -7.0 -12.0 -5.4 34.2
-paint_box m3 5.4 -16.0 7.0 31.5
+paint_box m3 -7.0 -11.0 -5.4 61.05
+paint_box m3 5.4 -14.0 7.0 51.19
 
 # VBIAS from the QREF column down to its decoupling under everything
-paint_box m4 -7.0 -12.0 3.0 -10.4
-via via3 -7.0 -12.0 -5.4 -10.4
-# The kit allows 5625 um2 a MIM, so the 10 pF is four 41 um squares with both
-# plates strapped across the gaps.
-foreach {x y} {-42.0 -102.0 1.0 -102.0 -42.0 -60.0 1.0 -60.0} {
-    place cdec $x $y
+paint_box m4 -7.0 -11.0 2.0 -9.0
+via via3 -7.0 -11.0 -5.4 -9.0
+# The kit allows 5625 um2 a MIM, so the 10 pF is four 41 um squares in a row
+# with both plates strapped across the gaps.
+foreach x {-85.0 -42.0 1.0 44.0} {
+    place cdec $x -54.0
 }
-paint_box m5 -42.6 -102.6 42.6 -14.0
-paint_box m6 -3.0 -101.7 3.0 -9.0
-paint_box m6 -41.7 -62.0 41.7 -59.0
+paint_box m5 -85.6 -54.6 85.6 -12.0
+paint_box m6 -84.5 -35.0 84.5 -32.0
+paint_box m6 -2.0 -35.0 2.0 -8.0
 # TopMetal1 must enclose its vias by 0.42 um, hence the smaller via5 area
-stack 4 5 -3.0 -12.0 3.0 -9.0
-via via5 -2.4 -11.5 2.4 -9.5
+stack 4 5 -2.0 -11.0 2.0 -8.0
+via via5 -1.4 -10.5 1.4 -8.5
 
-# Ground rail, the capacitor's lower plate and the substrate ties
-paint_box m4 -53.2 -16.0 53.2 -14.0
-foreach x {-53.2 5.4 51.6} {
-    via via3 $x -16.0 [expr {$x + 1.6}] -14.0
+# Ground rail, the capacitors' lower plate and the substrate ties
+paint_box m4 -85.6 -14.0 85.6 -12.0
+foreach x {-17.8 5.4 16.2} {
+    via via3 $x -14.0 [expr {$x + 1.6}] -12.0
 }
-via via4 -41.0 -16.0 41.0 -14.0
-foreach x {-30.5 -0.5 29.5} {
-    place ptap $x -15.5
-    stack 1 4 [expr {$x + 0.08}] -15.42 [expr {$x + 0.92}] -14.58
+via via4 -85.0 -14.0 85.0 -12.0
+foreach x {-45.5 -30.5 -0.5 29.5 44.5} {
+    place ptap $x -13.5
+    stack 1 4 [expr {$x + 0.08}] -13.42 [expr {$x + 0.92}] -12.58
 }
 
 # IF lines joining the cells
-paint_box m4 -32.6 66.0 32.6 68.0
-paint_box m4 -9.6 63.0 20.0 65.0
-foreach x {-32.6 31.0} {
-    via via3 $x 66.0 [expr {$x + 1.6}] 68.0
+paint_box m4 -41.0 94.0 41.0 96.0
+paint_box m4 -17.8 91.0 17.8 93.0
+foreach x {-41.0 39.4} {
+    via via3 $x 94.0 [expr {$x + 1.6}] 96.0
 }
-foreach x {-9.6 8.0} {
-    via via3 $x 63.0 [expr {$x + 1.6}] 65.0
+foreach x {-17.8 16.2} {
+    via via3 $x 91.0 [expr {$x + 1.6}] 93.0
 }
 
 # RLP and RLN each as two halves in the order P N N P, centred on the IF axis
 set load_width 4.0
-paint_box m6 -46.0 75.0 46.0 79.0
-foreach {x0 line} {-13.0 66.0 -6.0 63.0 1.0 63.0 8.0 66.0} {
-    place rload $x0 70.0
+paint_box m6 -16.0 102.4 16.0 106.4
+foreach {x0 line} {-11.0 94.0 -5.0 91.0 1.0 91.0 7.0 94.0} {
+    place rload $x0 98.0
     set centre [expr {$x0 + $load_width / 2}]
-    paint_box m2 $x0 69.47 [expr {$x0 + $load_width}] 69.97
-    via via1 $x0 69.52 [expr {$x0 + $load_width}] 69.92
-    paint_box m3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] 69.97
-    via via2 [expr {$centre - 1.0}] 69.47 [expr {$centre + 1.0}] 69.97
+    paint_box m2 $x0 97.47 [expr {$x0 + $load_width}] 97.97
+    via via1 $x0 97.52 [expr {$x0 + $load_width}] 97.92
+    paint_box m3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] 97.97
+    via via2 [expr {$centre - 1.0}] 97.47 [expr {$centre + 1.0}] 97.97
     via via3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] [expr {$line + 2.0}]
 
-    paint_box m2 $x0 72.43 [expr {$x0 + $load_width}] 72.93
-    via via1 $x0 72.48 [expr {$x0 + $load_width}] 72.88
-    paint_box m3 [expr {$centre - 1.0}] 72.43 [expr {$centre + 1.0}] 77.5
-    via via2 [expr {$centre - 1.0}] 72.43 [expr {$centre + 1.0}] 72.93
-    stack 3 5 [expr {$centre - 1.0}] 75.5 [expr {$centre + 1.0}] 77.5
-    via via5 [expr {$centre - 0.5}] 76.0 [expr {$centre + 0.5}] 77.0
+    paint_box m2 $x0 99.85 [expr {$x0 + $load_width}] 100.35
+    via via1 $x0 99.9 [expr {$x0 + $load_width}] 100.3
+    paint_box m3 [expr {$centre - 1.0}] 99.85 [expr {$centre + 1.0}] 104.9
+    via via2 [expr {$centre - 1.0}] 99.85 [expr {$centre + 1.0}] 100.35
+    stack 3 5 [expr {$centre - 1.0}] 102.9 [expr {$centre + 1.0}] 104.9
+    via via5 [expr {$centre - 0.5}] 103.4 [expr {$centre + 0.5}] 104.4
 }
 
-# IF low-pass capacitors above the cells, upper plates on the VDD rail
-place cload -44.0 82.0
-place cload 18.2 82.0
-paint_box m6 -43.7 78.5 -18.5 82.5
-paint_box m6 18.5 78.5 43.7 82.5
-paint_box m5 -32.6 66.0 -30.6 81.6
-via via4 -32.6 66.0 -30.6 68.0
-paint_box m5 18.0 63.0 20.0 81.6
-via via4 18.0 63.0 20.0 65.0
-
-pin vdd m6 0.0 77.0
-pin gnd m4 -45.0 -15.0
-pin vbias m4 -4.2 -11.2
-pin rf1 m3 -48.6 15.0
-pin rf2 m3 48.6 15.0
-pin ref1 m3 -12.6 15.0
-pin ref2 m3 12.6 15.0
-pin lop1 m3 -48.4 100.0
-pin lon1 m3 -51.4 100.0
-pin lop2 m3 48.4 100.0
-pin lon2 m3 51.4 100.0
-pin outp m4 -20.0 67.0
-pin outn m4 -6.5 64.0
+# RF enters at the foot of each cell's outer edge, LO at its top
+pin vdd m6 0.0 104.4
+pin gnd m4 -70.0 -13.0
+pin vbias m4 -4.2 -10.0
+pin rf1 m3 -57.2 -2.0
+pin rf2 m3 57.2 -2.0
+pin ref1 m3 -9.8 30.0
+pin ref2 m3 9.8 30.0
+pin lop1 m3 -56.8 107.0
+pin lon1 m3 -59.8 107.0
+pin lop2 m3 56.8 107.0
+pin lon2 m3 59.8 107.0
+pin outp m4 -25.0 95.0
+pin outn m4 -8.0 92.0
 
 gds write mixer_core
 quit -noprompt

@@ -6,16 +6,16 @@ LAYOUT_DIR := build/layout
 DEVICE_DIR := $(LAYOUT_DIR)/devices
 
 # One PCell a process, as the kit's PCell code keeps state between cells.
-DEVICE_npn10 := npn13G2 Nx=10
 DEVICE_npn4 := npn13G2 Nx=4
 DEVICE_npn1 := npn13G2 Nx=1
+DEVICE_remitter := rppd w=2u l=0.96u b=0
 DEVICE_rdegen := rppd w=25u l=0.5u b=0
-DEVICE_rref := rppd w=1u l=1.565u b=0
-DEVICE_rload := rppd w=4u l=2.4u b=0
-DEVICE_cload := cmim w=25.8u l=25.8u
+DEVICE_rref := rppd w=1u l=7.0u b=0
+DEVICE_rload := rppd w=4u l=1.82u b=0
+DEVICE_ccouple := cmim w=74u l=74u
 DEVICE_cdec := cmim w=41u l=41u
 DEVICE_ptap := ptap1 w=1u l=1u
-DEVICES := npn10 npn4 npn1 rdegen rref rload cload cdec ptap
+DEVICES := npn4 npn1 remitter rdegen rref rload ccouple cdec ptap
 
 .PHONY: layout
 layout: $(LAYOUT_DIR)/mixer_core.gds

@@ -183,7 +183,7 @@ m=1}
 C {lab_pin.sym} 1140 310 0 1 {name=l34 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1140 -300 0 0 {name=RD
 w=10e-6
-l=30.5e-6
+l=28.9e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -255,7 +255,7 @@ NMOS reference for the sinks
 0.1 V degeneration} 780 350 0 0 0.2 0.2 {}
 T {MN1 with RN1 12x
 0.6 mA PTAT VLOB sink} 1080 350 0 0 0.2 0.2 {}
-T {RD 800 ohm VLOB = VDD - 0.78 V
+T {RD 760 ohm VLOB = VDD - 0.74 V
 at 27 C and 2.5 V} 1100 -200 0 0 0.2 0.2 {}
 T {CD1 to CD4 10 pF VLOB decoupling
 where the LO terminations return, in four

@@ -12,8 +12,8 @@ C {ipin.sym} -700 -140 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -700 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 -60 0 0 {name=p7 lab=gnd}
 C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=R1P
-w=2e-6
-l=0.9e-6
+w=4e-6
+l=1.485e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -21,62 +21,40 @@ b=0
 m=1}
 N -400 -330 -400 -350 {lab=inp}
 C {lab_pin.sym} -400 -350 0 1 {name=l1 lab=inp}
-N -400 -270 -400 -250 {lab=f1p}
-C {lab_pin.sym} -400 -250 0 1 {name=l2 lab=f1p}
+N -400 -270 -400 -250 {lab=mp}
+C {lab_pin.sym} -400 -250 0 1 {name=l2 lab=mp}
 C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C1P
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=28.94e-6
+l=28.94e-6
 m=1
 spiceprefix=X}
-N -300 -330 -300 -350 {lab=vdd}
-C {lab_pin.sym} -300 -350 0 1 {name=l3 lab=vdd}
-N -300 -270 -300 -250 {lab=f1p}
-C {lab_pin.sym} -300 -250 0 1 {name=l4 lab=f1p}
+N -300 -330 -300 -350 {lab=outp}
+C {lab_pin.sym} -300 -350 0 1 {name=l3 lab=outp}
+N -300 -270 -300 -250 {lab=mp}
+C {lab_pin.sym} -300 -250 0 1 {name=l4 lab=mp}
 C {sg13g2_pr/rppd.sym} -200 -300 0 0 {name=R2P
 w=4e-6
-l=0.5e-6
+l=2.808e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-N -200 -330 -200 -350 {lab=f1p}
-C {lab_pin.sym} -200 -350 0 1 {name=l5 lab=f1p}
-N -200 -270 -200 -250 {lab=f2p}
-C {lab_pin.sym} -200 -250 0 1 {name=l6 lab=f2p}
+N -200 -330 -200 -350 {lab=mp}
+C {lab_pin.sym} -200 -350 0 1 {name=l5 lab=mp}
+N -200 -270 -200 -250 {lab=bp}
+C {lab_pin.sym} -200 -250 0 1 {name=l6 lab=bp}
 C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=C2P
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=9.65e-6
+l=9.65e-6
 m=1
 spiceprefix=X}
 N -100 -330 -100 -350 {lab=vdd}
 C {lab_pin.sym} -100 -350 0 1 {name=l7 lab=vdd}
-N -100 -270 -100 -250 {lab=f2p}
-C {lab_pin.sym} -100 -250 0 1 {name=l8 lab=f2p}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R3P
-w=2e-6
-l=2.8e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-N 0 -330 0 -350 {lab=f2p}
-C {lab_pin.sym} 0 -350 0 1 {name=l9 lab=f2p}
-N 0 -270 0 -250 {lab=bp}
-C {lab_pin.sym} 0 -250 0 1 {name=l10 lab=bp}
-C {sg13g2_pr/cap_cmim.sym} 100 -300 0 0 {name=C3P
-model=cap_cmim
-w=10e-6
-l=10e-6
-m=1
-spiceprefix=X}
-N 100 -330 100 -350 {lab=vdd}
-C {lab_pin.sym} 100 -350 0 1 {name=l11 lab=vdd}
-N 100 -270 100 -250 {lab=bp}
-C {lab_pin.sym} 100 -250 0 1 {name=l12 lab=bp}
+N -100 -270 -100 -250 {lab=bp}
+C {lab_pin.sym} -100 -250 0 1 {name=l8 lab=bp}
 C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=RCP
 w=10e-6
 l=1.3e-6
@@ -129,8 +107,8 @@ C {lab_pin.sym} 300 210 0 1 {name=l23 lab=sp}
 N 300 290 300 310 {lab=gnd}
 C {lab_pin.sym} 300 310 0 1 {name=l24 lab=gnd}
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R1N
-w=2e-6
-l=0.9e-6
+w=4e-6
+l=1.485e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -138,62 +116,40 @@ b=0
 m=1}
 N 700 -330 700 -350 {lab=inn}
 C {lab_pin.sym} 700 -350 0 1 {name=l25 lab=inn}
-N 700 -270 700 -250 {lab=f1n}
-C {lab_pin.sym} 700 -250 0 1 {name=l26 lab=f1n}
+N 700 -270 700 -250 {lab=mn}
+C {lab_pin.sym} 700 -250 0 1 {name=l26 lab=mn}
 C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=C1N
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=28.94e-6
+l=28.94e-6
 m=1
 spiceprefix=X}
-N 800 -330 800 -350 {lab=vdd}
-C {lab_pin.sym} 800 -350 0 1 {name=l27 lab=vdd}
-N 800 -270 800 -250 {lab=f1n}
-C {lab_pin.sym} 800 -250 0 1 {name=l28 lab=f1n}
+N 800 -330 800 -350 {lab=outn}
+C {lab_pin.sym} 800 -350 0 1 {name=l27 lab=outn}
+N 800 -270 800 -250 {lab=mn}
+C {lab_pin.sym} 800 -250 0 1 {name=l28 lab=mn}
 C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R2N
 w=4e-6
-l=0.5e-6
+l=2.808e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-N 900 -330 900 -350 {lab=f1n}
-C {lab_pin.sym} 900 -350 0 1 {name=l29 lab=f1n}
-N 900 -270 900 -250 {lab=f2n}
-C {lab_pin.sym} 900 -250 0 1 {name=l30 lab=f2n}
+N 900 -330 900 -350 {lab=mn}
+C {lab_pin.sym} 900 -350 0 1 {name=l29 lab=mn}
+N 900 -270 900 -250 {lab=bn}
+C {lab_pin.sym} 900 -250 0 1 {name=l30 lab=bn}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C2N
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=9.65e-6
+l=9.65e-6
 m=1
 spiceprefix=X}
 N 1000 -330 1000 -350 {lab=vdd}
 C {lab_pin.sym} 1000 -350 0 1 {name=l31 lab=vdd}
-N 1000 -270 1000 -250 {lab=f2n}
-C {lab_pin.sym} 1000 -250 0 1 {name=l32 lab=f2n}
-C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=R3N
-w=2e-6
-l=2.8e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-N 1100 -330 1100 -350 {lab=f2n}
-C {lab_pin.sym} 1100 -350 0 1 {name=l33 lab=f2n}
-N 1100 -270 1100 -250 {lab=bn}
-C {lab_pin.sym} 1100 -250 0 1 {name=l34 lab=bn}
-C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=C3N
-model=cap_cmim
-w=10e-6
-l=10e-6
-m=1
-spiceprefix=X}
-N 1200 -330 1200 -350 {lab=vdd}
-C {lab_pin.sym} 1200 -350 0 1 {name=l35 lab=vdd}
-N 1200 -270 1200 -250 {lab=bn}
-C {lab_pin.sym} 1200 -250 0 1 {name=l36 lab=bn}
+N 1000 -270 1000 -250 {lab=bn}
+C {lab_pin.sym} 1000 -250 0 1 {name=l32 lab=bn}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RCN
 w=10e-6
 l=1.3e-6
@@ -261,7 +217,7 @@ N 1900 -130 1900 -150 {lab=outn}
 C {lab_pin.sym} 1900 -150 0 1 {name=l51 lab=outn}
 N 1900 -70 1900 -50 {lab=gnd}
 C {lab_pin.sym} 1900 -50 0 1 {name=l52 lab=gnd}
-T {IF low-pass, three RC sections:\nR1 150 ohm, C1 0.2 pF\nR2 49 ohm, C2 0.2 pF\nR3 400 ohm, C3 0.15 pF\nabout 20 dB on a 6 GHz LO for 1.5 dB\nat the 0.5 GHz IF} -420 -430 0 0 0.2 0.2 {}
+T {Sallen-Key low-pass around each follower:\nR1 114 ohm, which with the 68 ohm load\nfeeds R2 200 ohm, C1 1.26 pF to the output,\nC2 0.14 pF, poles near 1.9 GHz with Q 0.7\nflat across the IF channel, about 12 dB\non a 2.6 GHz LO} -420 -470 0 0 0.2 0.2 {}
 T {RCP RCN 40 ohm take 0.1 V\nfrom the follower's V_CE,\nso the loads may grow} 380 -360 0 0 0.2 0.2 {}
 T {QP QN Nx=10\nfollowers at 2.5 mA} 380 -140 0 0 0.2 0.2 {}
 T {MP MN 10 x 10u/1u\nwith RSP RSN 40 ohm\n2.5 mA sinks, 50 times\nthe NMOS reference} 380 80 0 0 0.2 0.2 {}

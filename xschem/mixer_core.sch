@@ -69,7 +69,7 @@ C {lab_pin.sym} 120 220 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 0 340 0 1 {name=l14 lab=gnd}
 C {sg13g2_pr/rppd.sym} 400 -260 0 0 {name=RLP
 w=8e-6
-l=2.40e-6
+l=1.82e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -79,7 +79,7 @@ C {lab_pin.sym} 400 -310 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 -210 0 1 {name=l16 lab=outp}
 C {sg13g2_pr/rppd.sym} 560 -260 0 0 {name=RLN
 w=8e-6
-l=2.40e-6
+l=1.82e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -97,7 +97,7 @@ C {lab_pin.sym} 480 120 0 1 {name=l21 lab=gnd}
 C {lab_pin.sym} 420 170 0 1 {name=l22 lab=eref1}
 C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=RREF1
 w=1e-6
-l=1.565e-6
+l=7.0e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -136,42 +136,19 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l66 lab=vbias}
 C {lab_pin.sym} 1000 170 0 1 {name=l67 lab=gnd}
-T {RLP RLN 86 ohm shared loads, raised from 69 ohm
-to win back the IF low-pass loss in the buffer,
+T {RLP RLN 68 ohm shared loads, so that
+8.0 dB falls near code 20 at typical,
 drawn as two 4 um halves each} 360 -400 0 0 0.2 0.2 {}
 T {QREF1 to QREF4 Nx=1 diodes, 62 uA each
 four repeated units average the 10 percent
 area mismatch of the kit model} 360 320 0 0 0.2 0.2 {}
-T {RREF1 to RREF4 477 ohm
-about 30 mV, matches the RF pair at twice
-its current density and damps mismatch} 360 390 0 0 0.2 0.2 {}
+T {RREF1 to RREF4 1.9 kohm
+about 115 mV, matches the RD drop of the RF
+units at twice their current density} 360 390 0 0 0.2 0.2 {}
 T {CDEC1 to CDEC4 10 pF VBIAS decoupling
 where the RF termination returns, in four
 units as one MIM may not exceed 5625 um2} 700 220 0 0 0.2 0.2 {}
 T {npn13G2 scales its junctions with Nx.} -700 420 0 0 0.2 0.2 {}
-N 1080 -290 1080 -310 {lab=vdd}
-N 1080 -230 1080 -210 {lab=outp}
-N 1240 -290 1240 -310 {lab=vdd}
-N 1240 -230 1240 -210 {lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 1080 -260 0 0 {name=CLP
-model=cap_cmim
-w=25.8e-6
-l=25.8e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1080 -310 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 1080 -210 0 1 {name=l91 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 1240 -260 0 0 {name=CLN
-model=cap_cmim
-w=25.8e-6
-l=25.8e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1240 -310 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 1240 -210 0 1 {name=l93 lab=outn}
-T {CLP/CLN 1 pF across each load
-IF low-pass near 2.3 GHz, keeps LO and sum
-products from slewing the followers} 1040 -400 0 0 0.2 0.2 {}
 N 1420 90 1420 70 {lab=vbias}
 N 1380 120 1360 120 {lab=vbias}
 N 1420 120 1480 120 {lab=gnd}
@@ -188,7 +165,7 @@ C {lab_pin.sym} 1480 120 0 1 {name=l103 lab=gnd}
 C {lab_pin.sym} 1420 170 0 1 {name=l104 lab=eref2}
 C {sg13g2_pr/rppd.sym} 1420 220 0 0 {name=RREF2
 w=1e-6
-l=1.565e-6
+l=7.0e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -211,7 +188,7 @@ C {lab_pin.sym} 1640 120 0 1 {name=l108 lab=gnd}
 C {lab_pin.sym} 1580 170 0 1 {name=l109 lab=eref3}
 C {sg13g2_pr/rppd.sym} 1580 220 0 0 {name=RREF3
 w=1e-6
-l=1.565e-6
+l=7.0e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -234,7 +211,7 @@ C {lab_pin.sym} 1800 120 0 1 {name=l113 lab=gnd}
 C {lab_pin.sym} 1740 170 0 1 {name=l114 lab=eref4}
 C {sg13g2_pr/rppd.sym} 1740 220 0 0 {name=RREF4
 w=1e-6
-l=1.565e-6
+l=7.0e-6
 model=rppd
 body=gnd
 spiceprefix=X
