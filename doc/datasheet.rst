@@ -10,9 +10,11 @@ below the RF.
 Two identical double-balanced npn13G2 Gilbert cells tap a lumped RF line and a
 pair of lumped LO lines. The lines absorb the cells' input capacitance, so the
 RF port stays matched across the band (the distributed technique). The cells sum
-their IF currents on shared rppd loads, and emitter followers behind a
-three-section RC low-pass drive the IF load. The low-pass keeps the LO out of
-the IF load even where the RF pairs' mismatch leaks it.
+their IF currents on shared rppd loads. Each half of every RF pair is 20
+repeated units with a DC drop in its emitters, which keeps the RF pairs'
+mismatch from leaking the LO into the IF. Two emitter followers, each a
+Sallen-Key low-pass that passes the UWB channel around the IF, drive the IF
+load.
 A 5-bit DAC trims the cells' tail current, and a small synchronous logic block
 (trim_sar) runs the production trim and holds the code.
 
@@ -30,10 +32,10 @@ Block diagram
       | tap1, tap2                            | tap1, tap2
       |     50R - rf_line replica - ref1, ref2 to the Q2 bases
    +--+---------------------------------------+--------------------------+
-   | mixer_core: gilbert_cell A and B, loads RL with CL, QREF, VBIAS cap |
+   | mixer_core: gilbert_cell A and B, loads RL, QREF, VBIAS cap         |
    +--------------------------+---------------------------+--------------+
                               | IFP_C, IFN_C              | VBIAS (IREF)
-                   if_buffer (RC low-pass)            trim_dac (T[4:0])
+                   if_buffer (Sallen-Key)             trim_dac (T[4:0])
                               | IFP, IFN                  |
                100 ohm differential, 1 pF each side      bias (IBIAS, PTAT)
                                                           |
@@ -129,8 +131,7 @@ all bcs).
 Results
 -------
 
-Every figure comes from one run of ``make signoff`` on a fresh clone of this
-tree, which runs ``signoff run`` on each configuration in signoff/. The bench named beside each
+Every figure comes from one run of ``make signoff`` on this tree, which runs ``signoff run`` on each configuration in signoff/. The bench named beside each
 figure made it. Transistor figures were simulated with mixer_core as its
 extracted layout and the other blocks as schematics. Model figures come from the
 real-number model, whose parameters the model bench fits to transistor runs at
@@ -148,106 +149,118 @@ flow.
      - Bench
    * - Gain at 6.5 GHz after the production trim, logic in d_cosim
      - 7.0 to 9.0 dB
-     - 8.034 dB (code 19)
-     - 8.023 to 8.034 dB
+     - 7.896 dB (code 16)
+     - 7.896 to 8.155 dB
      - transistors, extracted core
      - system
    * - Gain at 6.5 GHz, trimmed at 27 C and 2.5 V
      - 7.0 to 9.0 dB
-     - 8.062 dB
-     - 8.040 to 8.273 dB
+     - 8.057 dB
+     - 8.026 to 8.087 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 3.1 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.032 dB
-     - -0.328 to 0.455 dB
+     - 0.347 dB
+     - -0.141 to 0.837 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 4.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.085 dB
-     - -0.174 to 0.371 dB
+     - 0.309 dB
+     - 0.004 to 0.612 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 8.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.285 dB
-     - -0.496 to -0.032 dB
+     - -0.543 dB
+     - -0.800 to -0.239 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 10.6 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.034 dB
-     - -0.356 to 0.293 dB
+     - -0.745 dB
+     - -0.861 to -0.468 dB
      - transistors, extracted core
      - trimmed
    * - Largest RF-port S11 over the band, LO static
      - at most -7 dB
-     - -14.32 dB
-     - worst -12.27 dB (slow)
+     - -14.23 dB
+     - worst -12.61 dB (slow)
      - transistors, extracted core
      - s11
    * - LO-to-RF isolation at 6 GHz
      - at least 35 dB
-     - 96.42 dB
-     - worst 95.87 dB (slow), and 57.60 dB in the worst of 5 mismatch samples at typical
+     - 85.39 dB
+     - worst 84.34 dB (slow), and 63.45 dB in the worst of 5 mismatch samples at typical
      - transistors, extracted core
      - isolation
    * - Trim code against an exhaustive sweep
      - at most 1 LSB
-     - 1, 1 and 0 LSB over 3 mismatch samples
-     - 0 LSB at slow, 1 LSB at fast
+     - 1, 0 and 1 LSB over 3 mismatch samples
+     - 1 LSB at slow, 0 LSB at fast
      - transistors, extracted core
      - trim
    * - IIP3 at 10.6 GHz
      - at least -18 dBm
-     - -3.59 dBm
-     - worst -6.59 dBm (slow)
+     - -5.59 dBm
+     - worst -7.24 dBm (slow)
      - model
      - model
    * - Model against transistors, trimmed gain at 6.5 GHz
      - at most 0.5 dB
-     - 0.035 dB
-     - worst 0.035 dB
+     - 0.015 dB
+     - worst 0.070 dB (slow)
      - model, and transistors with the extracted core
      - model
    * - VDD power after the trim, LO on
      - at most 53 mW
-     - 37.59 mW
+     - 38.83 mW
      - typical only
      - transistors, extracted core
      - power
    * - Largest base-collector forward bias, 2.25 V, -20 C
      - at most 0.3 V
-     - 0.140 V
-     - worst 0.175 V (fast process at -20 C)
+     - 0.200 V
+     - worst 0.206 V (slow process at -20 C)
      - transistors, extracted core
      - headroom
    * - Largest collector-emitter voltage, 2.75 V
      - at most 1.5 V
-     - 1.388 V
-     - worst 1.428 V (fast process at -20 C)
+     - 1.442 V
+     - worst 1.468 V (slow process at 85 C)
      - transistors, extracted core
      - headroom
    * - IF-buffer gain above its 0.5 GHz gain, 0.1 to 50 GHz
      - at most 3 dB
-     - 0.789 dB
-     - worst 1.091 dB (slow)
+     - 0.032 dB
+     - worst 0.165 dB (fast)
      - transistors, extracted core
      - stability
    * - DSB noise figure at 6.5 GHz, an estimate (stretch)
      - at most 11 dB
-     - 9.50 dB
-     - worst 9.96 dB (slow)
+     - 9.60 dB
+     - worst 10.14 dB (slow)
      - transistors, extracted core, .noise
      - noise
-   * - LO at the IF load, code 16, row of the project's own
+   * - LO at the IF load, code 16, LO at 2.6, 6.0 and 10.1 GHz, row of the project's own
      - at most -50 dBm
-     - -87.86 dBm
-     - worst -78.52 dBm (fast), and -51.41 dBm in the worst of 10 mismatch samples at typical
+     - -61.40, -72.08 and -64.85 dBm
+     - worst -61.34 dBm (fast, LO 2.6 GHz), and -54.52 dBm in the worst of 10 mismatch samples at typical (LO 2.6 GHz)
      - transistors, extracted core
      - lo_leak
+   * - Gain at 0.25 and 0.75 GHz IF less gain at 0.5 GHz, code 16, row of the project's own
+     - -1.0 to 1.0 dB
+     - 0.038 and -0.179 dB
+     - -0.599 to 0.237 dB, both at slow
+     - transistors, extracted core
+     - if_response
+   * - The model's trimmed gain at 6.5 GHz, row of the project's own
+     - 7.0 to 9.0 dB
+     - 8.042 dB
+     - 8.001 to 8.156 dB
+     - model
+     - model
    * - Logic bench failures
      - 0
      - 0
@@ -292,16 +305,22 @@ factor pi^2/8. The noise of the IF chain (the buffer with its low-pass, and the
 IF load) is taken from a second run at 0.5 GHz, where the mixer's wanted tone
 reaches it.
 
-The IF buffer's largest gain from 0.1 to 50 GHz lies at 0.1 GHz, above the
-low-pass's droop at 0.5 GHz. Above 1 GHz its gain stays 1.46 to 2.48 dB below the
-0.5 GHz gain, so the followers show no peaking.
+The IF response is flat across a 499.2 MHz UWB channel around the 0.5 GHz IF.
+The IF-response bench feeds five RF tones with the LO at 6.0 GHz and reads the
+gain at IFs of 0.125 to 1.0 GHz at code 16. At slow the gain at 0.75 GHz lies
+0.60 dB below the gain at 0.5 GHz, the largest tilt over the corners.
+
+The IF buffer's largest gain from 0.1 to 50 GHz lies at most 0.17 dB above its
+0.5 GHz gain. Its largest gain above 1 GHz, which the stability bench prints as
+rise_above_1g_db, is -0.070 dB at typical, -0.582 dB at slow and 0.165 dB at
+fast against the 0.5 GHz gain, so the Sallen-Key followers show no peaking.
 
 Power
 -----
 
-The macro draws 37.59 mW from VDD at the typical corner after the trim (code
-19), with the LO on, read from a transient by the power bench on transistors. At
-code 0, the highest tail current, it draws 49.37 mW. The trim logic runs in
+The macro draws 38.83 mW from VDD at the typical corner after the trim (code
+16), with the LO on, read from a transient by the power bench on transistors. At
+code 0, the highest tail current, it draws 46.64 mW. The trim logic runs in
 d_cosim during these runs, so its VDDD power is not simulated. The OpenROAD
 flow's estimate for the logic is 42.7 uW on VDDD at 50 MHz, from OpenSTA with
 the typical Liberty (1.2 V, 25 C), the clock toggling every cycle and every other
@@ -316,36 +335,63 @@ remains, about 11 nW in the same estimate.
      - Typical power
      - Source
    * - VDD
-     - 37.59 mW
+     - 38.83 mW
      - transistors, extracted core, power bench
    * - VDDD, clk at 50 MHz
      - 0.043 mW
      - OpenROAD flow's estimate, flow bench
    * - Sum
-     - 37.63 mW
+     - 38.87 mW
      -
 
 LO leakage at the IF port
 -------------------------
 
 The system bench reads the LO component in the differential IF load after the
-trim. It is -87.99 dBm at typical, -85.19 dBm at slow and -83.00 dBm at fast,
-about 51 dB or more below the -32 dBm IF tone of production. The LO-leak bench
-reads the same figure at code 16 without the trim, and a row of the project's
-own bounds it at -50 dBm at every corner and in each of 10 mismatch samples at
-typical. The samples read -65.45 to -51.41 dBm. The leak under mismatch comes
-from the RF pairs' area mismatch, which leaves a DC difference between the
-quad pairs' tails that the quads chop to fLO, and the RC low-pass in the buffer
-holds it.
+trim, with the LO at 6.0 GHz. It is -72.10 dBm at typical, -66.83 dBm at slow
+and -73.22 dBm at fast, 35 dB or more below the -32 dBm IF tone of production.
+The LO-leak bench reads the same figure at code 16 without the trim, with the LO
+at 2.6, 6.0 and 10.1 GHz, and a row of the project's own bounds it at -50 dBm at
+every corner and in each of 10 mismatch samples at typical, at all three LOs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Typical
+     - Slow
+     - Fast
+     - 10 mismatch samples at typical
+   * - 2.6 GHz
+     - -61.40 dBm
+     - -63.56 dBm
+     - -61.34 dBm
+     - -63.28 to -54.52 dBm
+   * - 6.0 GHz
+     - -72.08 dBm
+     - -67.64 dBm
+     - -72.00 dBm
+     - -77.28 to -64.87 dBm
+   * - 10.1 GHz
+     - -64.85 dBm
+     - -63.92 dBm
+     - -69.75 dBm
+     - -71.55 to -60.39 dBm
+
+The leak under mismatch comes from the RF pairs' area mismatch, which leaves a
+DC difference between the quad pairs' tails that the quads chop to fLO. The
+RF pairs hold it at its source: each half is 20 units whose draws average, over
+a DC drop in the emitters. The Sallen-Key followers add about 12 dB at a 2.6 GHz
+LO and more above it.
 
 LO harmonic at the RF port
 --------------------------
 
 Every part puts some 2 fLO on its RF port, because the quads' common emitters
 swing at twice the LO and couple back through the RF pairs' collector-base
-capacitance. The isolation bench reads -35.26 dBm of 12 GHz into the 50 ohm
-source at typical, -36.03 dBm at slow and -34.88 dBm at fast, and -35.82 to
--34.78 dBm over five mismatch samples at typical (transistors, extracted core).
+capacitance. The isolation bench reads -31.82 dBm of 12 GHz into the 50 ohm
+source at typical, -32.03 dBm at slow and -31.92 dBm at fast, and -31.90 to
+-31.68 dBm over five mismatch samples at typical (transistors, extracted core).
 With the LO below 5.3 GHz this harmonic falls inside 3.1 to 10.6 GHz, where the
 UWB emission mask allows -41.3 dBm/MHz. No row judges it.
 
@@ -362,8 +408,10 @@ The times below are those of the benches, counted from the start of the run.
 2. The tester raises start on the falling edge at 30 ns and drops it at 50 ns.
    The rising edge at 40 ns loads code 16 (10000) and puts bit 4 under test.
 3. The tester waits 20 ns for the tail current to settle. The trim bench found
-   the IF power within 0.02 dB of its final value 18 to 22 ns after a 0 to 16
-   code step, near the start of the reading window.
+   the IF power within 0.02 dB of its final value 48 ns (slow) and 42 ns (fast)
+   after a 0 to 16 code step, so the reading window below still sees the tail
+   moving. The latched code stays within one LSB of the exhaustive sweep's, but
+   this release has no settling margin in its step.
 4. From 60 to 70 ns the tester reads the IF power over five IF periods. It sets
    above high if the power is above -32.0 dBm and low otherwise.
 5. The tester raises strobe on the falling edge at 70 ns, with above valid, and
@@ -389,20 +437,20 @@ trimmed bench shows the range that the trim covers.
      - Code 31
      - Trimmed code
    * - tt
-     - 10.22 dB
-     - 8.479 dB
-     - 5.952 dB
-     - 19
+     - 9.515 dB
+     - 7.937 dB
+     - 5.626 dB
+     - 15
    * - slow
-     - 8.750 dB
-     - 6.971 dB
-     - 4.339 dB
-     - 5
+     - 8.439 dB
+     - 6.778 dB
+     - 4.356 dB
+     - 4
    * - fast
-     - 11.45 dB
-     - 9.739 dB
-     - 7.270 dB
-     - 27
+     - 10.29 dB
+     - 8.778 dB
+     - 6.605 dB
+     - 22
 
 .. image:: trim_sequence.png
    :alt: The production trim at typical on transistors
@@ -428,24 +476,23 @@ at the five band frequencies and codes 0, 8, 16, 24 and 31, the same gains at
      - IIP3 at 10.6 GHz
      - Trimmed code, transistors and model
    * - tt
-     - 30.4 /V2
-     - -13.53 dBm
-     - -3.59 dBm
-     - 19 and 19
+     - 48.3 /V2
+     - -15.24 dBm
+     - -5.59 dBm
+     - 15 and 15
    * - slow
-     - 60.8 /V2
-     - -16.52 dBm
-     - -6.59 dBm
-     - 5 and 5
+     - 70.6 /V2
+     - -16.86 dBm
+     - -7.24 dBm
+     - 4 and 3
    * - fast
-     - 12.8 /V2
-     - -10.31 dBm
-     - 0.19 dBm
-     - 27 and 27
+     - 33.5 /V2
+     - -13.61 dBm
+     - -4.00 dBm
+     - 22 and 22
 
 The compression point comes from the transistor sweep and the intercept from the
-model's two-tone run. At 10.6 GHz the compression is set by the emitter
-followers' class-A current.
+model's two-tone run.
 
 Curves
 ------
@@ -459,12 +506,17 @@ Curves
 .. image:: s11.png
    :alt: RF-port S11 over the band at three corners
 
+.. image:: if_response.png
+   :alt: Gain against IF frequency at three corners
+
 The curves are drawn by ``make plots`` (doc/plots.py) from the result folders
 of the same ``make signoff`` run. The gain against frequency is the trimmed
 bench's sweep at 3.1 and 10.6 GHz and at every 0.5 GHz from 3.5 to 12 GHz, with
 the five row frequencies circled and the specification's gain band shaded. The gain against code comes from the trim
 bench's exhaustive sweep, which runs at slow and fast process at the trim
-conditions.
+conditions. The gain against IF frequency comes from the IF-response bench at
+code 16, with the UWB channel shaded and the band of 1 dB about each corner's
+0.5 GHz gain dotted.
 
 Limits of this release
 ----------------------
@@ -474,3 +526,9 @@ is not simulated, and density and antenna rules were not run. IBIAS and the
 clocks come from the bench. The trim logic has been through the stock OpenROAD
 flow for its route and timing, but the flow's own LVS was not run. The noise
 figure is an estimate from ``.noise``.
+
+The tail settles in 42 to 48 ns after a code step, longer than the trim's 40 ns
+step, although every trim in the sign-off landed within one LSB. The matched
+drawn core leaks -61 to -64 dBm of a 2.6 GHz LO into the IF load, against
+-89 dBm for its schematic, from an imbalance of the drawing that no run has
+isolated.

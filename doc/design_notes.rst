@@ -97,6 +97,16 @@ within 0.003 dB in a fixed-code transient at typical.
 d_cosim lowercases the path of the compiled logic, so each trim run copies the
 ``.vvp`` file into its own run folder under a plain name.
 
+With the RF units and the Sallen-Key followers, the system bench's operating
+point failed at fast on the extracted core: dynamic and true gmin stepping and
+source stepping all failed, and ngspice reported a NaN in the HBT
+self-heating. The same deck converged with the T pins held by plain sources at
+0, 0.66 or 1.32 V, so the trouble lies in the first solution under the logic's
+bridges. Every d_cosim run now sets ``rshunt=1e12`` (1 Tohm from every node to
+ground, at most 3 pA), with which the bench gave 7.997 dB at fast
+(``signoff sim signoff/downmixer.toml system --corner fast``). The fixed-code
+runs converge without it and do not set it.
+
 The trim logic runs in d_cosim, which draws no supply current, so the power
 bench reads the VDD supply alone. The power row's figure is the VDD power of the
 macro at the typical corner after the trim, with the LO on, taken from a
@@ -267,6 +277,138 @@ at typical and from 9.98 to 8.86 dB at slow, because the 1 pF across each load
 already cut the tone at 6.5 GHz by about 11 dB against 0.5 GHz. These figures
 come from copies of the released sign-off runs of the noise bench with the new
 deck, extracted core.
+
+LO at the IF at the bottom of the band
+--------------------------------------
+
+The three RC sections held the LO at the IF load under -50 dBm in 10 mismatch
+samples with the LO at 6.0 GHz, but not at 2.6 GHz, where the same samples
+read up to -35.3 dBm (six of ten above -50 dBm). The low-pass also tilted the
+gain across the 499.2 MHz channel around the 0.5 GHz IF by 3.3 dB at typical
+and 4.2 dB at slow. A filter holds a DC offset chopped to fLO only where fLO is
+far from the IF, so the imbalance is now removed where it starts.
+
+The imbalance is the difference between the DC currents of Q1 and Q2 of a
+cell. The kit draws each HBT's area alone, with 10 percent at one sigma
+whatever the size, which is about 2.5 mV of V_BE. Two levers act on it. Each
+side split into more instances averages the draws, by the square root of their
+number. A larger DC drop in the emitters divides the V_BE error by V_T plus
+that drop, so the side current moves less for the same draw. The drop cannot
+also be RF degeneration, or the gain would fall with it. We therefore tied the
+emitters of each side to one node, took the DC to ground through RD, and
+joined the two nodes at RF through RS and CC, so that at RF Q1 and Q2 form a
+degenerated differential pair while at DC each side sees RD.
+
+The options were run on copies of the sign-off netlists with every block
+schematic, code 16, each change added to the one above it unless the row says
+otherwise. The leak is the worst and the power mean of the 10 mismatch samples
+at typical with the LO at 2.6 GHz (``signoff sim signoff/downmixer.toml
+lo_leak --schematic --samples 10``). The tilt is the larger of the gains at
+0.25 and 0.75 GHz against the gain at 0.5 GHz, at typical and slow (bench
+if_response). The noise is the stretch row's estimate at typical and slow
+(bench noise). The code-0 and code-31 gains at 6.5 GHz come from 12 ns
+fixed-code transients at slow and fast, read over 10 to 12 ns. 2 fLO is the
+isolation bench's lo2_rf_dbm at typical. None of these copies is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 11 11 14 14 13
+
+   * - Option
+     - Leak at 2.6 GHz, worst (mean)
+     - Tilt tt, slow
+     - Noise tt, slow
+     - Slow code 0, code 31
+     - Fast code 0, code 31
+     - 2 fLO at RF
+   * - A, released (three RC sections, 86 ohm loads)
+     - -35.3 (-41.2) dBm
+     - -1.80, -2.25 dB
+     - 9.45, 9.89 dB
+     - 8.93, 4.69 dB
+     - 11.55, 7.40 dB
+     - -35.3 dBm
+   * - B, A without the RC sections
+     - -24.8 (-30.4) dBm
+     - -0.48, -0.68 dB
+     - 8.58, 8.81 dB
+     - 10.81, 6.67 dB
+     - 12.57, 8.47 dB
+     - not run
+   * - C, each RF transistor as ten Nx = 1 units with their own degeneration
+     - -32.9 (-40.9) dBm
+     - -0.48, -0.68 dB
+     - 8.55, 8.78 dB
+     - 10.76, 6.51 dB
+     - 12.52, 8.41 dB
+     - -34.7 dBm
+   * - D, C with each side's 20 units on one emitter node, 40 ohm RD, RS and CC
+     - -43.0 (-48.2) dBm
+     - -0.48, -0.67 dB
+     - 8.54, 8.77 dB
+     - 10.66, 6.97 dB
+     - 12.31, 8.76 dB
+     - -32.0 dBm
+   * - E, D with 40 units a side
+     - -46.4 (-50.5) dBm
+     - -0.56, -0.77 dB
+     - 8.44, 8.72 dB
+     - 10.13, 6.64 dB
+     - 12.45, 9.19 dB
+     - -28.2 dBm
+   * - F, E with the Sallen-Key low-pass, no load capacitors, 68 ohm loads
+     - -54.6 (-58.7) dBm
+     - -0.22, -0.65 dB
+     - 9.35, 9.94 dB
+     - 8.65, 5.12 dB
+     - 10.87, 7.60 dB
+     - -28.2 dBm
+   * - G, D with the Sallen-Key low-pass, no load capacitors, 68 ohm loads
+     - -52.1 (-56.9) dBm
+     - -0.15, -0.55 dB
+     - 9.43, 9.90 dB
+     - 9.03, 5.33 dB
+     - 10.60, 7.06 dB
+     - -31.7 dBm
+
+The units alone (C) bought 10.5 dB on the mean, as twenty draws a side against
+two predict. The DC drop (D) bought 7.3 dB more, against the 10 dB that 94 mV of RD drop
+against 13 mV before would give if V_BE were the only error. Twice the units (E) bought 2.3 dB more,
+but doubled Q1's collector-base capacitance and with it the 2 fLO that reaches
+the RF port, which the self-test must not mistake for a leak. We kept the 20
+units of G.
+
+D and E leave too little margin without a low-pass, and the IF channel allows
+only about 1 dB of tilt at slow. Passive RC sections have real poles and droop
+across the channel long before they cut 2.6 GHz. Each follower is therefore
+also a unity-gain Sallen-Key stage: R1 (114 ohm, after the 68 ohm load) and R2
+(200 ohm) lead to the base, C1 (1.26 pF) returns from their junction to the
+follower's own output, and C2 (0.14 pF) sits from the base to VDD. With the
+follower's gain of about 0.8 into its 50 ohm half of the load, the pole pair
+sits near 1.9 GHz with a Q of about 0.7. It gives about 12 dB at 2.6 GHz at
+typical against the load pole alone, and tilts the channel by 0.15 dB at
+typical and 0.55 dB at slow. The 1 pF load capacitors of the core were removed,
+since with the new filter they only added tilt. A smaller R1 and R2 were tried
+for noise (R2 of 120 ohm with the capacitors scaled up): the estimate fell by
+0.3 dB and the slow tilt grew to 0.79 dB, so the values above were kept.
+
+The emitter tie costs 2.7 dB of 2 fLO at the RF port against C (option D), and
+the low-pass and smaller loads cost about 0.9 dB of the noise estimate against
+D, so the noise returns to the released figure rather than to the figure
+before any low-pass.
+
+RD is four 160 ohm rppd units a side. Its drop raised VBIAS, so RREF1 to RREF4
+grew from 477 ohm to 1.9 kohm, which keeps the tail current and makes the mirror
+one of matched drops. The loads went from 86 to 68 ohm, so that 8.0 dB falls
+near code 20 at typical.
+
+Without the load capacitors the quad collectors carry the 2 fLO and sum
+products unfiltered, and the headroom bench found 1.496 V across a quad
+transistor at slow process, 85 C, 2.75 V and code 31. RD of the bias block went
+from 800 to 760 ohm, which raises VLOB by about 40 mV. The same bench then gave
+at most 1.456 V collector-emitter and 0.207 V base-collector forward bias, the
+latter on an RF-pair unit at 2.25 V and -20 C (``signoff sim
+signoff/downmixer.toml headroom --schematic``).
 
 2 fLO at the RF port
 --------------------
@@ -444,6 +586,59 @@ compresses early, fewer than two of its levels lay within the fit's 1 dB, and
 the bench stopped instead of printing a low intercept. The sweep now holds -35
 and -30 dBm as well.
 
+The model's planted fault on the new RF pairs
+---------------------------------------------
+
+With the RF units, the Sallen-Key followers and 68 ohm loads, the fault above
+no longer took the intercept below the limit. On copies of the sign-off
+netlists with every block schematic (``signoff sim signoff/downmixer.toml
+model --schematic``), the design read -5.93, -7.71 and -4.02 dBm at typical,
+slow and fast. The PMOS at 2 um for 20 um read -13.53 dBm at typical and
+-13.79 dBm at slow, with the gain at 6.5 GHz down to -1.2 dB, and the fast
+run stopped at -2 dBm with a time step too small. We tried six more slips
+outside the drawn core, each patched into a copy of the project and run with
+the drawn core extracted (``signoff sim signoff/downmixer.toml model``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Slip
+     - Intercept tt, slow, fast
+     - Trimmed gain tt, slow, fast
+   * - Follower sink degeneration RSP and RSN ten times too long
+     - -11.41, -12.12, -10.02 dBm
+     - 6.21, 4.59, 7.52 dB
+   * - LO line termination ten times too long
+     - -3.62, -5.32, -2.94 dBm
+     - 8.07, 7.99, 8.10 dB
+   * - RD of the bias block at half its length (VLOB about 0.3 V up)
+     - -5.62, -7.24, -4.08 dBm
+     - 7.99, 8.05, 8.10 dB
+   * - RD of the bias block at 1.5 times its length (VLOB about 0.3 V down)
+     - -5.53, -7.22, -3.94 dBm
+     - 8.00, 8.11, 7.97 dB
+   * - Follower collector resistors five times too long
+     - -5.58, -7.17, -4.07 dBm
+     - 8.04 dB at typical
+   * - Turnaround PMOS MP1 at w=65u for 130u
+     - -5.73, -6.58, -4.08 dBm
+     - 4.60, 3.38, 5.58 dB
+
+None came near -18 dBm. At 10.6 GHz the RF pairs and the followers clip at
+about the same input (about -15 to -17 dBm for 1 dB of compression), and a
+slip that cuts either one's current also cuts the gain, so the input-referred
+intercept hardly moves. MP1 at a tenth of its width stopped the model bench,
+because its sweep then never compressed by 1 dB.
+
+The planted case is now MP1 at half its width, which halves the tail current.
+Even code 0 cannot bring the gain back, and the model, fitted to the transistor
+runs at each corner, reports it. A row of the project's own, model_gain_6g5,
+holds the model's trimmed gain at 6.5 GHz to the specification's gain band of
+7.0 to 9.0 dB at every corner, and the fault is aimed at it. On its copy above
+it is caught by at least 1.4 dB (fast). The intercept row itself is not the
+target of any planted case.
+
 The model's trim conditions
 ---------------------------
 
@@ -517,3 +712,15 @@ the IF every 4 ps instead of every 1 ps, with the same 32 landings and the same
 With the IF low-pass, the LO-leak bench and the band sweep added, the whole of
 .ci/run on a fresh clone took 54.6 CPU-minutes and 15.6 minutes on 8 cores, by
 its own CPU summary.
+
+The RF units raised the macro from 55 to 127 HBTs. A 16 ns run of the LO-leak
+deck at typical took 3.65 CPU-s on the released netlists, 6.83 CPU-s with 20
+Nx = 1 units a side and 5.24 CPU-s with 10 Nx = 2 units a side, the last with
+its RD drop raised to about 120 mV (schematic copies, run one after another on a loaded machine).
+That last variant read -57.6 dBm power mean and -52.8 dBm worst over the same 10
+samples at a 2.6 GHz LO, against -56.9 and -52.1 dBm for the 20 units, but it
+was found after the core was drawn and is not built. KLU, now set in every
+transient bench, took the run with 20 units from 7.8 to 5.8 CPU-s with the LO
+and IF tones equal to eight digits, and it saved about 15 percent of the whole
+sign-off. ``make signoff`` then summed 88.6 CPU-minutes over its benches and
+faults, against the 60 that this step aimed at.

@@ -144,7 +144,8 @@ run that the README's results come from.
      - minor
      - No change to the design. The planted fault of the model is that slip, and
        its margin is written down.
-     - Fault buffer_sink_feed_width, caught by iip3_10g6.
+     - Fault buffer_sink_feed_width, caught by iip3_10g6 until the RF pairs
+       were split into units. It gave way to fault turnaround_width (L4).
    * - R12
      - The model bench adds about 6.3 CPU-minutes at each corner, and its fault
        reruns it at every corner. ``make signoff`` took 21.4 minutes on
@@ -202,3 +203,63 @@ the LO-leak self-test, which is not built yet.
      - Printed and given in the datasheet. Tries to lower it are in the design
        notes.
      - The isolation bench's lo2_rf_dbm at every corner.
+
+Review of the robustness release
+--------------------------------
+
+A third review ran the released robustness fix with corners and a seed that the
+sign-off does not use, LO frequencies other than 6.0 GHz, and an IF-response
+deck, on the extracted core with the other blocks schematic. It found that the
+plan's example fix for B5, a steeper IF low-pass, was itself the fault, because a
+filter holds a DC offset chopped to fLO only where fLO lies far above the IF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - LO at 2.6 GHz, code 16, 10 mismatch samples at typical: the LO at the
+       IF load read -57.5 to -36.1 dBm, seven of ten above -50 dBm, while the
+       same kind of draw held at 6.0 GHz. The three RC sections gave too little
+       at 2.6 GHz.
+     - serious
+     - Each RF-pair side is 20 repeated Nx = 1 units on one emitter node, with
+       40 ohm of DC degeneration (RD) and the RF degeneration in RS and CC
+       between the two sides' nodes. The RC sections gave way to a Sallen-Key
+       low-pass around each follower.
+     - Bench lo_leak at LO 2.6, 6.0 and 10.1 GHz, rows lo_if_leak (every
+       corner) and lo_if_leak_mismatch (10 samples at typical).
+   * - L2
+     - Gain against IF at code 16 fell by 3.3 dB at typical and 4.2 dB at slow
+       from 0.25 to 0.75 GHz, across a 499.2 MHz UWB channel around the IF. No
+       row judged it.
+     - serious
+     - The Sallen-Key low-pass is flat across the channel, and the 1 pF load
+       capacitors were removed.
+     - Bench if_response (IF at 0.125 to 1.0 GHz, code 16) and row if_flatness,
+       at most 1.0 dB either way at 0.25 and 0.75 GHz against 0.5 GHz, every
+       corner. The datasheet's curve of gain against IF frequency.
+   * - L3
+     - The RC sections raised the noise estimate from 8.61 and 8.86 dB to 9.50
+       and 9.96 dB (typical, slow).
+     - minor
+     - The low-pass now cuts less of the IF, but its resistors and the smaller
+       loads keep the estimate near the released figure. The design notes give
+       the figures and the trial with smaller resistors.
+     - Bench noise, stretch row nf_dsb_6g5, every corner.
+   * - L4
+     - The model's planted fault was caught by 0.26 dB at fast (-18.26 against
+       -18 dBm).
+     - minor
+     - On the new RF pairs no slip outside the drawn core took the intercept
+       near -18 dBm (seven tries in the design notes). The planted case is now
+       the turnaround PMOS MP1 at half its width, aimed at a row of the
+       project's own on the model's trimmed gain at 6.5 GHz, 7.0 to 9.0 dB at
+       every corner.
+     - Fault turnaround_width, caught by model_gain_6g5. Its figures at each
+       corner stand in the sign-off log and the README.

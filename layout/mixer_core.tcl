@@ -85,7 +85,7 @@ set reference_trunk {40.4 42.0}
 
 # RF pair as one array of 8 rows of 5 Nx=1 units. Each row is all Q1 or all
 # Q2, in the order Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1 from the bottom, so that both halves
-# share the centroid in the middle of the array. Units abut along a row; the
+# share the centroid in the middle of the array. Units abut along a row, and the
 # 9 um row pitch spreads the array under CC, which is taller than it.
 # Q1 bases go out to the RF trunk at the outer edge, Q2 bases in to the
 # reference trunk, and every collector in to its nc trunk.

@@ -168,6 +168,19 @@ def test_noise_refuses_a_broken_record(tmp_path, damage):
     assert "nf_dsb_6p5_db" not in result.stdout
 
 
+def break_record(path, damage):
+    """A record removed, with one number garbled, or cut short of its 16 ns."""
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[1000] = lines[1000].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        time = np.linspace(0, 12e-9, 2501)
+        write_record(path, ("time", time), [("v(ifp)", np.cos(time)), ("v(ifn)", np.cos(time))])
+
+
 LEAK_LOS = {"2g6": 2.6e9, "6g0": 6.0e9, "10g1": 10.1e9}
 
 
@@ -214,16 +227,7 @@ def test_lo_leak_keeps_each_lo_apart(tmp_path, order):
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
 def test_lo_leak_refuses_a_broken_record(tmp_path, damage):
     write_leak_records(tmp_path, {"2g6": 1e-3, "6g0": 1e-3, "10g1": 1e-3})
-    path = tmp_path / "lo_leak_10g1.txt"
-    if damage == "missing":
-        path.unlink()
-    elif damage == "garbled":
-        lines = path.read_text().splitlines()
-        lines[1000] = lines[1000].replace("e", "x", 1)
-        path.write_text("\n".join(lines) + "\n")
-    else:
-        time = np.linspace(0, 12e-9, 2501)
-        write_record(path, ("time", time), [("v(ifp)", np.cos(time)), ("v(ifn)", np.cos(time))])
+    break_record(tmp_path / "lo_leak_10g1.txt", damage)
     result = run_post("benches.lo_leak_post", tmp_path)
     assert result.returncode != 0
     assert "lo_if_10g1_dbm" not in result.stdout
@@ -269,16 +273,7 @@ def test_if_response_edges_in_both_orders(tmp_path, low, high):
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
 def test_if_response_refuses_a_broken_record(tmp_path, damage):
     write_if_response(tmp_path, dict.fromkeys(IF_TONES, 20e-3))
-    path = tmp_path / "if_response.txt"
-    if damage == "missing":
-        path.unlink()
-    elif damage == "garbled":
-        lines = path.read_text().splitlines()
-        lines[500] = lines[500].replace("e", "x", 1)
-        path.write_text("\n".join(lines) + "\n")
-    else:
-        time = np.linspace(0, 12e-9, 2501)
-        write_record(path, ("time", time), [("v(ifp)", np.cos(time)), ("v(ifn)", np.cos(time))])
+    break_record(tmp_path / "if_response.txt", damage)
     result = run_post("benches.if_response_post", tmp_path)
     assert result.returncode != 0
     assert "if_dev_db" not in result.stdout

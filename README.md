@@ -6,11 +6,15 @@ ultra-wideband receiver of a wearable patient monitor. It converts 3.1 to
 2.75 V supply from -20 to 85 C. Two identical double-balanced npn13G2 Gilbert
 cells tap a lumped RF line and a pair of lumped LO lines, which absorb the
 cells' input capacitance (the distributed technique), and sum their IF currents
-on shared rppd loads. A replica of the RF line drives each cell's reference
+on shared rppd loads. Each half of every RF pair is 20 repeated Nx = 1 units
+on one emitter node, with its DC degeneration to ground and its RF
+degeneration in a resistor and capacitor between the two halves' nodes, so
+that the kit's per-device area draws average out and their offset is held by a
+larger DC drop. A replica of the RF line drives each cell's reference
 transistors, so that both halves of every RF pair see one source. A 5-bit DAC
-trims the cells' tail current. Emitter followers behind a three-section RC
-low-pass drive the IF load, and a small SystemVerilog block runs the production
-trim.
+trims the cells' tail current. Two emitter followers, each wrapped in a
+Sallen-Key low-pass, drive the IF load, and a small SystemVerilog block runs
+the production trim.
 
 Conversion gain is the power delivered into the 100 ohm differential IF load
 over the power available from the 50 ohm RF source. The LO is always low-side,
@@ -25,10 +29,10 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
       | tap1, tap2                            | tap1, tap2
       |     50R - rf_line replica (xref) - ref1, ref2 to the Q2 bases
    +--+---------------------------------------+--------------------------+
-   | mixer_core: gilbert_cell A and B, loads RL with CL, QREF, VBIAS cap |
+   | mixer_core: gilbert_cell A and B, loads RL, QREF, VBIAS cap         |
    +--------------------------+---------------------------+--------------+
                               | IFP_C, IFN_C              | VBIAS (IREF)
-                   if_buffer (RC low-pass)            trim_dac (T[4:0])
+                   if_buffer (Sallen-Key)             trim_dac (T[4:0])
                               | IFP, IFN                  |
                100 ohm differential, 1 pF each side      bias (IBIAS, PTAT)
                                                           |
@@ -37,13 +41,13 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 
 | Block | Source | Content |
 |---|---|---|
-| gilbert_cell | xschem/gilbert_cell.sch | RF pair Q1 (two Nx = 10) and its AC-ground twin Q2 with rppd degeneration, quad Q3 to Q6 |
-| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two cells, shared 86 ohm loads with 1 pF across each, tail mirror QREF, VBIAS decoupling, drawn in Magic |
+| gilbert_cell | xschem/gilbert_cell.sch | RF pair Q1 (20 Nx = 1 units) and its AC-ground twin Q2, each half on one emitter node with 40 ohm of rppd to ground (RD), RS and CC between the nodes, quad Q3 to Q6 |
+| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two cells, shared 68 ohm loads, tail mirror QREF, VBIAS decoupling, drawn in Magic |
 | rf_line, lo_line | xschem/rf_line.sch, lo_line.sch | 5 pF DC block, two constant-k sections with half-sections, tap padding, 50 ohm termination; a second rf_line with a 50 ohm input feeds the Q2 bases |
 | line_inductor | spice/line_inductor.spice | lumped L with series R for a Q of 10 at 6 GHz, the only ideal element |
 | bias | xschem/bias.sch | IBIAS master, PMOS turnaround into IREF, VLOB generator with its decoupling in four MIM squares, NMOS reference for the sinks |
 | trim_dac | xschem/trim_dac.sch | 31 unit HBT mirrors in binary groups, each group switched by an lv NMOS |
-| if_buffer | xschem/if_buffer.sch | three RC sections of IF low-pass at each input, two emitter followers with 40 ohm in each collector and degenerated hv NMOS sinks |
+| if_buffer | xschem/if_buffer.sch | two emitter followers, each a unity-gain Sallen-Key low-pass with poles near 1.9 GHz, 40 ohm in each collector, degenerated hv NMOS sinks |
 | downmixer | xschem/downmixer.sch | the macro |
 | trim_sar | rtl/trim_sar.sv | successive-approximation search and code latch |
 
@@ -51,18 +55,22 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 
 mixer_core is drawn by one Magic script, layout/mixer_core.tcl, from devices
 that IHP's KLayout PCells draw one at a time (layout/device.py). `make layout`
-builds build/layout/mixer_core.gds. Each cell's RF pair stands in the order
-Q1A, Q2A, Q2B, Q1B, the quad is a cross-coupled 2 by 2, the two cells are
-mirrored about the IF axis, QREF1 to QREF4 stand between the RF pairs, and the
-loads are split in 4 um wide halves in the order P, N, N, P. The script's comments say
-what each placement matches. doc/mixer_core.png is drawn from the built GDS by
+builds build/layout/mixer_core.gds. Each cell's 40 RF units stand in 8 rows of
+5, the rows in the order Q1, Q2, Q2, Q1, Q1, Q2, Q2, Q1, so that both halves
+share one centroid, with an RD unit at the end of each row. RS lies under the
+array and CC over it, so that the path from e1 through RS and CC to e2 closes
+near the array's middle. The quad is a cross-coupled 2 by 2, the two cells are
+mirrored about the IF axis, QREF1 to QREF4 stand between the two arrays, and
+the loads are split in 4 um wide halves in the order P, N, N, P. The core
+measures 171.2 by 162.6 um. The script's comments say what each placement
+matches. doc/mixer_core.png is drawn from the built GDS by
 layout/picture.py (`make picture`).
 
 ![mixer_core](doc/mixer_core.png)
 
 `signoff run signoff/mixer_core.toml` checks the core alone: zero DRC errors in
 the kit's KLayout deck, an LVS match, and the specification's S11 row on the
-extracted core (s11_core), -14.32 dB at typical and -12.27 dB at worst (slow).
+extracted core (s11_core), -14.23 dB at typical and -12.61 dB at worst (slow).
 Its planted fault straps one quad base to the wrong LO phase, and LVS catches
 it.
 
@@ -73,38 +81,37 @@ operating conditions, results with the source of each figure, power, the trim
 procedure step by step and the main curves. `make signoff` on this tree gives
 `SIGNOFF PASS` for both configurations.
 
-All figures below come from the `make signoff` of one .ci/run on a fresh clone
-of this tree. mixer_core
-is the extracted layout in every run, and the other blocks are their
-schematics, since only the core is drawn. signoff's own table and values.csv mark
-these rows "met on the schematic", which seems to follow the undrawn blocks in
-the same run. The runs do simulate the extracted core, whose wiring capacitors
-stand in each run's cells.spice. The typical corner is tt, 2.5 V and 27 C; slow
-is ss, 2.25 V, -20 C with wcs resistors, capacitors and HBTs; fast is ff,
-2.75 V, 85 C with bcs. Rows with `at` conditions run at those supplies and
-temperatures on each process.
+All figures below come from one `make signoff` of this tree. mixer_core is the
+extracted layout in every run, and the other blocks are their schematics, since
+only the core is drawn. signoff's own table and values.csv mark these rows "met
+on the schematic", which seems to follow the undrawn blocks in the same run. The
+runs do simulate the extracted core, whose wiring capacitors stand in each
+run's cells.spice. The typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V,
+-20 C with wcs resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with
+bcs. Rows with `at` conditions run at those supplies and temperatures on each
+process.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| function_tt | 7.0 to 9.0 dB | 8.034 dB (code 19) | typical only | system |
-| function | 7.0 to 9.0 dB | 8.034 dB | 8.023 to 8.034 dB | system |
-| gain_6g5 | 7.0 to 9.0 dB | 8.062 dB | 8.040 to 8.273 dB | trimmed |
-| flat_3g1 | -1.5 to 1.5 dB | 0.032 dB | -0.328 to 0.455 dB | trimmed |
-| flat_4g5 | -1.5 to 1.5 dB | 0.085 dB | -0.174 to 0.371 dB | trimmed |
-| flat_8g5 | -1.5 to 1.5 dB | -0.285 dB | -0.496 to -0.032 dB | trimmed |
-| flat_10g6 | -1.5 to 1.5 dB | -0.034 dB | -0.356 to 0.293 dB | trimmed |
-| s11 | at most -7 dB | -14.32 dB | worst -12.27 dB (slow) | s11 |
-| lo_rf_isolation | at least 35 dB | 96.42 dB | worst 95.87 dB (slow) | isolation |
-| lo_rf_isolation_mismatch | at least 35 dB | 57.60 dB worst of 5 samples | typical only | isolation |
-| trim_code | at most 1 LSB | slow and fast only | 0 (slow), 1 (fast) | trim |
-| trim_code_mismatch | at most 1 LSB | 1, 1, 0 over 3 samples | typical only | trim |
-| power | at most 53 mW | 37.59 mW of VDD power (code 19) | typical only | power |
-| active_cold | at most 0.3 V | 0.140 V | worst 0.175 V (fast process at -20 C) | headroom |
-| vce_high | at most 1.5 V | 1.388 V (-20 C) | worst 1.428 V (fast process at -20 C) | headroom |
-| stability_if_buffer | at most 3 dB | 0.789 dB | worst 1.091 dB (slow) | stability |
-| nf_dsb_6g5 (stretch) | at most 11 dB | 9.50 dB | worst 9.96 dB (slow) | noise |
-| iip3_10g6 (model) | at least -18 dBm | -3.59 dBm | worst -6.59 dBm (slow) | model |
-| model_agreement | at most 0.5 dB | 0.035 dB | worst 0.035 dB | model |
+| function_tt | 7.0 to 9.0 dB | 7.896 dB (code 16) | typical only | system |
+| function | 7.0 to 9.0 dB | 7.896 dB | 7.896 to 8.155 dB | system |
+| gain_6g5 | 7.0 to 9.0 dB | 8.057 dB | 8.026 to 8.087 dB | trimmed |
+| flat_3g1 | -1.5 to 1.5 dB | 0.347 dB | -0.141 to 0.837 dB | trimmed |
+| flat_4g5 | -1.5 to 1.5 dB | 0.309 dB | 0.004 to 0.612 dB | trimmed |
+| flat_8g5 | -1.5 to 1.5 dB | -0.543 dB | -0.800 to -0.239 dB | trimmed |
+| flat_10g6 | -1.5 to 1.5 dB | -0.745 dB | -0.861 to -0.468 dB | trimmed |
+| s11 | at most -7 dB | -14.23 dB | worst -12.61 dB (slow) | s11 |
+| lo_rf_isolation | at least 35 dB | 85.39 dB | worst 84.34 dB (slow) | isolation |
+| lo_rf_isolation_mismatch | at least 35 dB | 63.45 dB worst of 5 samples | typical only | isolation |
+| trim_code | at most 1 LSB | slow and fast only | 1 (slow), 0 (fast) | trim |
+| trim_code_mismatch | at most 1 LSB | 1, 0, 1 over 3 samples | typical only | trim |
+| iip3_10g6 (model) | at least -18 dBm | -5.59 dBm | worst -7.24 dBm (slow) | model |
+| model_agreement | at most 0.5 dB | 0.015 dB | worst 0.070 dB (slow) | model |
+| power | at most 53 mW | 38.83 mW of VDD power (code 16) | typical only | power |
+| active_cold | at most 0.3 V | 0.200 V | worst 0.206 V (slow process at -20 C) | headroom |
+| vce_high | at most 1.5 V | 1.442 V (85 C) | worst 1.468 V (slow process at 85 C) | headroom |
+| stability_if_buffer | at most 3 dB | 0.032 dB | worst 0.165 dB (fast) | stability |
+| nf_dsb_6g5 (stretch) | at most 11 dB | 9.60 dB | worst 10.14 dB (slow) | noise |
 | logic_bench | 0 failures | 0 | no analog corner | logic_bench |
 | logic_bench_checks | at least 32 | 32 | no analog corner | logic_bench |
 | logic_reset | 0 unknown bits | 0 | no analog corner | logic_reset |
@@ -112,62 +119,96 @@ temperatures on each process.
 | setup_slack_slow, hold_slack_slow | at least 0 ns | 3.841 ns, 0.353 ns | one flow run | flow |
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 4.517 ns, 0.118 ns | one flow run | flow |
 
-Two rows are the project's own and stand in signoff/downmixer.toml, not in the
-locked limits. The LO-leak bench (benches/lo_leak.sp) runs the macro for 8 ns at
-code 16 with -40 dBm of RF at 6.5 GHz and reads the 6.0 GHz LO in the IF load.
+Four rows are the project's own and stand in signoff/downmixer.toml, not in the
+locked limits. The LO-leak bench (benches/lo_leak.sp) runs the macro at code 16
+for 16 ns at each of three LOs, 2.6, 6.0 and 10.1 GHz, each with -40 dBm of RF
+0.5 GHz above it, and reads the LO in the IF load over 6 to 16 ns. Both leak
+rows judge all three LOs. The IF-response bench (benches/if_response.sp) puts
+five -40 dBm RF tones at 6.125 to 7.0 GHz on one source with the LO at 6.0 GHz,
+so that the IF tones fall at 0.125, 0.25, 0.5, 0.75 and 1.0 GHz, and reads each
+gain over 8 to 16 ns. A UWB channel is 499.2 MHz wide, so the 0.5 GHz IF
+carries 0.25 to 0.75 GHz. The model bench's own trimmed gain at 6.5 GHz is held
+to the gain band, so that a circuit fault shows in the model.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| lo_if_leak | at most -50 dBm | -87.86 dBm | worst -78.52 dBm (fast) | lo_leak |
-| lo_if_leak_mismatch | at most -50 dBm | -51.41 dBm worst of 10 samples, -65.45 dBm best | typical only | lo_leak |
+| lo_if_leak | at most -50 dBm | -61.40, -72.08, -64.85 dBm at LO 2.6, 6.0, 10.1 GHz | worst -61.34 dBm (fast, LO 2.6 GHz) | lo_leak |
+| lo_if_leak_mismatch | at most -50 dBm | worst of 10 samples -54.52 dBm (LO 2.6 GHz), -64.87 dBm (6.0 GHz), -60.39 dBm (10.1 GHz) | typical only | lo_leak |
+| if_flatness | -1.0 to 1.0 dB | 0.038 dB (0.25 GHz), -0.179 dB (0.75 GHz) | -0.599 to 0.237 dB, both at slow | if_response |
+| model_gain_6g5 | 7.0 to 9.0 dB | 8.042 dB | 8.001 to 8.156 dB | model |
 
-The leak under mismatch comes from the RF pairs' area draws. They leave a DC
-difference between the tails of each cell's two quad pairs, and the quads chop
-it to fLO. No balancing holds that without matching, so the buffer inputs carry
-three RC sections of IF low-pass (150 ohm with 0.2 pF, 49 ohm with 0.2 pF,
-400 ohm with 0.15 pF), and the loads grew from 69 to 86 ohm to win back the
-gain that the low-pass takes at 0.5 GHz. Each follower collector carries 40 ohm
-of rppd, so that the larger loads keep the followers below 1.5 V
-collector-emitter. On the released design the same samples read -45.3 to
--31.3 dBm. The design notes give the runs that found the path and each option
-that was tried, with its leak and noise figures.
+The leak under mismatch comes from the RF pairs' area draws. The kit draws each
+HBT's area alone, 10 percent at one sigma whatever its size, which leaves a DC
+difference between Q1 and Q2 of a cell that the quads chop to fLO. A filter
+can hold that only where fLO lies far above the IF, which fails at a 2.6 GHz LO,
+so the imbalance is now removed where it starts. Each half of every RF pair is
+20 repeated Nx = 1 units on one emitter node, so that the side current averages
+20 draws. Each node goes to ground through RD (four 160 ohm rppd, about 95 mV at
+typical), which divides each draw's V_BE error by V_T plus that drop, and at RF
+the two nodes are joined by RS (8 ohm) and CC (8.2 pF), so that the RF pair stays
+a differential pair with about 4 ohm of degeneration a side. RREF of the tail
+mirror grew to 1.9 kohm to match the RD drop. Each emitter follower is a
+unity-gain Sallen-Key stage (R1 114 ohm after the load, R2 200 ohm, C1 1.26 pF
+back to the follower's output, C2 0.14 pF), whose poles near 1.9 GHz cut about
+12 dB more at 2.6 GHz than the load pole alone while the channel stays flat. The
+1 pF load capacitors were removed and the loads went from 86 to 68 ohm. The
+three RC sections of the released design read -35.3 dBm in the worst of the same
+10 samples at a 2.6 GHz LO, and tilted the channel by 1.8 dB at typical and 2.3 dB
+at slow, on copies of the netlists with every block schematic. The design notes
+give each option that was tried with its leak, tilt, noise, trim range and 2 fLO.
 
-The worst base-collector bias is on the quad, xcore.xb_xq3 (Q3 of cell B), at
-code 0 with the LO at 10.1 GHz, and the worst collector-emitter voltage is on
-the bias block's QT at code 31, both at fast process and -20 C, as the headroom
-bench's log names them. The
-stability row's largest gain now lies at 0.1 GHz, above the low-pass's droop at
-0.5 GHz. Above 1 GHz the gain stays 1.46 to 2.48 dB below its 0.5 GHz value, so
-the follower shows no peaking.
+The matched core itself now leaks -61 to -64 dBm at a 2.6 GHz LO at every
+corner, against -89 dBm on the schematic core, so the drawing adds an imbalance
+that no run has isolated. It stays 11 dB under the limit.
+
+RD of the bias block went from 800 to 760 ohm, which raises VLOB by about 40 mV,
+because without the load capacitors the quad collectors carry the 2 fLO and sum
+products unfiltered. The worst collector-emitter voltage is on a quad
+transistor, xcore.xa_xq5 (Q5 of cell A), at code 31 with the LO at 6.0 GHz, and
+the worst base-collector bias on an RF-pair unit at code 0 and 2.25 V, -20 C, as
+the headroom bench's log names them. The stability bench also prints
+rise_above_1g_db, the buffer's largest gain above 1 GHz against its 0.5 GHz
+gain, so that peaking stays visible whatever the low-pass does: -0.070 dB at
+typical, -0.582 dB at slow and 0.165 dB at fast.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the
 noise bench runs `.noise` at 6.5 GHz with the quad held fully switched by DC
 pushed into the LO taps, and converts that frozen figure to a DSB figure with
-the hard-switching factor of pi^2/8 (0.91 dB). In that frozen run the tone
-reaches the loads at 6.5 GHz, where the IF low-pass cuts it, so the bench takes
-the IF chain's own noise (buffer, low-pass and IF load) from a second `.noise`
-run at 0.5 GHz and refers it with the loads' transimpedance at both
-frequencies. On copies of the released design's sign-off runs this method reads
-8.61 dB at typical and 8.86 dB at slow, against 9.23 and 9.98 dB by the old one.
+the hard-switching factor of pi^2/8 (0.91 dB). The IF chain's own noise (buffer,
+low-pass and IF load) comes from a second `.noise` run at 0.5 GHz and is referred
+with the loads' transimpedance at both frequencies. The estimate is 9.60 dB at
+typical and 10.14 dB at slow, against 9.50 and 9.96 dB for the released design,
+so the smaller low-pass did not win the noise back. Its resistors and the
+smaller loads take what the RC sections took.
 
 The power row's figure is the VDD power of the macro at the typical corner
 after the trim, with the LO on, taken from a transient. The trim logic runs in
 d_cosim, so its VDDD power is not simulated and is not in this figure. The
 OpenROAD flow estimates the logic at 42.7 uW on VDDD with the clock at 50 MHz,
-which brings the sum to 37.63 mW.
+which brings the sum to 38.87 mW.
 
 The system, trim and power benches run the whole 250 ns production trim with
 trim_sar in d_cosim. The trimmed and model benches take their code from trim_sar
 in Icarus, stepped strobe by strobe, and each strobe is answered by the tester's
-own detector in a 31 ns fixed-code run at 27 C and 2.5 V. Both ways latch the
-same codes in this run: 19 at tt, 5 at slow and 27 at fast.
+own detector in a 31 ns fixed-code run at 27 C and 2.5 V. At the trim
+conditions the d_cosim trims (the system bench at tt, the trim bench at slow and
+fast) latch 16, 3 and 22 in this run, and the stepped trims 15, 4 and 22, so the
+two ways now differ by one LSB at tt and slow. Both lie within one LSB of the
+exhaustive sweep's code. The d_cosim runs set ngspice's `rshunt` to 1 Tohm,
+without which the system bench's operating point failed at fast.
+
+The trim bench's tail settling after a 0 to 16 code step is now 48 ns at slow and
+42 ns at fast, longer than the tester's 40 ns step. The larger RREF raised the
+impedance of VBIAS against its 10 pF. The trim still lands within one LSB of the
+exhaustive sweep at slow, fast and in the three samples, but the step has no
+margin left, and a longer step or a faster VBIAS is open work.
 
 The model bench fits the real-number model (model/downmixer_model.sv) at each
 corner to transistor runs: gains at the five band frequencies and codes 0, 8,
 16, 24 and 31, the same gains at 6.5 GHz at the trim conditions, and a
 compression sweep at 10.6 GHz. The model trims with the logic, and its IIP3 comes
 from a two-tone run in Icarus. The input 1 dB compression point at 10.6 GHz is
--13.53 dBm at typical, set by the emitter followers' class-A current.
+-15.24 dBm at typical.
 
 The logic bench trims the model with trim_sar to each of the 32 codes and checks
 every step, the hold after done, a restart and a reset in the middle of a
@@ -176,57 +217,56 @@ search. The flow bench takes trim_sar through the kit's stock OpenROAD flow at
 Its 60 cells sit in a core of 102 by 102 um, which the power ring needs.
 
 The system bench also prints the LO at the IF load after the trim, lo_if_dbm.
-It is -87.99 dBm at typical, -85.19 dBm at slow and -83.00 dBm at fast, against
-the IF tone at -32 dBm.
+It is -72.10 dBm at typical, -66.83 dBm at slow and -73.22 dBm at fast (LO at
+6.0 GHz), against the IF tone at -32 dBm.
 
 The isolation bench also prints the 2 fLO (12 GHz) that reaches the RF source,
-lo2_rf_dbm, which no row judges. It is -35.26 dBm at typical, -36.03 dBm at slow,
--34.88 dBm at fast and -35.82 to -34.78 dBm over the five mismatch samples. With
-the LO below 5.3 GHz it falls inside 3.1 to 10.6 GHz. The design notes give the
-tries to lower it, and why none was kept.
+lo2_rf_dbm, which no row judges. It is -31.82 dBm at typical, -32.03 dBm at slow,
+-31.92 dBm at fast and -31.90 to -31.68 dBm over the five mismatch samples, about
+3.5 dB above the released design. Tying each half's emitters to one node took
+2.7 dB of that on the schematic copies. With the LO below 5.3 GHz it falls
+inside 3.1 to 10.6 GHz.
 
 The trimmed bench also reads the untrimmed gain at 6.5 GHz at three codes, in the
 same run. 8.0 dB lies between codes 0 and 31 at every process.
 
 | Corner | Code 0 | Code 16 | Code 31 | Trimmed code |
 |---|---|---|---|---|
-| tt | 10.22 dB | 8.479 dB | 5.952 dB | 19 |
-| slow | 8.750 dB | 6.971 dB | 4.339 dB | 5 |
-| fast | 11.45 dB | 9.739 dB | 7.270 dB | 27 |
+| tt | 9.515 dB | 7.937 dB | 5.626 dB | 15 |
+| slow | 8.439 dB | 6.778 dB | 4.356 dB | 4 |
+| fast | 10.29 dB | 8.778 dB | 6.605 dB | 22 |
 
 It also reads the trimmed gain across the band, at 3.1 and 10.6 GHz and at every
 0.5 GHz from 3.5 to 12 GHz (band_3p5_db and so on), which gain_band.png draws.
-From 3.1 to 12 GHz it spans 7.777 to 8.147 dB at typical, 7.772 to 8.727 dB at
-slow and 7.712 to 8.576 dB at fast.
+From 3.1 to 12 GHz it spans 7.249 to 8.419 dB at typical, 7.067 to 8.923 dB at
+slow and 7.558 to 8.040 dB at fast. The extracted core puts about 46 fF of wiring
+on each RF tap against 13.5 fF before, and the band tilts more than on the
+schematic core.
 
-VDD power at code 0 is 49.37 mW at typical. The IF power settles within
-0.02 dB of its final value 18 to 22 ns after a 0 to 16 code step, inside the
-40 ns trim step.
+VDD power at code 0 is 46.64 mW at typical.
 
 The whole of .ci/run on a fresh clone with an empty HOME, from the package
-installs to the last verdict, took 15.6 minutes on 8 cores and 54.6 CPU-minutes.
-.ci/run prints each bench's CPU sum and the whole run's at its end
-(measure/cpu.py). In that run the largest sums were the trim bench (774 CPU-s
-over its 5 runs), the model bench (636 CPU-s) and its planted fault (664 CPU-s),
-the trimmed bench (336 CPU-s) and the system bench (252 CPU-s, and 79 CPU-s more
-for `make typical`). The command benches count the CPU time of each ngspice,
-Icarus and flow run, and the decks count ngspice's own run time, which this
-build reports as elapsed time.
-
-The released macro's CI took 91 CPU-minutes. The trimmed and model benches now
-step trim_sar in Icarus on short transistor runs instead of the 250 ns
-d_cosim trim, the d_cosim runs keep ngspice's truncation tolerance at 7, and the
-trim bench's mismatch samples skip the settling run. The design notes give the
-runs that show that none of these moved a code or a gain.
+installs to the last verdict, took CI_WALL minutes on 8 cores and CI_CPU
+CPU-minutes. .ci/run prints each bench's CPU sum and the whole run's at its end
+(measure/cpu.py). This is within the project's budget of 200 CPU-minutes but
+above the 60 that this release aimed at for one variant. The 20 units a side
+raised the macro from 55 to 127 HBTs and about doubled the CPU time of every
+transistor run. The largest sums in `make signoff` were the trim bench (1372
+CPU-s over its 5 runs), the model bench (1073 CPU-s) and its planted fault
+(1045 CPU-s), the trimmed bench (545 CPU-s) and the system bench (396 CPU-s).
+The transient benches now use ngspice's KLU solver, which gives the same tones
+to eight digits and saved about 15 percent. The command benches count the CPU
+time of each ngspice, Icarus and flow run, and the decks count ngspice's own run
+time, which this build reports as elapsed time.
 
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
 `make crossings`, which CI does not run. Its runs use the extracted core and
 the other blocks' schematics, as the sign-off does. The table there is from this
-design, and every figure met its limit. The closest were gain_6g5 at 7.79 dB at
-ff, 85 C and 2.25 V, and vce_high at 1.428 V on the fast process at the row's own
-2.75 V and -20 C, as in the sign-off. The LO-leak rows are the project's own and
-are not run at the crossings.
+design, and every figure met its limit. The closest were vce_high at 1.472 V
+with bcs passives and wcs HBTs, active_cold at 0.225 V at the same corner, and
+gain_6g5 at 7.848 dB at ff, 85 C and 2.25 V. The rows of the project's own
+(the LO leak and the IF flatness) are not run at the crossings.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to a copy
 of the project, must be caught in every sign-off run.
@@ -234,15 +274,16 @@ of the project, must be caught in every sign-off run.
 | Fault | Slip | Caught by |
 |---|---|---|
 | rf_termination_length | the RF line's termination drawn ten times too long | s11 |
-| buffer_sink_feed_width | the PMOS feeding the IF-buffer sink reference at 2 um for 20 um | iip3_10g6 on the model |
+| turnaround_width | the PMOS turnaround that sources IREF at 65 um for 130 um | model_gain_6g5 on the model |
 | quad_base_lo_phase | a quad base of the drawn core strapped to the wrong LO phase | LVS of mixer_core |
 | sar_above_inverted | trim_sar keeping the bit under test when above is low | logic_bench |
 
-In the same run every fault was caught. The model's fault is caught with little
-margin: its intercept read -18.84 dBm at typical, -19.22 dBm at slow and
--18.26 dBm at fast, so every corner fell below the limit. The intercept is set
-by the followers' current, and the gain falls with it. The design notes give the
-search for this fault.
+In the same run every fault was caught. The S11 fault read -1.61 to -1.81 dB,
+and the model's trimmed gain under turnaround_width read 4.60 dB at typical,
+3.38 dB at slow and 5.58 dB at fast, at least 1.4 dB outside the band. The
+model's intercept hardly moves with any slip outside the drawn core, because a
+slip that cuts the clipping currents also cuts the gain, so no planted case aims
+at iip3_10g6. The design notes give the slips that were tried.
 
 signoff/pending lists what is not met or not built, with the reason for each.
 It is empty in this release.
