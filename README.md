@@ -81,7 +81,8 @@ operating conditions, results with the source of each figure, power, the trim
 procedure step by step and the main curves. `make signoff` on this tree gives
 `SIGNOFF PASS` for both configurations.
 
-All figures below come from one `make signoff` of this tree. mixer_core is the
+All figures below come from one `make signoff` of this tree, and the `make
+signoff` of .ci/run on a fresh clone gave the same values.csv. mixer_core is the
 extracted layout in every run, and the other blocks are their schematics, since
 only the core is drawn. signoff's own table and values.csv mark these rows "met
 on the schematic", which seems to follow the undrawn blocks in the same run. The
@@ -246,7 +247,7 @@ schematic core.
 VDD power at code 0 is 46.64 mW at typical.
 
 The whole of .ci/run on a fresh clone with an empty HOME, from the package
-installs to the last verdict, took CI_WALL minutes on 8 cores and CI_CPU
+installs to the last verdict, took 28.8 minutes on 8 cores and 110.9
 CPU-minutes. .ci/run prints each bench's CPU sum and the whole run's at its end
 (measure/cpu.py). This is within the project's budget of 200 CPU-minutes but
 above the 60 that this release aimed at for one variant. The 20 units a side
