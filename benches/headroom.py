@@ -10,7 +10,10 @@ from benches.spice import TOP_NETLIST, Bench, main_guard
 
 CASES = [(0, 6.0e9), (31, 6.0e9), (0, 10.1e9), (31, 10.1e9)]
 SETTLE = 2e-9
-STOP = 10e-9
+STOP = 5e-9
+# Peaks are read from the time points, so the step is held at 4 ps, that of a 12.5 GHz stimulus,
+# which samples 2 fLO at 12.2 GHz about 20 times a period.
+PEAK_HZ = 12.5e9
 PORTS = "rf lop lon ifp ifn ibias t0 t1 t2 t3 t4 vdd 0".split()
 
 
@@ -28,7 +31,7 @@ def main():
         data = bench.run(
             name,
             tester.macro(flo + tester.IF_HZ, flo) + tester.fixed_code(code),
-            tester.transient(STOP),
+            tester.transient(STOP, PEAK_HZ),
             [f"v({net})" for net in nets],
         )
         after = data["time"] >= SETTLE

@@ -19,13 +19,13 @@ rlon lon_source lon 50
 * KLU is about a quarter faster on the large core, with the same tones to eight digits
 .options klu
 
-* 8 to 16 ns holds one period of the lowest IF and whole periods of every tone
+* 2 to 10 ns holds one period of the lowest IF and whole periods of every tone
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 4p 16n 0 4p
+tran 4p 10n 0 4p
 wrdata if_response.txt v(ifp) v(ifn)
 * Run time, read by the CPU summary of CI
 rusage totalcputime

@@ -11,7 +11,7 @@ from benches.spice import main_guard
 # IF frequency and its printed label
 IFS = ((0.125e9, "0g125"), (0.25e9, "0g25"), (0.5e9, "0g5"), (0.75e9, "0g75"), (1.0e9, "1g0"))
 CHANNEL_EDGES = ("0g25", "0g75")
-WINDOW = (8e-9, 16e-9)
+WINDOW = (2e-9, 10e-9)
 
 
 def main():

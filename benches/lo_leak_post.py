@@ -10,7 +10,7 @@ from benches.spice import main_guard
 
 # Record name and LO frequency, bottom, middle and top of the band
 LOS = (("2g6", 2.6e9), ("6g0", 6.0e9), ("10g1", 10.1e9))
-WINDOW = (6e-9, 16e-9)
+WINDOW = (2e-9, 12e-9)
 
 
 def main():

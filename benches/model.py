@@ -12,7 +12,7 @@ from benches.spice import Bench, main_guard
 TABLE_CODES = (0, 8, 16, 24, 31)
 SWEEP_HZ = 10.6e9
 SWEEP_WINDOW = 10e-9
-SWEEP_DBM = (-40.0, -35.0, -30.0, -25.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0, -2.0)
+SWEEP_DBM = (-40.0, -25.0, -20.0, -17.0, -14.0, -11.0, -8.0)
 TONE_DBM = -50.0
 MODEL = "model/downmixer_model.sv"
 LOGIC = "rtl/trim_sar.sv"

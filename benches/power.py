@@ -7,18 +7,18 @@ from benches.spice import Bench, main_guard
 
 FRF = 6.5e9
 FLO = 6.0e9
-WINDOW = (250e-9, 260e-9)
-CODE0_WINDOW = (6e-9, 8e-9)
+WINDOW = (250e-9, 252e-9)
+CODE0_WINDOW = (2e-9, 4e-9)
 
 
 def main():
     bench = Bench()
-    data = bench.run("trim", tester.macro(FRF, FLO) + tester.sar(), tester.transient(WINDOW[1]),
+    data = bench.run("trim", tester.macro(FRF, FLO) + tester.sar(), tester.transient(WINDOW[1], FRF),
                      tester.VECTORS, cosim=True)
     code = tester.latched_code(data, bench.vddd, WINDOW)
     trimmed = tester.supply_mw(data, bench.vdd, WINDOW)
 
-    data = bench.run("code0", tester.macro(FRF, FLO) + tester.fixed_code(0), tester.transient(CODE0_WINDOW[1]),
+    data = bench.run("code0", tester.macro(FRF, FLO) + tester.fixed_code(0), tester.transient(CODE0_WINDOW[1], FRF),
                      ["i(vdd)"])
     print("supply_mw is the VDD power of the macro after the trim, with the LO on. The trim logic runs in "
           "d_cosim, so its VDDD power is not in this figure.", flush=True)

@@ -12,6 +12,7 @@ from measure import MeasureError, read_wrdata
 
 TOP_NETLIST = Path("build/netlist/downmixer.spice")
 COSIM_MODEL = Path("build/cosim/trim_cosim.vvp")
+TRUNCATION_TOLERANCE = 20
 
 # Lines of an ngspice log that void a run. Warnings are kept in the log and read by people.
 _FATAL = re.compile(r"^\s*(error|fatal|.*\berror:|.*simulation interrupted|.*timestep too small)", re.IGNORECASE)
@@ -66,7 +67,9 @@ class Bench:
 
         # KLU solves the larger core about a quarter faster, with the IF and LO tones equal to eight
         # digits. The noise deck keeps the default solver, since KLU breaks .noise.
-        overrides = [".options klu"]
+        # A truncation tolerance of 20 lets the step limit of 1/(20 f) govern the step. At the default
+        # of 7 the error estimate held 6.5 GHz runs near 5 ps and rejected steps above it.
+        overrides = [".options klu", f".options trtol={TRUNCATION_TOLERANCE}"]
         if temp is not None:
             overrides.append(f".temp {temp:g}")
         if vdd is not None:
@@ -93,9 +96,8 @@ class Bench:
             ".control",
             "set num_threads=1",
             # ngspice drops the truncation tolerance to 1 once any event-driven device is present,
-            # which doubles the time points of a trim run. xtrtol keeps the default of 7 that the
-            # fixed-code runs use.
-            "set xtrtol=7",
+            # so xtrtol sets it again for the trim runs.
+            f"set xtrtol={TRUNCATION_TOLERANCE}",
             "save " + " ".join(vectors),
             control,
             "set wr_singlescale",

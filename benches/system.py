@@ -7,7 +7,7 @@ from benches.spice import Bench, main_guard
 
 FRF = 6.5e9
 FLO = 6.0e9
-IF_WINDOW = (260e-9, 270e-9)
+IF_WINDOW = (260e-9, 262e-9)
 
 
 def main():
@@ -15,7 +15,7 @@ def main():
     data = bench.run(
         "system",
         tester.macro(FRF, FLO) + tester.sar(),
-        tester.transient(IF_WINDOW[1]),
+        tester.transient(IF_WINDOW[1], FRF),
         tester.VECTORS,
         cosim=True,
     )

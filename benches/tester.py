@@ -35,10 +35,14 @@ TRIM_END = 250e-9
 SOURCE_OHMS = 200
 TRIM_TEMP = 27.0
 TRIM_VDD = 2.5
+TRIM_RF_HZ = 6.5e9
+TRIM_LO_HZ = 6.0e9
 
-# Gain runs at a fixed code: RF frequency, printed name and a window length that holds
-# whole RF, LO and IF periods
-GAIN_SETTLE = 6e-9
+# Gain runs at a fixed code: RF frequency, printed name and a window length that holds whole
+# RF, LO and IF periods. The lines and the IF low-pass settle in 2 ns from the operating point,
+# and the gain then drifts by under 0.01 dB in 4 ns as VBIAS follows the LO's rectified base
+# current.
+GAIN_SETTLE = 2e-9
 BAND = [
     (3.1e9, "3p1", 10e-9),
     (4.5e9, "4p5", 2e-9),
@@ -330,8 +334,9 @@ def strobe_answer(bench, name, code):
     """
     window = (detect_window(0)[0] - code_sample(0), detect_window(0)[1] - code_sample(0))
     sample = window[1] + FLOP_SAMPLE_DELAY
-    data = bench.run(name, macro(6.5e9, 6.0e9) + fixed_code(code) + strobe_detector(),
-                     transient(sample + STROBE_RUN_MARGIN), ["v(energy)"], temp=TRIM_TEMP, vdd=TRIM_VDD)
+    data = bench.run(name, macro(TRIM_RF_HZ, TRIM_LO_HZ) + fixed_code(code) + strobe_detector(),
+                     transient(sample + STROBE_RUN_MARGIN, TRIM_RF_HZ), ["v(energy)"],
+                     temp=TRIM_TEMP, vdd=TRIM_VDD)
     energy = float(np.interp(sample, data["time"], data["v(energy)"]))
     if energy <= 0.0:
         raise MeasureError(f"run {name}: the detector holds no energy at the flop's sample")
@@ -354,7 +359,7 @@ def gain_at(bench, name, code, frf, window_length, rf_dbm=RF_DBM, temp=None, vdd
     """Gain at a fixed code from one short run, read after the tail and lines settle."""
     flo = frf - IF_HZ
     window = (GAIN_SETTLE, GAIN_SETTLE + window_length)
-    data = bench.run(name, macro(frf, flo, rf_dbm=rf_dbm) + fixed_code(code), transient(window[1]),
+    data = bench.run(name, macro(frf, flo, rf_dbm=rf_dbm) + fixed_code(code), transient(window[1], frf),
                      ["v(ifp)", "v(ifn)"], temp=temp, vdd=vdd)
     return gain_db(data, frf, flo, window, rf_dbm=rf_dbm)
 
@@ -369,6 +374,9 @@ def supply_mw(data, vdd, window):
     return -float(np.mean(current)) * vdd * 1e3
 
 
-def transient(stop):
-    """Transient command with the 4 ps step limit, under 1/(20 f) up to 10.6 GHz."""
-    return f"tran 4p {stop * 1e9:.4f}n 0 4p"
+def transient(stop, highest_hz):
+    """Transient command whose step limit is 1/(20 f) of the highest stimulus frequency, in whole ps."""
+    step_ps = math.floor(1e12 / (20 * highest_hz))
+    if step_ps < 1:
+        raise MeasureError(f"no step limit of a whole ps suits {highest_hz:.4g} Hz")
+    return f"tran {step_ps}p {stop * 1e9:.4f}n 0 {step_ps}p"

@@ -10,22 +10,22 @@ from benches.spice import Bench, main_guard
 FRF = 6.5e9
 FLO = 6.0e9
 TARGET_DB = tester.TARGET_DBM - tester.RF_DBM
-SWEEP_WINDOW = (6e-9, 8e-9)
-STEP_AT = 6e-9
-SETTLE_STOP = 60e-9
+SWEEP_WINDOW = (2e-9, 4e-9)
+STEP_AT = 2e-9
+SETTLE_STOP = 56e-9
 SETTLE_TOLERANCE_DB = 0.02
 
 
 def main():
     bench = Bench()
-    data = bench.run("trim", tester.macro(FRF, FLO) + tester.sar(), tester.transient(tester.TRIM_END),
+    data = bench.run("trim", tester.macro(FRF, FLO) + tester.sar(), tester.transient(tester.TRIM_END, FRF),
                      tester.VECTORS, cosim=True)
     code = tester.latched_code(data, bench.vddd)
 
     gains = []
     for sweep in range(32):
         data = bench.run(f"code{sweep:02d}", tester.macro(FRF, FLO) + tester.fixed_code(sweep),
-                         tester.transient(SWEEP_WINDOW[1]), ["v(ifp)", "v(ifn)"])
+                         tester.transient(SWEEP_WINDOW[1], FRF), ["v(ifp)", "v(ifn)"])
         gains.append(tester.gain_db(data, FRF, FLO, SWEEP_WINDOW))
         print(f"code {sweep:2d}: {gains[-1]:.3f} dB", flush=True)
     best = int(np.argmin(np.abs(np.array(gains) - TARGET_DB)))
@@ -34,7 +34,7 @@ def main():
     settled = None
     if bench.seed is None:
         step = tester.fixed_code(0, then=16, at=STEP_AT)
-        data = bench.run("settle", tester.macro(FRF, FLO) + step, tester.transient(SETTLE_STOP),
+        data = bench.run("settle", tester.macro(FRF, FLO) + step, tester.transient(SETTLE_STOP, FRF),
                          ["v(ifp)", "v(ifn)"])
         ends = np.arange(STEP_AT + 2e-9, SETTLE_STOP + 1e-12, 2e-9)
         gains_after = [tester.gain_db(data, FRF, FLO, (end - 2e-9, end)) for end in ends]

@@ -74,7 +74,10 @@ def test_system_reads_a_planted_lo_leak(tmp_path, cosim_model):
     result = run_bench(tmp_path, "system")
     assert result.returncode == 0, result.stdout + result.stderr
     figures = parse_figures(result.stdout, ["lo_if_dbm", "code"])
-    assert figures["lo_if_dbm"] == pytest.approx(-33.01, abs=0.05)
+    # The bench interpolates linearly between time points 7 ps apart, which passes the 6 GHz LO at
+    # sinc^2(f h) of its amplitude, 0.05 dB low.
+    interpolation_db = 20 * np.log10(np.sinc(6e9 * 7e-12) ** 2)
+    assert figures["lo_if_dbm"] == pytest.approx(-33.01 + interpolation_db, abs=0.02)
     assert figures["code"] == 13
 
 
@@ -186,3 +189,15 @@ def test_latched_code_refuses_a_done_that_never_rose():
     data = record(1.0, [(0, 0), (40e-9, 16)])
     with pytest.raises(MeasureError, match="never rose"):
         tester.latched_code(data, 1.2)
+
+
+def test_transient_step_follows_the_highest_stimulus():
+    assert tester.transient(8e-9, 6.5e9) == "tran 7p 8.0000n 0 7p"
+    assert tester.transient(12e-9, 3.1e9) == "tran 16p 12.0000n 0 16p"
+    assert tester.transient(12e-9, 10.6e9) == "tran 4p 12.0000n 0 4p"
+
+
+def test_transient_refuses_a_step_under_one_ps():
+    with pytest.raises(MeasureError):
+        tester.transient(1e-9, 1e12)
+
