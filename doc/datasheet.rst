@@ -131,7 +131,7 @@ all bcs).
 Results
 -------
 
-Every figure comes from one run of ``make signoff`` on this tree, which runs ``signoff run`` on each configuration in signoff/. The bench named beside each
+Every figure comes from the ``make signoff`` of CI on a fresh clone of this tree, which runs ``signoff run`` on each configuration in signoff/. The bench named beside each
 figure made it. Transistor figures were simulated with mixer_core as its
 extracted layout and the other blocks as schematics. Model figures come from the
 real-number model, whose parameters the model bench fits to transistor runs at
@@ -149,38 +149,38 @@ flow.
      - Bench
    * - Gain at 6.5 GHz after the production trim, logic in d_cosim
      - 7.0 to 9.0 dB
-     - 7.896 dB (code 16)
-     - 7.896 to 8.155 dB
+     - 7.884 dB (code 16)
+     - 7.884 to 8.147 dB
      - transistors, extracted core
      - system
    * - Gain at 6.5 GHz, trimmed at 27 C and 2.5 V
      - 7.0 to 9.0 dB
-     - 8.057 dB
-     - 8.026 to 8.087 dB
+     - 8.061 dB
+     - 8.031 to 8.088 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 3.1 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.347 dB
-     - -0.141 to 0.837 dB
+     - 0.367 dB
+     - -0.117 to 0.858 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 4.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.309 dB
-     - 0.004 to 0.612 dB
+     - 0.301 dB
+     - 0.007 to 0.622 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 8.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.543 dB
-     - -0.800 to -0.239 dB
+     - -0.550 dB
+     - -0.795 to -0.242 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 10.6 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.745 dB
-     - -0.861 to -0.468 dB
+     - -0.743 dB
+     - -0.855 to -0.467 dB
      - transistors, extracted core
      - trimmed
    * - Largest RF-port S11 over the band, LO static
@@ -197,25 +197,25 @@ flow.
      - isolation
    * - Trim code against an exhaustive sweep
      - at most 1 LSB
-     - 1, 0 and 1 LSB over 3 mismatch samples
+     - 1, 1 and 1 LSB over 3 mismatch samples
      - 1 LSB at slow, 0 LSB at fast
      - transistors, extracted core
      - trim
    * - IIP3 at 10.6 GHz
      - at least -18 dBm
      - -5.59 dBm
-     - worst -7.24 dBm (slow)
+     - worst -7.23 dBm (slow)
      - model
      - model
    * - Model against transistors, trimmed gain at 6.5 GHz
      - at most 0.5 dB
-     - 0.015 dB
-     - worst 0.070 dB (slow)
+     - 0.014 dB
+     - worst 0.069 dB (slow)
      - model, and transistors with the extracted core
      - model
    * - VDD power after the trim, LO on
      - at most 53 mW
-     - 38.83 mW
+     - 38.77 mW
      - typical only
      - transistors, extracted core
      - power
@@ -228,7 +228,7 @@ flow.
    * - Largest collector-emitter voltage, 2.75 V
      - at most 1.5 V
      - 1.442 V
-     - worst 1.468 V (slow process at 85 C)
+     - worst 1.467 V (slow process at 85 C)
      - transistors, extracted core
      - headroom
    * - IF-buffer gain above its 0.5 GHz gain, 0.1 to 50 GHz
@@ -246,19 +246,19 @@ flow.
    * - LO at the IF load, code 16, LO at 2.6, 6.0 and 10.1 GHz, row of the project's own
      - at most -50 dBm
      - -61.40, -72.08 and -64.85 dBm
-     - worst -61.34 dBm (fast, LO 2.6 GHz), and -54.52 dBm in the worst of 10 mismatch samples at typical (LO 2.6 GHz)
+     - worst -61.19 dBm (fast, LO 2.6 GHz), and -54.59 dBm in the worst of 10 mismatch samples at typical (LO 2.6 GHz)
      - transistors, extracted core
      - lo_leak
    * - Gain at 0.25 and 0.75 GHz IF less gain at 0.5 GHz, code 16, row of the project's own
      - -1.0 to 1.0 dB
-     - 0.038 and -0.179 dB
-     - -0.599 to 0.237 dB, both at slow
+     - 0.035 and -0.180 dB
+     - -0.602 to 0.230 dB, both at slow
      - transistors, extracted core
      - if_response
    * - The model's trimmed gain at 6.5 GHz, row of the project's own
      - 7.0 to 9.0 dB
-     - 8.042 dB
-     - 8.001 to 8.156 dB
+     - 8.047 dB
+     - 8.006 to 8.157 dB
      - model
      - model
    * - Logic bench failures
@@ -318,9 +318,9 @@ fast against the 0.5 GHz gain, so the Sallen-Key followers show no peaking.
 Power
 -----
 
-The macro draws 38.83 mW from VDD at the typical corner after the trim (code
+The macro draws 38.77 mW from VDD at the typical corner after the trim (code
 16), with the LO on, read from a transient by the power bench on transistors. At
-code 0, the highest tail current, it draws 46.64 mW. The trim logic runs in
+code 0, the highest tail current, it draws 46.67 mW. The trim logic runs in
 d_cosim during these runs, so its VDDD power is not simulated. The OpenROAD
 flow's estimate for the logic is 42.7 uW on VDDD at 50 MHz, from OpenSTA with
 the typical Liberty (1.2 V, 25 C), the clock toggling every cycle and every other
@@ -335,21 +335,21 @@ remains, about 11 nW in the same estimate.
      - Typical power
      - Source
    * - VDD
-     - 38.83 mW
+     - 38.77 mW
      - transistors, extracted core, power bench
    * - VDDD, clk at 50 MHz
      - 0.043 mW
      - OpenROAD flow's estimate, flow bench
    * - Sum
-     - 38.87 mW
+     - 38.81 mW
      -
 
 LO leakage at the IF port
 -------------------------
 
 The system bench reads the LO component in the differential IF load after the
-trim, with the LO at 6.0 GHz. It is -72.10 dBm at typical, -66.83 dBm at slow
-and -73.22 dBm at fast, 35 dB or more below the -32 dBm IF tone of production.
+trim, with the LO at 6.0 GHz. It is -72.06 dBm at typical, -66.94 dBm at slow
+and -73.23 dBm at fast, 35 dB or more below the -32 dBm IF tone of production.
 The LO-leak bench reads the same figure at code 16 without the trim, with the LO
 at 2.6, 6.0 and 10.1 GHz, and a row of the project's own bounds it at -50 dBm at
 every corner and in each of 10 mismatch samples at typical, at all three LOs.
@@ -364,19 +364,19 @@ every corner and in each of 10 mismatch samples at typical, at all three LOs.
      - 10 mismatch samples at typical
    * - 2.6 GHz
      - -61.40 dBm
-     - -63.56 dBm
-     - -61.34 dBm
-     - -63.28 to -54.52 dBm
+     - -63.63 dBm
+     - -61.19 dBm
+     - -63.40 to -54.59 dBm
    * - 6.0 GHz
      - -72.08 dBm
-     - -67.64 dBm
+     - -67.63 dBm
      - -72.00 dBm
-     - -77.28 to -64.87 dBm
+     - -77.26 to -64.84 dBm
    * - 10.1 GHz
      - -64.85 dBm
-     - -63.92 dBm
+     - -63.91 dBm
      - -69.75 dBm
-     - -71.55 to -60.39 dBm
+     - -71.54 to -60.37 dBm
 
 The leak under mismatch comes from the RF pairs' area mismatch, which leaves a
 DC difference between the quad pairs' tails that the quads chop to fLO. The
@@ -438,18 +438,18 @@ trimmed bench shows the range that the trim covers.
      - Trimmed code
    * - tt
      - 9.515 dB
-     - 7.937 dB
-     - 5.626 dB
+     - 7.942 dB
+     - 5.627 dB
      - 15
    * - slow
-     - 8.439 dB
-     - 6.778 dB
-     - 4.356 dB
+     - 8.440 dB
+     - 6.775 dB
+     - 4.346 dB
      - 4
    * - fast
-     - 10.29 dB
-     - 8.778 dB
-     - 6.605 dB
+     - 10.30 dB
+     - 8.783 dB
+     - 6.609 dB
      - 22
 
 .. image:: trim_sequence.png
@@ -464,8 +464,8 @@ voltage gain at the RF frequency and the trim code, less a cubic term, mixed wit
 the LO. Its parameters are a gain table against frequency and code and a cubic
 coefficient. The model bench fits them at each corner to transistor runs: gains
 at the five band frequencies and codes 0, 8, 16, 24 and 31, the same gains at
-6.5 GHz at the trim conditions, and a compression sweep at 10.6 GHz from -40 to
--2 dBm at the trimmed code.
+6.5 GHz at the trim conditions, and a compression sweep at 10.6 GHz at seven
+levels from -40 to -8 dBm at the trimmed code.
 
 .. list-table::
    :header-rows: 1
@@ -476,19 +476,19 @@ at the five band frequencies and codes 0, 8, 16, 24 and 31, the same gains at
      - IIP3 at 10.6 GHz
      - Trimmed code, transistors and model
    * - tt
-     - 48.3 /V2
+     - 48.11 /V2
      - -15.24 dBm
-     - -5.59 dBm
+     - -5.573 dBm
      - 15 and 15
    * - slow
-     - 70.6 /V2
+     - 70.51 /V2
      - -16.86 dBm
-     - -7.24 dBm
+     - -7.234 dBm
      - 4 and 3
    * - fast
-     - 33.5 /V2
-     - -13.61 dBm
-     - -4.00 dBm
+     - 33.41 /V2
+     - -13.60 dBm
+     - -3.990 dBm
      - 22 and 22
 
 The compression point comes from the transistor sweep and the intercept from the

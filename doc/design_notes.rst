@@ -90,9 +90,11 @@ Simulator settings
 ------------------
 
 With ``method=gear``, the damping of the second-order backward formula read the
-6.5 GHz gain up to 0.7 dB low. The benches use the default trapezoidal method
-and tolerances with a 4 ps step limit, which agreed with a 2 ps, reltol 1e-4 run
-within 0.003 dB in a fixed-code transient at typical.
+6.5 GHz gain up to 0.7 dB low. The benches use the default trapezoidal method.
+The first benches took the default tolerances with a 4 ps step limit, which
+agreed with a 2 ps, reltol 1e-4 run within 0.003 dB in a fixed-code transient at
+typical. The command benches now take a step limit that follows each run's
+stimulus, with a looser truncation tolerance (CI time with the RF units, below).
 
 d_cosim lowercases the path of the compiled logic, so each trim run copies the
 ``.vvp`` file into its own run folder under a plain name.
@@ -584,7 +586,8 @@ with 0.7 and 1.7 dB to spare.
 The first sweep ran from -40 dBm in steps of 3 to 5 dB. With a fault that
 compresses early, fewer than two of its levels lay within the fit's 1 dB, and
 the bench stopped instead of printing a low intercept. The sweep now holds -35
-and -30 dBm as well.
+and -30 dBm as well. Later the sweep dropped -35, -30, -5 and -2 dBm again
+to save CPU time, and kept -25 and -20 dBm for that case.
 
 The model's planted fault on the new RF pairs
 ---------------------------------------------
@@ -724,3 +727,96 @@ transient bench, took the run with 20 units from 7.8 to 5.8 CPU-s with the LO
 and IF tones equal to eight digits, and it saved about 15 percent of the whole
 sign-off. ``make signoff`` then summed 88.6 CPU-minutes over its benches and
 faults, against the 60 that this step aimed at.
+
+CI time with the RF units
+-------------------------
+
+A ``make signoff`` with the fixed-code runs already read from 2 ns, but the
+step limit still at 4 ps, summed 177.7 CPU-minutes over its benches and faults. The
+machine was slower per run than the one of the CI figure above (the system
+bench at typical took 237 CPU-s alone against 163), and eight runs at once
+slowed each by a further third or more. The changes below cut the simulated
+work without moving a figure by more than 0.03 dB.
+
+The gain of a fixed-code run settles within 2 ns of its start, once the lines
+and the IF low-pass have filled. A 40 ns run at typical, code 16 and 6.5 GHz
+read 7.9466 dB over 2 to 4 ns and 7.9369 dB over 6 to 8 ns, and then drifted
+slowly to 7.915 dB at 40 ns as VBIAS follows the LO's rectified base current.
+At 10.6 GHz (-40, -8 and -2 dBm) and 3.1 GHz the 10 ns windows from 2 and 6 ns
+differed by 0.007 dB at most. Every fixed-code run is now read from 2 ns, the
+LO-leak deck over 2 to 12 ns and the IF-response deck over 2 to 10 ns. On the
+same records the three leak figures at typical moved by under 0.01 dB and the
+five IF gains by 0.008 dB at most.
+
+At the default truncation tolerance of 7, ngspice held an 8 ns run at 6.5 GHz
+near 5 ps whatever the step limit. A 7 ps limit took 7836 iterations against
+6883 at 4 ps, because it only added rejected steps. With the tolerance at 20
+the step limit governs. The command benches now take a limit of 1/(20 f) of
+the run's highest stimulus, in whole ps (7 ps at 6.5 GHz, 16 ps at 3.1 GHz,
+4 ps at 10.6 GHz), with the tolerance at 20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at typical, code 16
+     - Step limit, tolerance
+     - Gain
+     - Iterations
+   * - 6.5 GHz, 8 ns
+     - 2 ps, 7
+     - 7.9428 dB
+     -
+   * - 6.5 GHz, 8 ns
+     - 4 ps, 7
+     - 7.9369 dB
+     - 6883
+   * - 6.5 GHz, 8 ns
+     - 7 ps, 20
+     - 7.9320 dB
+     - 4395
+   * - 3.1 GHz, 12 ns
+     - 4 ps, 7
+     - 8.2990 dB
+     - 10980
+   * - 3.1 GHz, 12 ns
+     - 16 ps, 20
+     - 8.3173 dB
+     - 3536
+
+The system bench's whole trim at typical latched code 16 either way, with the
+gain 7.884 against 7.890 dB and the LO at the IF -72.06 against -72.10 dBm, and
+took 128 CPU-s against 237. The headroom bench keeps 4 ps, because it reads
+peaks from the time points. The decks keep the default tolerance. With the
+tolerance at 20 and the same step limits, the LO-leak deck read the leak at a
+2.6 GHz LO 0.16 dB lower at typical and 0.23 dB lower in the worst sample, so
+it was not changed that way. Its 2.6 GHz run alone now takes a 10 ps limit,
+which read the same leak at typical and -54.59 against -54.51 dBm in the worst
+sample, for a sixth less CPU time over the deck's 11 runs at typical.
+
+Reading the gains at 10.6 GHz over one IF period (2 to 4 ns) was tried and
+not taken. On the circuit it agreed with the 10 ns window within 0.01 dB, as
+the LO and the RF plus LO product at the IF load lie 29 to 36 dB under the IF at
+-40, -8 and -2 dBm of RF, and a tone that does not fit 2 ns leaks into the IF
+bin at most 1/60 of its amplitude from 19 bins away. The benches' behavioural
+stand-in, an ideal multiplier without a low-pass, carries the RF plus LO product
+at the level of the IF, and its 10.6 GHz deviation then read 0.11 dB against a
+test that allows 0.05 dB. A reading that holds for the circuit but not for the
+stand-in was not worth the saving. The sweep keeps -40, -25, -20, -17, -14,
+-11 and -8 dBm at 10.6 GHz with its 10 ns window. In the CI run below it gave
+an intercept of -5.57 dBm and a 1 dB point of -15.24 dBm at typical, against
+-5.59 and -15.24 dBm with eleven levels.
+
+Two other savings were measured and not taken. A trim DAC with one device for
+each bit group, 9 HBTs in place of 31, ran no faster than the 31 units. Half of
+CDEC shortened the tail settling after a 0 to 16 step from 50 to 42 ns at
+typical, but only that much, because the DC blocks of the RF line and of its
+replica load VBIAS through their 50 ohm terminations. From the 12 ns time
+constant we estimate about 20 pF on VBIAS with CDEC. It cost 1.5 dB of S11 at
+typical. The 10 Nx = 2 units a side above would save
+about a fifth of every transistor run, but need another drawing of the core.
+
+In .ci/run on a fresh clone the benches and faults then summed 118.8
+CPU-minutes, and the whole run 122.7 CPU-minutes in 28.3 minutes on 8 cores.
+That is still twice the aim of 60 CPU-minutes on this machine. The next saving
+would be the 10 Nx = 2 units, and the tail settling needs a lower impedance at
+VBIAS in any case.

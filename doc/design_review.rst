@@ -180,8 +180,8 @@ the LO-leak self-test, which is not built yet.
        of 200, about 157 minutes on 2 cores against 120.
      - serious
      - The production trim of the trimmed and model benches steps
-       trim_sar in Icarus on short transistor runs, the d_cosim runs keep
-       ngspice's truncation tolerance at 7, and the trim bench's samples skip
+       trim_sar in Icarus on short transistor runs, the d_cosim runs set
+       ngspice's truncation tolerance again, and the trim bench's samples skip
        the settling run.
      - The CPU summary that .ci/run prints at its end, each bench's sum and the
        whole run's.
@@ -263,3 +263,14 @@ filter holds a DC offset chopped to fLO only where fLO lies far above the IF.
        every corner.
      - Fault turnaround_width, caught by model_gain_6g5. Its figures at each
        corner stand in the sign-off log and the README.
+   * - L5
+     - After a 0 to 16 code step the IF power settles within 0.02 dB in 48 ns
+       at slow and 42 ns at fast, longer than the tester's 40 ns step, since
+       RREF grew to 1.9 kohm. VBIAS carries CDEC and, through their 50 ohm
+       terminations, the DC blocks of the RF line and its replica.
+     - minor
+     - No fix yet. The trim still lands within one LSB of the exhaustive sweep
+       at slow, fast and in three samples. Half of CDEC gained only 8 ns at
+       typical, so a fix needs a lower impedance at VBIAS.
+     - The trim bench's settle_ns at slow and fast, and rows trim_code and
+       trim_code_mismatch.

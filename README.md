@@ -81,10 +81,9 @@ operating conditions, results with the source of each figure, power, the trim
 procedure step by step and the main curves. `make signoff` on this tree gives
 `SIGNOFF PASS` for both configurations.
 
-All figures below come from one `make signoff` of this tree, and the `make
-signoff` of .ci/run on a fresh clone gave the same values.csv. mixer_core is the
-extracted layout in every run, and the other blocks are their schematics, since
-only the core is drawn. signoff's own table and values.csv mark these rows "met
+All figures below come from the `make signoff` of .ci/run on a fresh clone of
+this tree. mixer_core is the extracted layout in every run, and the other blocks
+are their schematics, since only the core is drawn. signoff's own table and values.csv mark these rows "met
 on the schematic", which seems to follow the undrawn blocks in the same run. The
 runs do simulate the extracted core, whose wiring capacitors stand in each
 run's cells.spice. The typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V,
@@ -94,23 +93,23 @@ process.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| function_tt | 7.0 to 9.0 dB | 7.896 dB (code 16) | typical only | system |
-| function | 7.0 to 9.0 dB | 7.896 dB | 7.896 to 8.155 dB | system |
-| gain_6g5 | 7.0 to 9.0 dB | 8.057 dB | 8.026 to 8.087 dB | trimmed |
-| flat_3g1 | -1.5 to 1.5 dB | 0.347 dB | -0.141 to 0.837 dB | trimmed |
-| flat_4g5 | -1.5 to 1.5 dB | 0.309 dB | 0.004 to 0.612 dB | trimmed |
-| flat_8g5 | -1.5 to 1.5 dB | -0.543 dB | -0.800 to -0.239 dB | trimmed |
-| flat_10g6 | -1.5 to 1.5 dB | -0.745 dB | -0.861 to -0.468 dB | trimmed |
+| function_tt | 7.0 to 9.0 dB | 7.884 dB (code 16) | typical only | system |
+| function | 7.0 to 9.0 dB | 7.884 dB | 7.884 to 8.147 dB | system |
+| gain_6g5 | 7.0 to 9.0 dB | 8.061 dB | 8.031 to 8.088 dB | trimmed |
+| flat_3g1 | -1.5 to 1.5 dB | 0.367 dB | -0.117 to 0.858 dB | trimmed |
+| flat_4g5 | -1.5 to 1.5 dB | 0.301 dB | 0.007 to 0.622 dB | trimmed |
+| flat_8g5 | -1.5 to 1.5 dB | -0.550 dB | -0.795 to -0.242 dB | trimmed |
+| flat_10g6 | -1.5 to 1.5 dB | -0.743 dB | -0.855 to -0.467 dB | trimmed |
 | s11 | at most -7 dB | -14.23 dB | worst -12.61 dB (slow) | s11 |
 | lo_rf_isolation | at least 35 dB | 85.39 dB | worst 84.34 dB (slow) | isolation |
 | lo_rf_isolation_mismatch | at least 35 dB | 63.45 dB worst of 5 samples | typical only | isolation |
 | trim_code | at most 1 LSB | slow and fast only | 1 (slow), 0 (fast) | trim |
-| trim_code_mismatch | at most 1 LSB | 1, 0, 1 over 3 samples | typical only | trim |
-| iip3_10g6 (model) | at least -18 dBm | -5.59 dBm | worst -7.24 dBm (slow) | model |
-| model_agreement | at most 0.5 dB | 0.015 dB | worst 0.070 dB (slow) | model |
-| power | at most 53 mW | 38.83 mW of VDD power (code 16) | typical only | power |
+| trim_code_mismatch | at most 1 LSB | 1, 1, 1 over 3 samples | typical only | trim |
+| iip3_10g6 (model) | at least -18 dBm | -5.57 dBm | worst -7.23 dBm (slow) | model |
+| model_agreement | at most 0.5 dB | 0.014 dB | worst 0.069 dB (slow) | model |
+| power | at most 53 mW | 38.77 mW of VDD power (code 16) | typical only | power |
 | active_cold | at most 0.3 V | 0.200 V | worst 0.206 V (slow process at -20 C) | headroom |
-| vce_high | at most 1.5 V | 1.442 V (85 C) | worst 1.468 V (slow process at 85 C) | headroom |
+| vce_high | at most 1.5 V | 1.442 V (85 C) | worst 1.467 V (slow process at 85 C) | headroom |
 | stability_if_buffer | at most 3 dB | 0.032 dB | worst 0.165 dB (fast) | stability |
 | nf_dsb_6g5 (stretch) | at most 11 dB | 9.60 dB | worst 10.14 dB (slow) | noise |
 | logic_bench | 0 failures | 0 | no analog corner | logic_bench |
@@ -122,21 +121,21 @@ process.
 
 Four rows are the project's own and stand in signoff/downmixer.toml, not in the
 locked limits. The LO-leak bench (benches/lo_leak.sp) runs the macro at code 16
-for 16 ns at each of three LOs, 2.6, 6.0 and 10.1 GHz, each with -40 dBm of RF
-0.5 GHz above it, and reads the LO in the IF load over 6 to 16 ns. Both leak
+for 12 ns at each of three LOs, 2.6, 6.0 and 10.1 GHz, each with -40 dBm of RF
+0.5 GHz above it, and reads the LO in the IF load over 2 to 12 ns. Both leak
 rows judge all three LOs. The IF-response bench (benches/if_response.sp) puts
 five -40 dBm RF tones at 6.125 to 7.0 GHz on one source with the LO at 6.0 GHz,
 so that the IF tones fall at 0.125, 0.25, 0.5, 0.75 and 1.0 GHz, and reads each
-gain over 8 to 16 ns. A UWB channel is 499.2 MHz wide, so the 0.5 GHz IF
+gain over 2 to 10 ns. A UWB channel is 499.2 MHz wide, so the 0.5 GHz IF
 carries 0.25 to 0.75 GHz. The model bench's own trimmed gain at 6.5 GHz is held
 to the gain band, so that a circuit fault shows in the model.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| lo_if_leak | at most -50 dBm | -61.40, -72.08, -64.85 dBm at LO 2.6, 6.0, 10.1 GHz | worst -61.34 dBm (fast, LO 2.6 GHz) | lo_leak |
-| lo_if_leak_mismatch | at most -50 dBm | worst of 10 samples -54.52 dBm (LO 2.6 GHz), -64.87 dBm (6.0 GHz), -60.39 dBm (10.1 GHz) | typical only | lo_leak |
-| if_flatness | -1.0 to 1.0 dB | 0.038 dB (0.25 GHz), -0.179 dB (0.75 GHz) | -0.599 to 0.237 dB, both at slow | if_response |
-| model_gain_6g5 | 7.0 to 9.0 dB | 8.042 dB | 8.001 to 8.156 dB | model |
+| lo_if_leak | at most -50 dBm | -61.40, -72.08, -64.85 dBm at LO 2.6, 6.0, 10.1 GHz | worst -61.19 dBm (fast, LO 2.6 GHz) | lo_leak |
+| lo_if_leak_mismatch | at most -50 dBm | worst of 10 samples -54.59 dBm (LO 2.6 GHz), -64.84 dBm (6.0 GHz), -60.37 dBm (10.1 GHz) | typical only | lo_leak |
+| if_flatness | -1.0 to 1.0 dB | 0.035 dB (0.25 GHz), -0.180 dB (0.75 GHz) | -0.602 to 0.230 dB, both at slow | if_response |
+| model_gain_6g5 | 7.0 to 9.0 dB | 8.047 dB | 8.006 to 8.157 dB | model |
 
 The leak under mismatch comes from the RF pairs' area draws. The kit draws each
 HBT's area alone, 10 percent at one sigma whatever its size, which leaves a DC
@@ -186,7 +185,7 @@ The power row's figure is the VDD power of the macro at the typical corner
 after the trim, with the LO on, taken from a transient. The trim logic runs in
 d_cosim, so its VDDD power is not simulated and is not in this figure. The
 OpenROAD flow estimates the logic at 42.7 uW on VDDD with the clock at 50 MHz,
-which brings the sum to 38.87 mW.
+which brings the sum to 38.81 mW.
 
 The system, trim and power benches run the whole 250 ns production trim with
 trim_sar in d_cosim. The trimmed and model benches take their code from trim_sar
@@ -200,9 +199,12 @@ without which the system bench's operating point failed at fast.
 
 The trim bench's tail settling after a 0 to 16 code step is now 48 ns at slow and
 42 ns at fast, longer than the tester's 40 ns step. The larger RREF raised the
-impedance of VBIAS against its 10 pF. The trim still lands within one LSB of the
-exhaustive sweep at slow, fast and in the three samples, but the step has no
-margin left, and a longer step or a faster VBIAS is open work.
+impedance of VBIAS against its 10 pF, and the DC blocks of the RF line and of
+its replica load VBIAS as well, through their 50 ohm terminations. Half of CDEC
+shortened the settling at typical only from 50 to 42 ns, so the fix needs a
+lower impedance at VBIAS. The trim still lands within one LSB of the exhaustive
+sweep at slow, fast and in the three samples, but the step has no margin left,
+and a longer step or a faster VBIAS is open work.
 
 The model bench fits the real-number model (model/downmixer_model.sv) at each
 corner to transistor runs: gains at the five band frequencies and codes 0, 8,
@@ -218,7 +220,7 @@ search. The flow bench takes trim_sar through the kit's stock OpenROAD flow at
 Its 60 cells sit in a core of 102 by 102 um, which the power ring needs.
 
 The system bench also prints the LO at the IF load after the trim, lo_if_dbm.
-It is -72.10 dBm at typical, -66.83 dBm at slow and -73.22 dBm at fast (LO at
+It is -72.06 dBm at typical, -66.94 dBm at slow and -73.23 dBm at fast (LO at
 6.0 GHz), against the IF tone at -32 dBm.
 
 The isolation bench also prints the 2 fLO (12 GHz) that reaches the RF source,
@@ -233,30 +235,44 @@ same run. 8.0 dB lies between codes 0 and 31 at every process.
 
 | Corner | Code 0 | Code 16 | Code 31 | Trimmed code |
 |---|---|---|---|---|
-| tt | 9.515 dB | 7.937 dB | 5.626 dB | 15 |
-| slow | 8.439 dB | 6.778 dB | 4.356 dB | 4 |
-| fast | 10.29 dB | 8.778 dB | 6.605 dB | 22 |
+| tt | 9.515 dB | 7.942 dB | 5.627 dB | 15 |
+| slow | 8.440 dB | 6.775 dB | 4.346 dB | 4 |
+| fast | 10.30 dB | 8.783 dB | 6.609 dB | 22 |
 
 It also reads the trimmed gain across the band, at 3.1 and 10.6 GHz and at every
 0.5 GHz from 3.5 to 12 GHz (band_3p5_db and so on), which gain_band.png draws.
-From 3.1 to 12 GHz it spans 7.249 to 8.419 dB at typical, 7.067 to 8.923 dB at
-slow and 7.558 to 8.040 dB at fast. The extracted core puts about 46 fF of wiring
+From 3.1 to 12 GHz it spans 7.275 to 8.440 dB at typical, 7.093 to 8.946 dB at
+slow and 7.564 to 8.059 dB at fast. The extracted core puts about 46 fF of wiring
 on each RF tap against 13.5 fF before, and the band tilts more than on the
 schematic core.
 
-VDD power at code 0 is 46.64 mW at typical.
+VDD power at code 0 is 46.67 mW at typical.
+
+The 20 units a side raised the macro from 55 to 127 HBTs and about doubled the
+CPU time of every transistor run, so the benches now simulate less without
+moving a sign-off figure by more than 0.03 dB. Fixed-code runs are read from
+2 ns after their start instead of 6 ns. Each command bench's transient takes a
+step limit of 1/(20 f) of its highest stimulus (7 ps at 6.5 GHz, 16 ps at
+3.1 GHz, 4 ps at 10.6 GHz) with ngspice's truncation tolerance at 20, so that
+the limit and not the error estimate sets the step. The compression sweep has
+seven levels. The design notes give the comparisons behind each change.
+In the .ci/run below the benches and faults summed 118.8 CPU-minutes. The
+largest sums were the trim bench (1929 CPU-s), the model bench (1327 CPU-s)
+and its planted fault (943 CPU-s), the trimmed bench (749 CPU-s), the system
+bench (637 CPU-s) and the LO-leak deck (453 CPU-s). Single sums moved by up to
+a third between runs of the same benches on this machine, with eight runs
+sharing its cores.
 
 The whole of .ci/run on a fresh clone with an empty HOME, from the package
-installs to the last verdict, took 28.8 minutes on 8 cores and 110.9
+installs to the last verdict, took 28.3 minutes on 8 cores and 122.7
 CPU-minutes. .ci/run prints each bench's CPU sum and the whole run's at its end
-(measure/cpu.py). This is within the project's budget of 200 CPU-minutes but
-above the 60 that this release aimed at for one variant. The 20 units a side
-raised the macro from 55 to 127 HBTs and about doubled the CPU time of every
-transistor run. The largest sums in `make signoff` were the trim bench (1372
-CPU-s over its 5 runs), the model bench (1073 CPU-s) and its planted fault
-(1045 CPU-s), the trimmed bench (545 CPU-s) and the system bench (396 CPU-s).
-The transient benches now use ngspice's KLU solver, which gives the same tones
-to eight digits and saved about 15 percent. The command benches count the CPU
+(measure/cpu.py). This is within the project's budget of 200 CPU-minutes, but
+twice the 60 that this release aimed at for one variant. The machine was slower
+per run than the one that gave 110.9 CPU-minutes for the previous release. The
+system bench at typical took 237 CPU-s here alone against 163 there, and a
+`make signoff` here with the shorter windows but the 4 ps step limit summed 177.7
+CPU-minutes over its benches and faults. The transient benches use ngspice's KLU solver,
+which gives the same tones to eight digits. The command benches count the CPU
 time of each ngspice, Icarus and flow run, and the decks count ngspice's own run
 time, which this build reports as elapsed time.
 
@@ -267,7 +283,8 @@ the other blocks' schematics, as the sign-off does. The table there is from this
 design, and every figure met its limit. The closest were vce_high at 1.472 V
 with bcs passives and wcs HBTs, active_cold at 0.225 V at the same corner, and
 gain_6g5 at 7.848 dB at ff, 85 C and 2.25 V. The rows of the project's own
-(the LO leak and the IF flatness) are not run at the crossings.
+(the LO leak and the IF flatness) are not run at the crossings. Those runs
+predate the shorter windows and step limits of the command benches.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to a copy
 of the project, must be caught in every sign-off run.
@@ -281,7 +298,7 @@ of the project, must be caught in every sign-off run.
 
 In the same run every fault was caught. The S11 fault read -1.61 to -1.81 dB,
 and the model's trimmed gain under turnaround_width read 4.60 dB at typical,
-3.38 dB at slow and 5.58 dB at fast, at least 1.4 dB outside the band. The
+3.37 dB at slow and 5.58 dB at fast, at least 1.4 dB outside the band. The
 model's intercept hardly moves with any slip outside the drawn core, because a
 slip that cuts the clipping currents also cuts the gain, so no planted case aims
 at iip3_10g6. The design notes give the slips that were tried.
