@@ -5,8 +5,8 @@ from measure import print_figure
 from benches import tester
 from benches.spice import Bench, main_guard
 
-FRF = 6.5e9
-FLO = 6.0e9
+FRF = tester.TRIM_RF_HZ
+FLO = tester.TRIM_LO_HZ
 WINDOW = (250e-9, 252e-9)
 CODE0_WINDOW = (2e-9, 4e-9)
 
@@ -18,8 +18,8 @@ def main():
     code = tester.latched_code(data, bench.vddd, WINDOW)
     trimmed = tester.supply_mw(data, bench.vdd, WINDOW)
 
-    data = bench.run("code0", tester.macro(FRF, FLO) + tester.fixed_code(0), tester.transient(CODE0_WINDOW[1], FRF),
-                     ["i(vdd)"])
+    data = bench.run("code0", tester.macro(FRF, FLO) + tester.fixed_code(0),
+                     tester.transient(CODE0_WINDOW[1], FRF), ["i(vdd)"])
     print("supply_mw is the VDD power of the macro after the trim, with the LO on. The trim logic runs in "
           "d_cosim, so its VDDD power is not in this figure.", flush=True)
     print_figure("supply_mw", trimmed)

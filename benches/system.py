@@ -5,8 +5,8 @@ from measure import differential_component_dbm, print_figure
 from benches import tester
 from benches.spice import Bench, main_guard
 
-FRF = 6.5e9
-FLO = 6.0e9
+FRF = tester.TRIM_RF_HZ
+FLO = tester.TRIM_LO_HZ
 IF_WINDOW = (260e-9, 262e-9)
 
 

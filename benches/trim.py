@@ -7,8 +7,8 @@ from measure import print_figure, settle_time
 from benches import tester
 from benches.spice import Bench, main_guard
 
-FRF = 6.5e9
-FLO = 6.0e9
+FRF = tester.TRIM_RF_HZ
+FLO = tester.TRIM_LO_HZ
 TARGET_DB = tester.TARGET_DBM - tester.RF_DBM
 SWEEP_WINDOW = (2e-9, 4e-9)
 STEP_AT = 2e-9

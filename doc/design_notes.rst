@@ -738,8 +738,10 @@ bench at typical took 237 CPU-s alone against 163), and eight runs at once
 slowed each by a further third or more. The changes below cut the simulated
 work without moving a figure by more than 0.03 dB.
 
-The gain of a fixed-code run settles within 2 ns of its start, once the lines
-and the IF low-pass have filled. A 40 ns run at typical, code 16 and 6.5 GHz
+The runs quoted below, unless named otherwise, were ngspice runs of the bench
+decks at typical on copies of the sign-off netlists, with the extracted core
+and the other blocks schematic. The gain of a fixed-code run settles within
+2 ns of its start, once the lines and the IF low-pass have filled. A 40 ns run at typical, code 16 and 6.5 GHz
 read 7.9466 dB over 2 to 4 ns and 7.9369 dB over 6 to 8 ns, and then drifted
 slowly to 7.915 dB at 40 ns as VBIAS follows the LO's rectified base current.
 At 10.6 GHz (-40, -8 and -2 dBm) and 3.1 GHz the 10 ns windows from 2 and 6 ns

@@ -200,4 +200,3 @@ def test_transient_step_follows_the_highest_stimulus():
 def test_transient_refuses_a_step_under_one_ps():
     with pytest.raises(MeasureError):
         tester.transient(1e-9, 1e12)
-
