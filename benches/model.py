@@ -11,7 +11,6 @@ from benches.spice import Bench, main_guard
 
 TABLE_CODES = (0, 8, 16, 24, 31)
 SWEEP_HZ = 10.6e9
-SWEEP_WINDOW = 10e-9
 SWEEP_DBM = (-40.0, -25.0, -20.0, -17.0, -14.0, -11.0, -8.0)
 TONE_DBM = -50.0
 MODEL = "model/downmixer_model.sv"
@@ -32,21 +31,25 @@ def write_parameters(path, corner, temp, vdd, cubic, table):
 def main():
     bench = Bench()
 
-    # Transistor runs, with the gains at 6.5 GHz also at the trim conditions for the model's own trim
-    code = tester.production_trim(bench)
-    table = []
-    for frf, label, window_length in tester.BAND:
-        for table_code in TABLE_CODES:
-            gain = tester.gain_at(bench, f"gain_{label}_code{table_code:02d}", table_code, frf, window_length)
-            table.append((frf, table_code, gain))
+    # Gains at 6.5 GHz at the trim conditions, for the model's own trim, whose runs also answer the
+    # transistors' trim where it asks for the same codes
+    runs = {}
     trim_table = []
     for table_code in TABLE_CODES:
-        gain = tester.gain_at(bench, f"trim_gain_6p5_code{table_code:02d}", table_code, 6.5e9, 2e-9,
-                              temp=tester.TRIM_TEMP, vdd=tester.TRIM_VDD)
+        runs[table_code] = tester.trim_run(bench, f"trim_gain_6p5_code{table_code:02d}", table_code)
+        window = (tester.GAIN_SETTLE, tester.GAIN_SETTLE + tester.GAIN_WINDOW)
+        gain = tester.gain_db(runs[table_code], tester.TRIM_RF_HZ, tester.TRIM_LO_HZ, window)
         trim_table.append((6.5e9, table_code, gain))
-    trimmed_gain = tester.gain_at(bench, "gain_trimmed", code, 6.5e9, 2e-9)
-    sweep = [tester.gain_at(bench, f"sweep_{-level:02.0f}dbm", code, SWEEP_HZ, SWEEP_WINDOW, rf_dbm=level)
-             for level in SWEEP_DBM]
+    code = tester.production_trim(bench, runs)
+
+    # Gains at the corner
+    table = []
+    for frf, label in tester.BAND:
+        for table_code in TABLE_CODES:
+            gain = tester.gain_at(bench, f"gain_{label}_code{table_code:02d}", table_code, frf)
+            table.append((frf, table_code, gain))
+    trimmed_gain = tester.gain_at(bench, "gain_trimmed", code, 6.5e9)
+    sweep = [tester.gain_at(bench, f"sweep_{-level:02.0f}dbm", code, SWEEP_HZ, rf_dbm=level) for level in SWEEP_DBM]
     for level, gain in zip(SWEEP_DBM, sweep):
         print(f"10.6 GHz at {level:g} dBm: {gain:.3f} dB", flush=True)
     cubic = cubic_coefficient(SWEEP_DBM, sweep)

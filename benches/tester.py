@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, decode_code, differential_component_dbm, resample
+from measure import (MeasureError, decode_code, differential_component_dbm, resample, steady_filtered_energy,
+                     tone_fit, tone_power_dbm)
 
 from benches.spice import children_cpu
 
@@ -24,8 +25,14 @@ START_SAMPLE = 40e-9
 STEP = 40e-9
 STEPS = 5
 DETECT_WINDOW = 10e-9
+# The detector's band-pass sections, series RLC into 100 ohm with a Q of 3 at the IF
+BAND_INDUCTANCE = 3 * 100 / (2 * math.pi * IF_HZ)
+BAND_CAPACITANCE = 1 / ((2 * math.pi * IF_HZ) ** 2 * BAND_INDUCTANCE)
 # Detector energy on its 1 pF at the target power over one window
 DETECT_ENERGY = 10 ** (TARGET_DBM / 10) * 1e-3 * DETECT_WINDOW / 1e-12
+# The detector's reset switch opens this long before a window, 60 ps into the 100 ps fall of its
+# control, which begins 100 ps before the window.
+RESET_OPENS = 40e-12
 # The tester's flop takes the comparator this long after a window ends. The clock crosses its
 # threshold 50 ps into its 100 ps fall, and the clock bridge and inverter (10 ps each) lag the
 # comparator's bridge (10 ps) by 10 ps.
@@ -38,18 +45,17 @@ TRIM_VDD = 2.5
 TRIM_RF_HZ = 6.5e9
 TRIM_LO_HZ = 6.0e9
 
-# Gain runs at a fixed code: RF frequency, printed name and a window length that holds whole
-# RF, LO and IF periods. The lines and the IF low-pass settle in 2 ns from the operating point,
-# and the gain then drifts by under 0.01 dB in 4 ns as VBIAS follows the LO's rectified base
-# current.
+# Gain runs at a fixed code read one IF period after the lines and the IF low-pass settle from the
+# operating point. The gain then drifts by under 0.01 dB in 4 ns as VBIAS follows the LO's
+# rectified base current.
 GAIN_SETTLE = 2e-9
-BAND = [
-    (3.1e9, "3p1", 10e-9),
-    (4.5e9, "4p5", 2e-9),
-    (6.5e9, "6p5", 2e-9),
-    (8.5e9, "8p5", 2e-9),
-    (10.6e9, "10p6", 10e-9),
-]
+GAIN_WINDOW = 2e-9
+BAND = [(3.1e9, "3p1"), (4.5e9, "4p5"), (6.5e9, "6p5"), (8.5e9, "8p5"), (10.6e9, "10p6")]
+# Products at the IF load beside the IF: its second and third harmonics, and the first three LO
+# harmonics each with up to two IF periods either side. A window that holds whole periods of the
+# IF but not of the RF and LO reads the IF by a fit that holds these.
+PRODUCT_HARMONICS = 3
+PRODUCT_SIDEBANDS = 2
 PINS = ["t4", "t3", "t2", "t1", "t0"]
 VECTORS = [f"v({pin})" for pin in PINS] + ["v(done)", "v(ifp)", "v(ifn)", "i(vdd)"]
 
@@ -59,8 +65,6 @@ LOGIC_FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
 LOGIC_GRID = 100e-12
 # Two rising edges past the transistor trim's end, so that the hold check sees the logic clocked
 LOGIC_END = TRIM_END + 2 * CLOCK_PERIOD
-# A strobe run goes on a little past the flop's sample
-STROBE_RUN_MARGIN = 100e-12
 
 
 def code_sample(k):
@@ -122,16 +126,13 @@ def _pwl(edges):
 
 def _detector(reset_edges):
     """The tester's IF power detector, its energy reset before each window."""
-    omega = 2 * math.pi * IF_HZ
-    inductance = 3 * 100 / omega
-    capacitance = 1 / (omega**2 * inductance)
     return f"""bif_difference if_difference 0 v=v(ifp)-v(ifn)
-lband1 if_difference band1 {inductance:.6g}
-cband1 band1 band1_out {capacitance:.6g}
+lband1 if_difference band1 {BAND_INDUCTANCE:.6g}
+cband1 band1 band1_out {BAND_CAPACITANCE:.6g}
 rband1 band1_out 0 100
 bband_buffer band2_in 0 v=v(band1_out)
-lband2 band2_in band2 {inductance:.6g}
-cband2 band2 band2_out {capacitance:.6g}
+lband2 band2_in band2 {BAND_INDUCTANCE:.6g}
+cband2 band2 band2_out {BAND_CAPACITANCE:.6g}
 rband2 band2_out 0 100
 bsquare 0 energy i=v(band2_out)*v(band2_out)/100
 cenergy energy 0 1p
@@ -177,13 +178,6 @@ cdone done 0 10f
 """
 
 
-def strobe_detector():
-    """The tester's detector alone, reset for one window that follows time 0 by as long as the
-    trim's windows follow their code steps."""
-    start = detect_window(0)[0] - code_sample(0)
-    return "\n* band-pass and square law over whole IF periods\n" + _detector([start - 300e-12, start - 100e-12])
-
-
 def code_at(data, time, vddd):
     """Code on the T pins at a time."""
     t = data["time"]
@@ -216,16 +210,38 @@ def latched_code(data, vddd, window=None):
     return code
 
 
+def products(flo):
+    """Frequencies at the IF load, other than the IF, that the gain fit holds."""
+    frequencies = {harmonic * IF_HZ for harmonic in range(2, 4)}
+    for harmonic in range(1, PRODUCT_HARMONICS + 1):
+        for sideband in range(-PRODUCT_SIDEBANDS, PRODUCT_SIDEBANDS + 1):
+            frequency = harmonic * flo + sideband * IF_HZ
+            if frequency > 0 and all(abs(frequency - other) > 1e6 for other in frequencies | {IF_HZ}):
+                frequencies.add(frequency)
+    return sorted(frequencies)
+
+
+def _whole(window, frequency):
+    periods = (window[1] - window[0]) * frequency
+    return abs(periods - round(periods)) <= 1e-6 * periods
+
+
 def gain_db(data, frf, flo, window, rf_dbm=RF_DBM):
-    """Conversion gain: IF power into the differential load over the RF available power."""
+    """Conversion gain: IF power into the differential load over the RF available power.
+
+    The window must hold whole IF periods. Where it also holds whole RF and LO periods the IF is
+    read by a DFT, otherwise by a fit that holds the products at the load.
+    """
     t = data["time"]
-    for frequency in (frf, flo, IF_HZ):
-        periods = (window[1] - window[0]) * frequency
-        if abs(periods - round(periods)) > 1e-6 * periods:
-            raise MeasureError(f"window does not hold whole periods of {frequency:.4g} Hz")
-    points = int(round((window[1] - window[0]) * max(frf, flo) * 64))
-    return differential_component_dbm(t, data["v(ifp)"], data["v(ifn)"], IF_HZ, window[0], window[1], LOAD_OHMS,
-                                      points=points) - rf_dbm
+    if not _whole(window, IF_HZ):
+        raise MeasureError(f"window does not hold whole periods of {IF_HZ:.4g} Hz")
+    if _whole(window, frf) and _whole(window, flo):
+        points = int(round((window[1] - window[0]) * max(frf, flo) * 64))
+        return differential_component_dbm(t, data["v(ifp)"], data["v(ifn)"], IF_HZ, window[0], window[1],
+                                          LOAD_OHMS, points=points) - rf_dbm
+    difference = data["v(ifp)"] - data["v(ifn)"]
+    phasor = tone_fit(t, difference, IF_HZ, window[0], window[1], products(flo))
+    return tone_power_dbm(phasor, LOAD_OHMS) - rf_dbm
 
 
 def logic_line(line):
@@ -326,39 +342,62 @@ def stepped_trim(folder, above_target, root=Path(".")):
     return logic_code("".join(lines))
 
 
-def strobe_answer(bench, name, code):
-    """The tester's answer for one code at the trim conditions, from one run with the code held from time 0.
+def band_pass(frequency):
+    """The tester's band-pass, two series RLC sections into 100 ohm with a buffer between them."""
+    omega = 2 * math.pi * frequency
+    section = 100 / (100 + 1j * omega * BAND_INDUCTANCE + 1 / (1j * omega * BAND_CAPACITANCE))
+    return section**2
 
-    The run holds the tester's detector. Its comparator and flop are read from the energy at the
-    instant that the flop would take it, which keeps event-driven devices out of the run.
+
+def detector_margin_db(data):
+    """The tester's detector at the flop's sample of a trim step, against its threshold, from the
+    steady state of a fixed-code run at the trim conditions.
+
+    The detector is the one of the whole trim, integrating from RESET_OPENS before its window to
+    the flop's sample. The run is periodic over the 2 ns of whole IF, RF and LO periods from
+    GAIN_SETTLE, so its continuation stands for the IF that the detector sees 20 ns after a step.
     """
-    window = (detect_window(0)[0] - code_sample(0), detect_window(0)[1] - code_sample(0))
-    sample = window[1] + FLOP_SAMPLE_DELAY
-    data = bench.run(name, macro(TRIM_RF_HZ, TRIM_LO_HZ) + fixed_code(code) + strobe_detector(),
-                     transient(sample + STROBE_RUN_MARGIN, TRIM_RF_HZ), ["v(energy)"],
-                     temp=TRIM_TEMP, vdd=TRIM_VDD)
-    energy = float(np.interp(sample, data["time"], data["v(energy)"]))
+    start, end = detect_window(0)
+    start, end = start - code_sample(0), end - code_sample(0)
+    for frequency in (TRIM_RF_HZ, TRIM_LO_HZ):
+        if not _whole((0.0, GAIN_WINDOW), frequency):
+            raise MeasureError(f"{GAIN_WINDOW * 1e9:g} ns does not hold whole periods of {frequency:.4g} Hz")
+    energy = steady_filtered_energy(data["time"], data["v(ifp)"] - data["v(ifn)"], GAIN_WINDOW, GAIN_SETTLE,
+                                    band_pass, start - RESET_OPENS, end + FLOP_SAMPLE_DELAY, 100.0) / 1e-12
     if energy <= 0.0:
-        raise MeasureError(f"run {name}: the detector holds no energy at the flop's sample")
-    margin = 10 * math.log10(energy / DETECT_ENERGY)
-    print(f"{name}: detector {margin:+.3f} dB from the target at the flop's sample", flush=True)
-    return energy > DETECT_ENERGY
+        raise MeasureError("the detector holds no energy at the flop's sample")
+    return 10 * math.log10(energy / DETECT_ENERGY)
 
 
-def production_trim(bench):
+def trim_run(bench, name, code):
+    """A fixed-code run at the trim conditions: 6.5 GHz RF, 6.0 GHz LO, 27 C and 2.5 V."""
+    return bench.run(name, macro(TRIM_RF_HZ, TRIM_LO_HZ) + fixed_code(code),
+                     transient(GAIN_SETTLE + GAIN_WINDOW, TRIM_RF_HZ), ["v(ifp)", "v(ifn)"],
+                     temp=TRIM_TEMP, vdd=TRIM_VDD)
+
+
+def production_trim(bench, runs=None):
     """Code that the logic latches at the corner's process, 27 C and 2.5 V.
 
-    trim_sar runs in Icarus. Each strobe is answered by the tester's own detector in a run of the
-    macro at the code under test, read as long after the code is set as in the whole trim run.
+    trim_sar runs in Icarus. Each strobe is answered by the tester's detector, read from a
+    fixed-code run at the code under test. runs maps codes to trim_run records already made.
     """
-    return stepped_trim(bench.folder / "trim_logic",
-                        lambda step, code: strobe_answer(bench, f"trim_step{step}_code{code:02d}", code), bench.root)
+    runs = {} if runs is None else runs
+
+    def above_target(step, code):
+        if code not in runs:
+            runs[code] = trim_run(bench, f"trim_step{step}_code{code:02d}", code)
+        margin = detector_margin_db(runs[code])
+        print(f"step {step}, code {code}: detector {margin:+.3f} dB from the target at the flop's sample", flush=True)
+        return margin > 0.0
+
+    return stepped_trim(bench.folder / "trim_logic", above_target, bench.root)
 
 
-def gain_at(bench, name, code, frf, window_length, rf_dbm=RF_DBM, temp=None, vdd=None):
+def gain_at(bench, name, code, frf, rf_dbm=RF_DBM, temp=None, vdd=None):
     """Gain at a fixed code from one short run, read after the tail and lines settle."""
     flo = frf - IF_HZ
-    window = (GAIN_SETTLE, GAIN_SETTLE + window_length)
+    window = (GAIN_SETTLE, GAIN_SETTLE + GAIN_WINDOW)
     data = bench.run(name, macro(frf, flo, rf_dbm=rf_dbm) + fixed_code(code), transient(window[1], frf),
                      ["v(ifp)", "v(ifn)"], temp=temp, vdd=vdd)
     return gain_db(data, frf, flo, window, rf_dbm=rf_dbm)

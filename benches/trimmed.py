@@ -5,10 +5,9 @@ from measure import print_figure
 from benches import tester
 from benches.spice import Bench, main_guard
 
-# Dense sweep on multiples of 0.5 GHz up to 12 GHz, where a 2 ns window holds whole RF, LO and IF
-# periods, with the row frequencies added. Those take the rows' own runs.
-SWEEP_WINDOW = 2e-9
-SWEEP = sorted({step * 0.5e9 for step in range(7, 25)} | {frequency for frequency, _, _ in tester.BAND})
+# Dense sweep on multiples of 0.5 GHz up to 12 GHz with the row frequencies added. Those take the
+# rows' own runs.
+SWEEP = sorted({step * 0.5e9 for step in range(7, 25)} | {frequency for frequency, _ in tester.BAND})
 
 
 def frequency_label(frequency):
@@ -21,14 +20,14 @@ def main():
     code = tester.production_trim(bench)
 
     gains = {}
-    for frf, label, window_length in tester.BAND:
-        gains[label] = tester.gain_at(bench, f"gain_{label}", code, frf, window_length)
-    untrimmed = {mid: tester.gain_at(bench, f"untrimmed_code{mid}", mid, 6.5e9, 2e-9) for mid in (16, 0, 31)}
+    for frf, label in tester.BAND:
+        gains[label] = tester.gain_at(bench, f"gain_{label}", code, frf)
+    untrimmed = {mid: tester.gain_at(bench, f"untrimmed_code{mid}", mid, 6.5e9) for mid in (16, 0, 31)}
 
-    sweep = {frf: gains[label] for frf, label, _ in tester.BAND}
+    sweep = {frf: gains[label] for frf, label in tester.BAND}
     for frf in SWEEP:
         if frf not in sweep:
-            sweep[frf] = tester.gain_at(bench, f"band_{frequency_label(frf)}", code, frf, SWEEP_WINDOW)
+            sweep[frf] = tester.gain_at(bench, f"band_{frequency_label(frf)}", code, frf)
 
     print_figure("gain_6p5_db", gains["6p5"])
     for label in ("3p1", "4p5", "8p5", "10p6"):

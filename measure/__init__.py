@@ -13,7 +13,7 @@ from .rf import (
     s11_max_db,
     tone_power_dbm,
 )
-from .waveform import period_power, resample, settle_time, tone
+from .waveform import period_power, resample, settle_time, steady_filtered_energy, tone, tone_fit
 from .wrdata import read_wrdata
 
 __all__ = [
@@ -33,7 +33,9 @@ __all__ = [
     "resample",
     "s11_max_db",
     "settle_time",
+    "steady_filtered_energy",
     "tone",
+    "tone_fit",
     "tone_power_dbm",
     "worst",
 ]

@@ -68,6 +68,70 @@ def tone(t, v, frequency, t_start, t_stop, points=None):
     return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
 
 
+def tone_fit(t, v, frequency, t_start, t_stop, others, points=4096):
+    """Complex peak phasor of the component at frequency, fitted by least squares together
+    with a constant and a sine at each of the other frequencies.
+
+    The window need not hold whole periods of anything. A component that is not in the fit
+    leaks into the result by about 1 / (pi (f - frequency) (t_stop - t_start)) of its amplitude.
+    """
+    frequency = positive_number(frequency, "frequency")
+    others = finite_array(others, "others")
+    if np.any(others <= 0.0):
+        raise MeasureError("the other frequencies must be positive")
+    frequencies = np.concatenate(([frequency], others))
+    span = finite_number(t_stop, "t_stop") - finite_number(t_start, "t_start")
+    if span <= 0.0:
+        raise MeasureError(f"window [{t_start}, {t_stop}] is empty")
+    spacing = np.diff(np.sort(frequencies))
+    if spacing.size and np.min(spacing) < 0.1 / span:
+        raise MeasureError("two frequencies of the fit lie closer than a tenth of the window's resolution")
+    if not isinstance(points, (int, np.integer)) or points < 8 * frequencies.size:
+        raise MeasureError(f"points must be an integer of at least {8 * frequencies.size}, got {points!r}")
+
+    grid, values = resample(t, v, t_start, t_stop, points)
+    columns = [np.ones_like(grid)]
+    for each in frequencies:
+        columns += [np.cos(2 * np.pi * each * grid), np.sin(2 * np.pi * each * grid)]
+    matrix = np.array(columns).T
+    if np.linalg.cond(matrix) > 1e6:
+        raise MeasureError("the fit is singular for these frequencies and this window")
+    coefficients = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    return complex(coefficients[1], -coefficients[2])
+
+
+def steady_filtered_energy(t, v, period, t_start, response, t_from, t_to, resistance, harmonics=32):
+    """Energy that a linear filter's steady-state output delivers into resistance from t_from to t_to.
+
+    The filter is driven by the periodic continuation of v over one period from t_start, and
+    response(f) is its complex gain. Times are absolute, so the output keeps v's phase.
+    """
+    period = positive_number(period, "period")
+    resistance = positive_number(resistance, "resistance")
+    t_start = finite_number(t_start, "t_start")
+    t_from = finite_number(t_from, "t_from")
+    t_to = finite_number(t_to, "t_to")
+    if t_to <= t_from:
+        raise MeasureError(f"interval [{t_from}, {t_to}] is empty")
+    if not isinstance(harmonics, (int, np.integer)) or harmonics < 1:
+        raise MeasureError(f"harmonics must be a positive integer, got {harmonics!r}")
+
+    fundamental = 1.0 / period
+    phasors = [tone(t, v, k * fundamental, t_start, t_start + period, points=max(4096, 64 * harmonics))
+               for k in range(1, harmonics + 1)]
+    gains = np.array([complex(response(k * fundamental)) for k in range(1, harmonics + 1)])
+    if not np.all(np.isfinite(gains)):
+        raise MeasureError("the filter's response is not finite at every harmonic")
+
+    # Sixteen points a period of the highest harmonic keep the trapezoid's error under 1e-4
+    count = int(math.ceil((t_to - t_from) * fundamental * harmonics * 16)) + 1
+    grid = np.linspace(t_from, t_to, max(count, 2))
+    output = np.zeros_like(grid)
+    for k, phasor, gain in zip(range(1, harmonics + 1), phasors, gains):
+        output += np.real(phasor * gain * np.exp(2j * np.pi * k * fundamental * grid))
+    return float(np.trapezoid(output**2, grid)) / resistance
+
+
 def period_power(t, v, period, t_start, t_stop, resistance, points_per_period=256):
     """Mean of v^2 / R over each whole period from t_start, as (end_times, powers_w)."""
     period = positive_number(period, "period")

@@ -98,7 +98,7 @@ def test_trimmed_on_the_standin(tmp_path, cosim_model):
     assert figures["code"] == 13
     assert figures["gain_6p5_db"] == pytest.approx(8.05, abs=0.05)
     for band in ("3p1", "4p5", "8p5", "10p6"):
-        assert figures[f"dev_{band}_db"] == pytest.approx(0, abs=0.05)
+        assert figures[f"dev_{band}_db"] == pytest.approx(0, abs=0.01)
     assert figures["untrimmed_6p5_db"] == pytest.approx(7.6, abs=0.05)
     assert figures["gain_code0_6p5_db"] == pytest.approx(10.0, abs=0.05)
     assert figures["gain_code31_6p5_db"] == pytest.approx(5.35, abs=0.05)

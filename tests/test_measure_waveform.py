@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, period_power, read_wrdata, resample, settle_time, tone, tone_power_dbm
+from measure import (MeasureError, period_power, read_wrdata, resample, settle_time, steady_filtered_energy, tone,
+                     tone_fit, tone_power_dbm)
 
 CASES = Path(__file__).parent / "cases" / "measure"
 F_RF = 500e6
@@ -99,3 +100,91 @@ def test_settle_time_fails_without_settling_or_points():
         settle_time(times, times.copy(), 0.5, 0.1, 3)
     with pytest.raises(MeasureError, match="points after the step"):
         settle_time(times, np.zeros(10), 7.5, 0.1, 3)
+
+
+def mixer_output(t, if_amplitude=0.1, if_degrees=30.0):
+    """IF at 0.5 GHz beside stronger LO and sum products of a 2.6 GHz LO, none whole in 2 ns"""
+    return (if_amplitude * np.cos(2 * np.pi * F_RF * t + np.radians(if_degrees))
+            + 0.5 * np.cos(2 * np.pi * 2.6e9 * t + 0.2) + 0.3 * np.cos(2 * np.pi * 5.7e9 * t - 1.0)
+            + 0.05 * np.cos(2 * np.pi * 1.0e9 * t) + 0.2)
+
+
+def test_tone_fit_separates_the_if_from_products_that_leak_into_a_short_window():
+    t = jittered_times(6e-9)
+    others = [1.0e9, 2.6e9, 5.7e9]
+
+    phasor = tone_fit(t, mixer_output(t), F_RF, 2e-9, 4e-9, others)
+    inverted = tone_fit(t, mixer_output(t, if_amplitude=-0.1), F_RF, 2e-9, 4e-9, others)
+    doubled = tone_fit(t, mixer_output(t, if_amplitude=0.2), F_RF, 2e-9, 4e-9, others)
+    plain = tone(t, mixer_output(t), F_RF, 2e-9, 4e-9)
+
+    assert abs(phasor) == pytest.approx(0.1, rel=1e-3)
+    assert np.degrees(np.angle(phasor)) == pytest.approx(30.0, abs=0.05)
+    assert np.degrees(np.angle(inverted)) == pytest.approx(-150.0, abs=0.05)
+    assert abs(doubled) == pytest.approx(0.2, rel=1e-3)
+    # The same window read by a plain DFT takes the 2.6 GHz tone into the IF
+    assert abs(abs(plain) - 0.1) > 1e-3
+
+
+def test_tone_fit_refuses_crowded_frequencies_and_bad_input():
+    t = jittered_times(6e-9)
+    v = mixer_output(t)
+
+    with pytest.raises(MeasureError, match="closer"):
+        tone_fit(t, v, F_RF, 2e-9, 4e-9, [F_RF + 10e6])
+    with pytest.raises(MeasureError, match="positive"):
+        tone_fit(t, v, F_RF, 2e-9, 4e-9, [-2.6e9])
+    with pytest.raises(MeasureError, match="outside"):
+        tone_fit(t, v, F_RF, 5e-9, 7e-9, [2.6e9])
+    with pytest.raises(MeasureError, match="non-finite"):
+        tone_fit(t, np.where(t > 3e-9, np.nan, v), F_RF, 2e-9, 4e-9, [2.6e9])
+    with pytest.raises(MeasureError, match="points"):
+        tone_fit(t, v, F_RF, 2e-9, 4e-9, [2.6e9], points=10)
+
+
+def flat(frequency):
+    return 1.0
+
+
+def test_steady_filtered_energy_of_a_tone_over_whole_and_partial_periods():
+    t = jittered_times(6e-9)
+    omega = 2 * np.pi * F_RF
+    phase = np.radians(40)
+    v = 0.1 * np.cos(omega * t + phase)
+
+    whole = steady_filtered_energy(t, v, 2e-9, 2e-9, flat, 20e-9, 30e-9, 100.0)
+    partial = steady_filtered_energy(t, v, 2e-9, 2e-9, flat, 19.96e-9, 30.06e-9, 100.0)
+    doubled = steady_filtered_energy(t, 2 * v, 2e-9, 2e-9, flat, 20e-9, 30e-9, 100.0)
+
+    assert whole == pytest.approx(0.1**2 / 2 / 100 * 10e-9, rel=2e-4)
+    assert doubled == pytest.approx(4 * whole, rel=1e-6)
+    t1, t2 = 19.96e-9, 30.06e-9
+    ripple = 0.1**2 / (4 * 100 * omega) * (np.sin(2 * (omega * t2 + phase)) - np.sin(2 * (omega * t1 + phase)))
+    assert partial == pytest.approx(0.1**2 / 2 / 100 * (t2 - t1) + ripple, rel=2e-4)
+
+
+def test_steady_filtered_energy_weights_each_harmonic_by_the_response():
+    t = jittered_times(6e-9)
+    v = 0.1 * np.cos(2 * np.pi * F_RF * t) + 0.1 * np.cos(2 * np.pi * 2 * F_RF * t) + 0.3
+
+    def low_pass(frequency):
+        return 1.0 if frequency < 0.75e9 else 0.5j
+
+    energy = steady_filtered_energy(t, v, 2e-9, 2e-9, low_pass, 20e-9, 30e-9, 100.0)
+
+    # The constant never passes, and the second harmonic passes at half its amplitude
+    assert energy == pytest.approx((0.1**2 + 0.05**2) / 2 / 100 * 10e-9, rel=2e-4)
+
+
+def test_steady_filtered_energy_refuses_bad_input():
+    t = jittered_times(6e-9)
+    v = np.cos(2 * np.pi * F_RF * t)
+
+    with pytest.raises(MeasureError, match="empty"):
+        steady_filtered_energy(t, v, 2e-9, 2e-9, flat, 30e-9, 20e-9, 100.0)
+    with pytest.raises(MeasureError, match="not finite"):
+        steady_filtered_energy(t, v, 2e-9, 2e-9, lambda frequency: float("nan"), 20e-9, 30e-9, 100.0)
+    with pytest.raises(MeasureError, match="outside"):
+        steady_filtered_energy(t, v, 2e-9, 5e-9, flat, 20e-9, 30e-9, 100.0)
+    with pytest.raises(MeasureError, match="positive"):
+        steady_filtered_energy(t, v, 2e-9, 2e-9, flat, 20e-9, 30e-9, 0.0)
