@@ -12,6 +12,10 @@ BASE_PYTHON := $(shell command -v python3)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# Eight runs at once on this machine's eight cores took about a fifth more CPU time each than
+# four, so sign-off runs four.
+SIGNOFF_JOBS ?= 4
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -39,7 +43,7 @@ test: all venv
 
 signoff: all venv
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
 	  cat build/signoff-$$(basename $$config .toml).log; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status

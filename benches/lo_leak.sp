@@ -14,7 +14,8 @@ rlon lon_source lon 50
 * KLU is about a quarter faster on the large core, with the same tones to eight digits
 .options klu
 
-* 2 to 12 ns holds whole periods of the IF, RF and LO at all three LOs
+* 2 to 12 ns holds whole periods of the IF, RF and LO at all three LOs. The post reads
+* 2 to 12 ns at 2.6 GHz and one IF period from 2 ns at the other two LOs.
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,13 +29,13 @@ wrdata lo_leak_2g6.txt v(ifp) v(ifn)
 alter @vrf[sin] = [ 0 0.006324555 6.5G ]
 alter @vlop[sin] = [ 0 0.4472136 6G ]
 alter @vlon[sin] = [ 0 -0.4472136 6G ]
-tran 4p 12n 0 4p
+tran 4p 4n 0 4p
 wrdata lo_leak_6g0.txt v(ifp) v(ifn)
 
 alter @vrf[sin] = [ 0 0.006324555 10.6G ]
 alter @vlop[sin] = [ 0 0.4472136 10.1G ]
 alter @vlon[sin] = [ 0 -0.4472136 10.1G ]
-tran 4p 12n 0 4p
+tran 4p 4n 0 4p
 wrdata lo_leak_10g1.txt v(ifp) v(ifn)
 
 * Run time, read by the CPU summary of CI

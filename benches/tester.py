@@ -211,7 +211,7 @@ def latched_code(data, vddd, window=None):
 
 
 def products(flo):
-    """Frequencies at the IF load, other than the IF, that the gain fit holds."""
+    """Frequencies at the IF load beside the IF that a fit of a short window holds."""
     frequencies = {harmonic * IF_HZ for harmonic in range(2, 4)}
     for harmonic in range(1, PRODUCT_HARMONICS + 1):
         for sideband in range(-PRODUCT_SIDEBANDS, PRODUCT_SIDEBANDS + 1):
@@ -226,22 +226,30 @@ def _whole(window, frequency):
     return abs(periods - round(periods)) <= 1e-6 * periods
 
 
-def gain_db(data, frf, flo, window, rf_dbm=RF_DBM):
-    """Conversion gain: IF power into the differential load over the RF available power.
+def load_dbm(data, frequency, flo, window):
+    """Power in dBm of one component of the IF load's voltage, the IF or the LO, with the RF an IF
+    above the LO.
 
-    The window must hold whole IF periods. Where it also holds whole RF and LO periods the IF is
-    read by a DFT, otherwise by a fit that holds the products at the load.
+    The window must hold whole IF periods. Where it also holds whole RF and LO periods the
+    component is read by a DFT, otherwise by a fit that holds the IF and the products.
     """
     t = data["time"]
     if not _whole(window, IF_HZ):
         raise MeasureError(f"window does not hold whole periods of {IF_HZ:.4g} Hz")
-    if _whole(window, frf) and _whole(window, flo):
-        points = int(round((window[1] - window[0]) * max(frf, flo) * 64))
-        return differential_component_dbm(t, data["v(ifp)"], data["v(ifn)"], IF_HZ, window[0], window[1],
-                                          LOAD_OHMS, points=points) - rf_dbm
-    difference = data["v(ifp)"] - data["v(ifn)"]
-    phasor = tone_fit(t, difference, IF_HZ, window[0], window[1], products(flo))
-    return tone_power_dbm(phasor, LOAD_OHMS) - rf_dbm
+    if _whole(window, flo + IF_HZ) and _whole(window, flo):
+        points = int(round((window[1] - window[0]) * (flo + IF_HZ) * 64))
+        return differential_component_dbm(t, data["v(ifp)"], data["v(ifn)"], frequency, window[0], window[1],
+                                          LOAD_OHMS, points=points)
+    others = [each for each in products(flo) + [IF_HZ] if abs(each - frequency) > 1e6]
+    phasor = tone_fit(t, data["v(ifp)"] - data["v(ifn)"], frequency, window[0], window[1], others)
+    return tone_power_dbm(phasor, LOAD_OHMS)
+
+
+def gain_db(data, frf, flo, window, rf_dbm=RF_DBM):
+    """Conversion gain: IF power into the differential load over the RF available power."""
+    if not math.isclose(frf - flo, IF_HZ):
+        raise MeasureError(f"RF {frf:.4g} Hz and LO {flo:.4g} Hz are not an IF apart")
+    return load_dbm(data, IF_HZ, flo, window) - rf_dbm
 
 
 def logic_line(line):

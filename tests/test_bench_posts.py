@@ -169,7 +169,7 @@ def test_noise_refuses_a_broken_record(tmp_path, damage):
 
 
 def break_record(path, damage):
-    """A record removed, with one number garbled, or cut short of its 16 ns."""
+    """A record removed, with one number garbled, or cut short of every window."""
     if damage == "missing":
         path.unlink()
     elif damage == "garbled":
@@ -177,21 +177,22 @@ def break_record(path, damage):
         lines[1000] = lines[1000].replace("e", "x", 1)
         path.write_text("\n".join(lines) + "\n")
     else:
-        time = np.linspace(0, 12e-9, 2501)
+        time = np.linspace(0, 3e-9, 601)
         write_record(path, ("time", time), [("v(ifp)", np.cos(time)), ("v(ifn)", np.cos(time))])
 
 
 LEAK_LOS = {"2g6": 2.6e9, "6g0": 6.0e9, "10g1": 10.1e9}
 
 
-def write_leak_records(folder, lo_peaks, if_peak=10e-3):
-    """One record for each LO: the LO and the 0.5 GHz IF as differential tones."""
+def write_leak_records(folder, lo_peaks, if_peak=10e-3, sum_peak=5e-3):
+    """One record for each LO: the LO, the 0.5 GHz IF and the RF plus LO product as differential tones."""
     time = np.linspace(0, 16e-9, 8001)
     for label, lo_hz in LEAK_LOS.items():
         lo = lo_peaks[label] / 2 * np.cos(2 * np.pi * lo_hz * time + 0.4)
         intermediate = if_peak / 2 * np.cos(2 * np.pi * 0.5e9 * time - 1.1)
+        product = sum_peak / 2 * np.cos(2 * np.pi * (2 * lo_hz + 0.5e9) * time + 0.7)
         write_record(folder / f"lo_leak_{label}.txt", ("time", time),
-                     [("v(ifp)", 1.3 + lo + intermediate), ("v(ifn)", 1.3 - lo - intermediate)])
+                     [("v(ifp)", 1.3 + lo + intermediate + product), ("v(ifn)", 1.3 - lo - intermediate - product)])
 
 
 def leak_values(stdout):
