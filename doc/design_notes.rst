@@ -822,3 +822,89 @@ CPU-minutes, and the whole run 122.7 CPU-minutes in 28.3 minutes on 8 cores.
 That is still twice the aim of 60 CPU-minutes on this machine. The next saving
 would be the 10 Nx = 2 units, and the tail settling needs a lower impedance at
 VBIAS in any case.
+
+CI time with fewer and shorter runs
+-----------------------------------
+
+The stepped trim of the trimmed and model benches made five 31 ns runs with
+the tester's detector at each corner, about a third of those benches' time.
+Each strobe is now answered from a 4 ns fixed-code run at 27 C and 2.5 V, the
+run that the model bench already makes for its trim table at codes 0, 8, 16,
+24 and 31. From 2 to 4 ns the run holds whole periods of the IF, RF and LO, so
+its IF there is periodic. The bench evaluates the tester's band-pass and
+square law on that steady state (tester.detector_margin_db), over the same
+interval as in the whole trim, from 40 ps before the window to the flop's
+sample. On the records of the CI run of the section above it read the detector
+0.02 to 0.03 dB higher than the 31 ns runs at codes 0, 8, 16, 24 and 31 at tt,
+slow and fast, because the gain of a fixed-code run still drifts down slowly
+between 4 and 30 ns as VBIAS follows the LO. Every decision of the three
+stepped trims in that run lay further from the threshold than that (the
+closest, code 16 at tt, read -0.042 dB in the 31 ns run and -0.016 dB from the
+steady state), so the same codes follow.
+
+Gains at 3.1 and 10.6 GHz were read over 10 ns, the shortest window of whole
+RF, LO and IF periods. They are now read over one IF period from 2 ns, as at
+the other frequencies, by a least-squares fit that holds the IF with its second
+and third harmonics and the first three LO harmonics with up to two IF periods
+either side (tester.products). On the records of the same CI run (the model
+bench's band table and compression sweep and the trimmed bench's gains, at
+every corner) the fit read within 0.015 dB of the 10 ns DFT. It also reads the
+behavioural stand-in exactly, whose ideal multiplier puts the RF plus LO
+product at the IF's level, where a plain DFT over 2 ns read 0.11 dB off. A fit
+with a linear drift term was tried first. Over one IF period a ramp resembles
+the IF itself, and that fit read up to 0.53 dB off at 3.1 GHz.
+
+The LO-leak deck's runs at 6.0 and 10.1 GHz now end at 4 ns and are read over
+one IF period from 2 ns, the 10.1 GHz one by the same fit. On the records of
+the same CI run they moved by at most 0.11 dB against the 10 ns window, with
+both leaks 10 dB or more under the limit. The 2.6 GHz leak, 4.6 dB from its
+limit in the worst sample, keeps its 10 ns window, because a 2 ns fit there
+read up to 0.5 dB off.
+
+CPU time on this machine moves with the load on its host. The same 4 ns run
+took 1.8 to 3.7 CPU-s during this work, and the trimmed bench at typical took
+72 CPU-s once and 120 CPU-s an hour later with the same figures. The netlist
+trials below were therefore compared by callgrind's instruction count for a
+1 ns fixed-code run at typical, which was 4.06 billion for the design. Eight
+runs at once took about a fifth more CPU time each than four, so `make signoff`
+now runs four at once (SIGNOFF_JOBS). CI no longer runs `make typical`, whose
+run is the system bench at typical, which the sign-off makes as well.
+
+Two netlist changes were tried for CPU time and not kept.
+
+- Each of the trim DAC's bit groups as one HBT and one resistor instance with
+  the multiplier m of its unit count: the same gain to 5e-6 dB and 3.45 billion
+  instructions. With it, a fresh-clone .ci/run summed 61.3 CPU-minutes, but
+  trim_code_mismatch read 2 LSB in its first sample. A mismatch sample then
+  draws one error for a whole group, four times the spread of the sixteen
+  units' own draws in the MSB, and the step from code 15 to 16 of that sample
+  shrank to 0.065 dB. The unsettled tail at the first step (review row L5) then
+  kept the MSB. The units stay separate, because the multiplier misstates their
+  mismatch.
+- Ten Nx = 2 units a side instead of twenty Nx = 1, in four rows of five, with
+  RD at two 100 ohm units a side (117 mV) and RREF at 2.3 kohm: 2.82 billion
+  instructions with the DAC change above. The redrawn core passed DRC and LVS
+  at the first try and its trimmed gain at typical was 8.056 dB at code 17. The
+  matched leak at a 2.6 GHz LO fell to -73.0 dBm at typical, but two of the ten
+  mismatch samples read -48.5 and -49.6 dBm (``signoff sim
+  signoff/downmixer.toml lo_leak --samples 10`` on that branch), against
+  -54.6 dBm at worst for the twenty units. Half the draws a side cost more than
+  the larger drop won back, so the core keeps its twenty units.
+
+Tail settling
+-------------
+
+The tail settles within 0.02 dB 48 ns (slow) and 42 ns (fast) after a 0 to
+16 code step, longer than the tester's 40 ns step (review row L5). One fix was
+tried on copies of the trim bench's settling decks of the CI run above, with
+the extracted core and the other blocks schematic: four times the reference
+current, with MP1 at 52 fingers, RREF at a quarter (w = 4 um), each DAC
+resistor four times as wide and each switch four times as wide. The settling
+fell to 32 ns at slow and 22 ns at fast. VBIAS then moved with a time constant
+near 3 ns, but the gain at code 16 rose by about 2 dB, because QREF then ran at
+twice the RF units' current density, and a tail of about 0.05 dB stayed for
+30 ns. The DAC's switches kick its base node (IBIAS, about 75 mV for 1 ns)
+when a group turns on, QT passes the kick to the turnaround's gate gp, and gp
+recovered over some 20 ns with MP1's fourfold gate. The change was not kept. A
+fix needs the DAC's kick kept off the bias block as well as a lower impedance
+at VBIAS.

@@ -271,6 +271,8 @@ filter holds a DC offset chopped to fLO only where fLO lies far above the IF.
      - minor
      - No fix yet. The trim still lands within one LSB of the exhaustive sweep
        at slow, fast and in three samples. Half of CDEC gained only 8 ns at
-       typical, so a fix needs a lower impedance at VBIAS.
+       typical. Four times the reference current gave 32 and 22 ns but moved
+       the gain and left a slow tail from the DAC's kick on the bias block
+       (design notes, "Tail settling").
      - The trim bench's settle_ns at slow and fast, and rows trim_code and
        trim_code_mismatch.
