@@ -161,8 +161,8 @@ flow.
      - trimmed
    * - Gain at 3.1 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.367 dB
-     - -0.117 to 0.858 dB
+     - 0.373 dB
+     - -0.118 to 0.853 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 4.5 GHz less gain at 6.5 GHz
@@ -179,8 +179,8 @@ flow.
      - trimmed
    * - Gain at 10.6 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.743 dB
-     - -0.855 to -0.467 dB
+     - -0.734 dB
+     - -0.847 to -0.459 dB
      - transistors, extracted core
      - trimmed
    * - Largest RF-port S11 over the band, LO static
@@ -203,8 +203,8 @@ flow.
      - trim
    * - IIP3 at 10.6 GHz
      - at least -18 dBm
-     - -5.59 dBm
-     - worst -7.23 dBm (slow)
+     - -5.58 dBm
+     - worst -7.24 dBm (slow)
      - model
      - model
    * - Model against transistors, trimmed gain at 6.5 GHz
@@ -366,17 +366,17 @@ every corner and in each of 10 mismatch samples at typical, at all three LOs.
      - -61.40 dBm
      - -63.63 dBm
      - -61.19 dBm
-     - -63.40 to -54.59 dBm
+     - -63.39 to -54.59 dBm
    * - 6.0 GHz
      - -72.08 dBm
      - -67.63 dBm
-     - -72.00 dBm
-     - -77.26 to -64.84 dBm
+     - -71.99 dBm
+     - -77.22 to -64.81 dBm
    * - 10.1 GHz
      - -64.85 dBm
-     - -63.91 dBm
-     - -69.75 dBm
-     - -71.54 to -60.37 dBm
+     - -63.89 dBm
+     - -69.76 dBm
+     - -71.59 to -60.37 dBm
 
 The leak under mismatch comes from the RF pairs' area mismatch, which leaves a
 DC difference between the quad pairs' tails that the quads chop to fLO. The
@@ -476,19 +476,19 @@ levels from -40 to -8 dBm at the trimmed code.
      - IIP3 at 10.6 GHz
      - Trimmed code, transistors and model
    * - tt
-     - 48.11 /V2
+     - 48.13 /V2
      - -15.24 dBm
-     - -5.573 dBm
+     - -5.575 dBm
      - 15 and 15
    * - slow
-     - 70.51 /V2
+     - 70.60 /V2
      - -16.86 dBm
-     - -7.234 dBm
+     - -7.240 dBm
      - 4 and 3
    * - fast
-     - 33.41 /V2
+     - 33.37 /V2
      - -13.60 dBm
-     - -3.990 dBm
+     - -3.985 dBm
      - 22 and 22
 
 The compression point comes from the transistor sweep and the intercept from the

@@ -887,9 +887,20 @@ Two netlist changes were tried for CPU time and not kept.
   at the first try and its trimmed gain at typical was 8.056 dB at code 17. The
   matched leak at a 2.6 GHz LO fell to -73.0 dBm at typical, but two of the ten
   mismatch samples read -48.5 and -49.6 dBm (``signoff sim
-  signoff/downmixer.toml lo_leak --samples 10`` on that branch), against
-  -54.6 dBm at worst for the twenty units. Half the draws a side cost more than
-  the larger drop won back, so the core keeps its twenty units.
+  signoff/downmixer.toml lo_leak --samples 10`` on a copy of the project with
+  that change, which is not kept), against -54.6 dBm at worst for the twenty
+  units. Half the draws a side cost more than the larger drop won back, so
+  the core keeps its twenty units.
+
+Two .ci/run of the kept changes on fresh clones gave the same values.csv and
+summed 71.0 and 87.5 CPU-minutes, in 24.0 and 29.6 minutes on 8 cores, against
+122.7 CPU-minutes for the release before them. Other runs shared the machine for
+part of the first, and in the second, alone on the machine, pytest took 73 s
+against 57 s, so the spread is the host's. Against the CI run of the section above, the
+gains moved by at most 0.009 dB (flat_10g6 at typical from -0.743 to
+-0.734 dB), the intercept by at most 0.006 dB and the leaks at 6.0 and 10.1 GHz
+by at most 0.1 dB, in a sample at -73.5 dBm. The aim of 60 CPU-minutes is not met after three recorded
+attempts, and signoff/pending holds it.
 
 Tail settling
 -------------

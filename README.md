@@ -96,16 +96,16 @@ process.
 | function_tt | 7.0 to 9.0 dB | 7.884 dB (code 16) | typical only | system |
 | function | 7.0 to 9.0 dB | 7.884 dB | 7.884 to 8.147 dB | system |
 | gain_6g5 | 7.0 to 9.0 dB | 8.061 dB | 8.031 to 8.088 dB | trimmed |
-| flat_3g1 | -1.5 to 1.5 dB | 0.367 dB | -0.117 to 0.858 dB | trimmed |
+| flat_3g1 | -1.5 to 1.5 dB | 0.373 dB | -0.118 to 0.853 dB | trimmed |
 | flat_4g5 | -1.5 to 1.5 dB | 0.301 dB | 0.007 to 0.622 dB | trimmed |
 | flat_8g5 | -1.5 to 1.5 dB | -0.550 dB | -0.795 to -0.242 dB | trimmed |
-| flat_10g6 | -1.5 to 1.5 dB | -0.743 dB | -0.855 to -0.467 dB | trimmed |
+| flat_10g6 | -1.5 to 1.5 dB | -0.734 dB | -0.847 to -0.459 dB | trimmed |
 | s11 | at most -7 dB | -14.23 dB | worst -12.61 dB (slow) | s11 |
 | lo_rf_isolation | at least 35 dB | 85.39 dB | worst 84.34 dB (slow) | isolation |
 | lo_rf_isolation_mismatch | at least 35 dB | 63.45 dB worst of 5 samples | typical only | isolation |
 | trim_code | at most 1 LSB | slow and fast only | 1 (slow), 0 (fast) | trim |
 | trim_code_mismatch | at most 1 LSB | 1, 1, 1 over 3 samples | typical only | trim |
-| iip3_10g6 (model) | at least -18 dBm | -5.57 dBm | worst -7.23 dBm (slow) | model |
+| iip3_10g6 (model) | at least -18 dBm | -5.58 dBm | worst -7.24 dBm (slow) | model |
 | model_agreement | at most 0.5 dB | 0.014 dB | worst 0.069 dB (slow) | model |
 | power | at most 53 mW | 38.77 mW of VDD power (code 16) | typical only | power |
 | active_cold | at most 0.3 V | 0.200 V | worst 0.206 V (slow process at -20 C) | headroom |
@@ -121,9 +121,10 @@ process.
 
 Four rows are the project's own and stand in signoff/downmixer.toml, not in the
 locked limits. The LO-leak bench (benches/lo_leak.sp) runs the macro at code 16
-for 12 ns at each of three LOs, 2.6, 6.0 and 10.1 GHz, each with -40 dBm of RF
-0.5 GHz above it, and reads the LO in the IF load over 2 to 12 ns. Both leak
-rows judge all three LOs. The IF-response bench (benches/if_response.sp) puts
+at each of three LOs, 2.6, 6.0 and 10.1 GHz, each with -40 dBm of RF 0.5 GHz
+above it, and reads the LO in the IF load. The 2.6 GHz leak, the closest to its
+limit, is read over 2 to 12 ns, and the other two over one IF period from 2 ns.
+Both leak rows judge all three LOs. The IF-response bench (benches/if_response.sp) puts
 five -40 dBm RF tones at 6.125 to 7.0 GHz on one source with the LO at 6.0 GHz,
 so that the IF tones fall at 0.125, 0.25, 0.5, 0.75 and 1.0 GHz, and reads each
 gain over 2 to 10 ns. A UWB channel is 499.2 MHz wide, so the 0.5 GHz IF
@@ -133,7 +134,7 @@ to the gain band, so that a circuit fault shows in the model.
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
 | lo_if_leak | at most -50 dBm | -61.40, -72.08, -64.85 dBm at LO 2.6, 6.0, 10.1 GHz | worst -61.19 dBm (fast, LO 2.6 GHz) | lo_leak |
-| lo_if_leak_mismatch | at most -50 dBm | worst of 10 samples -54.59 dBm (LO 2.6 GHz), -64.84 dBm (6.0 GHz), -60.37 dBm (10.1 GHz) | typical only | lo_leak |
+| lo_if_leak_mismatch | at most -50 dBm | worst of 10 samples -54.59 dBm (LO 2.6 GHz), -64.81 dBm (6.0 GHz), -60.37 dBm (10.1 GHz) | typical only | lo_leak |
 | if_flatness | -1.0 to 1.0 dB | 0.035 dB (0.25 GHz), -0.180 dB (0.75 GHz) | -0.602 to 0.230 dB, both at slow | if_response |
 | model_gain_6g5 | 7.0 to 9.0 dB | 8.047 dB | 8.006 to 8.157 dB | model |
 
@@ -189,8 +190,9 @@ which brings the sum to 38.81 mW.
 
 The system, trim and power benches run the whole 250 ns production trim with
 trim_sar in d_cosim. The trimmed and model benches take their code from trim_sar
-in Icarus, stepped strobe by strobe, and each strobe is answered by the tester's
-own detector in a 31 ns fixed-code run at 27 C and 2.5 V. At the trim
+in Icarus, stepped strobe by strobe. Each strobe is answered by the tester's
+detector, evaluated on the steady state of a 4 ns fixed-code run at 27 C and
+2.5 V over the same interval as in the whole trim. At the trim
 conditions the d_cosim trims (the system bench at tt, the trim bench at slow and
 fast) latch 16, 3 and 22 in this run, and the stepped trims 15, 4 and 22, so the
 two ways now differ by one LSB at tt and slow. Both lie within one LSB of the
@@ -241,40 +243,48 @@ same run. 8.0 dB lies between codes 0 and 31 at every process.
 
 It also reads the trimmed gain across the band, at 3.1 and 10.6 GHz and at every
 0.5 GHz from 3.5 to 12 GHz (band_3p5_db and so on), which gain_band.png draws.
-From 3.1 to 12 GHz it spans 7.275 to 8.440 dB at typical, 7.093 to 8.946 dB at
-slow and 7.564 to 8.059 dB at fast. The extracted core puts about 46 fF of wiring
+From 3.1 to 12 GHz it spans 7.275 to 8.440 dB at typical, 7.093 to 8.941 dB at
+slow and 7.568 to 8.059 dB at fast. The extracted core puts about 46 fF of wiring
 on each RF tap against 13.5 fF before, and the band tilts more than on the
 schematic core.
 
 VDD power at code 0 is 46.67 mW at typical.
 
 The 20 units a side raised the macro from 55 to 127 HBTs and about doubled the
-CPU time of every transistor run, so the benches now simulate less without
-moving a sign-off figure by more than 0.03 dB. Fixed-code runs are read from
-2 ns after their start instead of 6 ns. Each command bench's transient takes a
-step limit of 1/(20 f) of its highest stimulus (7 ps at 6.5 GHz, 16 ps at
-3.1 GHz, 4 ps at 10.6 GHz) with ngspice's truncation tolerance at 20, so that
-the limit and not the error estimate sets the step. The compression sweep has
-seven levels. The design notes give the comparisons behind each change.
-In the .ci/run below the benches and faults summed 118.8 CPU-minutes. The
-largest sums were the trim bench (1929 CPU-s), the model bench (1327 CPU-s)
-and its planted fault (943 CPU-s), the trimmed bench (749 CPU-s), the system
-bench (637 CPU-s) and the LO-leak deck (453 CPU-s). Single sums moved by up to
-a third between runs of the same benches on this machine, with eight runs
-sharing its cores.
+CPU time of every transistor run, so the benches simulate less without moving a
+gain by more than 0.03 dB or a leak figure by more than 0.1 dB. Fixed-code runs
+are read over one IF period from 2 ns after their start. At 3.1 and 10.6 GHz,
+where 2 ns holds no whole number of RF and LO periods, a least-squares fit reads
+the IF beside the LO products. Each command bench's transient takes a step limit of 1/(20 f) of
+its highest stimulus (7 ps at 6.5 GHz, 16 ps at 3.1 GHz, 4 ps at 10.6 GHz) with
+ngspice's truncation tolerance at 20, so that the limit and not the error
+estimate sets the step. The stepped trim reads the tester's detector from 4 ns
+runs, the LO-leak deck's runs at 6.0 and 10.1 GHz end at 4 ns, and the
+compression sweep has seven levels. The design notes give the comparisons
+behind each change, and two netlist changes that were tried and not kept.
 
-The whole of .ci/run on a fresh clone with an empty HOME, from the package
-installs to the last verdict, took 28.3 minutes on 8 cores and 122.7
-CPU-minutes. .ci/run prints each bench's CPU sum and the whole run's at its end
-(measure/cpu.py). This is within the project's budget of 200 CPU-minutes, but
-twice the 60 that this release aimed at for one variant. The machine was slower
-per run than the one that gave 110.9 CPU-minutes for the previous release. The
-system bench at typical took 237 CPU-s here alone against 163 there, and a
-`make signoff` here with the shorter windows but the 4 ps step limit summed 177.7
-CPU-minutes over its benches and faults. The transient benches use ngspice's KLU solver,
-which gives the same tones to eight digits. The command benches count the CPU
-time of each ngspice, Icarus and flow run, and the decks count ngspice's own run
-time, which this build reports as elapsed time.
+`make signoff` runs four bench runs at once (SIGNOFF_JOBS), since eight at once
+took about a fifth more CPU time each on this machine. CPU time here also moves
+with the load on the machine's host. The same 4 ns run took 1.8 to 3.7 CPU-s
+over one evening.
+
+Two .ci/run of this code on fresh clones with an empty HOME, from the package
+installs to the last verdict, gave the same values.csv. The first took 24.0
+minutes on 8 cores and 71.0 CPU-minutes (67.7 in the benches and faults),
+although other runs shared the machine for part of it. The second, alone on the
+machine, took 29.6 minutes and 87.5 CPU-minutes (83.3 in the benches and faults),
+and its pytest alone took 73 s against 57 s. The largest sums of the two were
+the trim bench (1430 and 1652 CPU-s), the model bench (528 and 607 CPU-s) and its
+planted fault (403 and 528 CPU-s), the system bench (454 and 611 CPU-s) and the
+trimmed bench (305 and 385 CPU-s). The previous release's .ci/run took 122.7
+CPU-minutes here. .ci/run prints each bench's CPU sum and the whole run's at its
+end (measure/cpu.py). This is within the project's budget of 200 CPU-minutes,
+but above the 60 that this release aimed at for one variant, and
+signoff/pending says so. CI does not run `make typical`, whose run the sign-off
+makes as well. The transient benches use ngspice's KLU solver, which gives the
+same tones to eight digits. The command benches count the CPU time of each
+ngspice, Icarus and flow run, and the decks count ngspice's own run time, which
+this build reports as elapsed time.
 
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
@@ -304,7 +314,8 @@ slip that cuts the clipping currents also cuts the gain, so no planted case aims
 at iip3_10g6. The design notes give the slips that were tried.
 
 signoff/pending lists what is not met or not built, with the reason for each.
-It is empty in this release.
+In this release it holds one row of the project's own, ci_cpu, the CI time
+against its aim. Every row of the specification is met.
 
 ## Tools
 
@@ -335,7 +346,7 @@ Run the tests:
 
 Both commands set up the Python environment themselves, so they are all that a
 fresh clone needs besides the tools above. `make signoff` runs `signoff run` on
-every configuration in signoff/, as CI does after the two commands. `make plots`
+every configuration in signoff/, as CI does after `make test`. `make plots`
 redraws the datasheet's curves from its result folders. `make layout` builds the drawn core, `make picture` redraws
 doc/mixer_core.png from it, and `make crossings` runs the benches at the corner
 crossings and writes doc/crossings.rst. `make clean` removes what was built but
