@@ -180,9 +180,11 @@ the LO-leak self-test, which is not built yet.
        of 200, about 157 minutes on 2 cores against 120.
      - serious
      - The production trim of the trimmed and model benches steps
-       trim_sar in Icarus on short transistor runs, the d_cosim runs set
-       ngspice's truncation tolerance again, and the trim bench's samples skip
-       the settling run.
+       trim_sar in Icarus and reads the tester's detector from the steady
+       state of 4 ns transistor runs, every fixed-code gain is read over one IF
+       period, the d_cosim runs set ngspice's truncation tolerance again, and
+       the trim bench's samples skip the settling run. One variant's CI took
+       71.0 and 87.5 CPU-minutes in two runs here, against an aim of 60.
      - The CPU summary that .ci/run prints at its end, each bench's sum and the
        whole run's.
    * - B5
