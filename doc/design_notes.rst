@@ -892,11 +892,11 @@ Two netlist changes were tried for CPU time and not kept.
   units. Half the draws a side cost more than the larger drop won back, so
   the core keeps its twenty units.
 
-Two .ci/run of the kept changes on fresh clones gave the same values.csv and
-summed 71.0 and 87.5 CPU-minutes, in 24.0 and 29.6 minutes on 8 cores, against
-122.7 CPU-minutes for the release before them. Other runs shared the machine for
-part of the first, and in the second, alone on the machine, pytest took 73 s
-against 57 s, so the spread is the host's. Against the CI run of the section above, the
+Three .ci/run of the kept changes on fresh clones gave the same values.csv and
+summed 71.0, 87.5 and 97.9 CPU-minutes, in 24.0, 29.6 and 32.4 minutes on 8
+cores, against 122.7 CPU-minutes for the release before them. Other runs shared
+the machine for part of the first. In the other two, alone on the machine,
+pytest took 73 and 71 s against 57 s, so the spread is the host's. Against the CI run of the section above, the
 gains moved by at most 0.009 dB (flat_10g6 at typical from -0.743 to
 -0.734 dB), the intercept by at most 0.006 dB and the leaks at 6.0 and 10.1 GHz
 by at most 0.1 dB, in a sample at -73.5 dBm. The aim of 60 CPU-minutes is not met after three recorded

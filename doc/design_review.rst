@@ -184,7 +184,7 @@ the LO-leak self-test, which is not built yet.
        state of 4 ns transistor runs, every fixed-code gain is read over one IF
        period, the d_cosim runs set ngspice's truncation tolerance again, and
        the trim bench's samples skip the settling run. One variant's CI took
-       71.0 and 87.5 CPU-minutes in two runs here, against an aim of 60.
+       71.0 to 97.9 CPU-minutes in three runs here, against an aim of 60.
      - The CPU summary that .ci/run prints at its end, each bench's sum and the
        whole run's.
    * - B5

@@ -268,15 +268,16 @@ took about a fifth more CPU time each on this machine. CPU time here also moves
 with the load on the machine's host. The same 4 ns run took 1.8 to 3.7 CPU-s
 over one evening.
 
-Two .ci/run of this code on fresh clones with an empty HOME, from the package
+Three .ci/run of this code on fresh clones with an empty HOME, from the package
 installs to the last verdict, gave the same values.csv. The first took 24.0
 minutes on 8 cores and 71.0 CPU-minutes (67.7 in the benches and faults),
-although other runs shared the machine for part of it. The second, alone on the
-machine, took 29.6 minutes and 87.5 CPU-minutes (83.3 in the benches and faults),
-and its pytest alone took 73 s against 57 s. The largest sums of the two were
-the trim bench (1430 and 1652 CPU-s), the model bench (528 and 607 CPU-s) and its
-planted fault (403 and 528 CPU-s), the system bench (454 and 611 CPU-s) and the
-trimmed bench (305 and 385 CPU-s). The previous release's .ci/run took 122.7
+although other runs shared the machine for part of it. The second and third,
+alone on the machine, took 29.6 and 32.4 minutes and 87.5 and 97.9 CPU-minutes
+(83.3 and 93.4 in the benches and faults), and their pytest took 73 and 71 s
+against 57 s in the first. The largest sums over the three were the trim bench
+(1430 to 2062 CPU-s), the model bench (528 to 667 CPU-s) and its planted fault
+(403 to 540 CPU-s), the system bench (454 to 688 CPU-s) and the trimmed bench
+(305 to 450 CPU-s). The previous release's .ci/run took 122.7
 CPU-minutes here. .ci/run prints each bench's CPU sum and the whole run's at its
 end (measure/cpu.py). This is within the project's budget of 200 CPU-minutes,
 but above the 60 that this release aimed at for one variant, and
