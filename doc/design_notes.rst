@@ -896,19 +896,21 @@ Three .ci/run of the kept changes on fresh clones gave the same values.csv and
 summed 71.0, 87.5 and 97.9 CPU-minutes, in 24.0, 29.6 and 32.4 minutes on 8
 cores, against 122.7 CPU-minutes for the release before them. Other runs shared
 the machine for part of the first. In the other two, alone on the machine,
-pytest took 73 and 71 s against 57 s, so the spread is the host's. Against the CI run of the section above, the
-gains moved by at most 0.009 dB (flat_10g6 at typical from -0.743 to
--0.734 dB), the intercept by at most 0.006 dB and the leaks at 6.0 and 10.1 GHz
-by at most 0.1 dB, in a sample at -73.5 dBm. The aim of 60 CPU-minutes is not met after three recorded
-attempts, and signoff/pending holds it.
+pytest took 73 and 71 s against 57 s, so the spread is the host's. Against the
+CI run of the section above, the gains moved by at most 0.009 dB (flat_10g6 at
+typical from -0.743 to -0.734 dB), the intercept by at most 0.006 dB and the
+leaks at 6.0 and 10.1 GHz by at most 0.1 dB, in a sample at -73.5 dBm. The aim
+of 60 CPU-minutes is not met after three recorded attempts, and
+signoff/pending holds it.
 
 Tail settling
 -------------
 
 The tail settles within 0.02 dB 48 ns (slow) and 42 ns (fast) after a 0 to
 16 code step, longer than the tester's 40 ns step (review row L5). One fix was
-tried on copies of the trim bench's settling decks of the CI run above, with
-the extracted core and the other blocks schematic: four times the reference
+tried on copies of the trim bench's settling decks at slow and fast from the CI
+run of "CI time with the RF units", with the extracted core and the other
+blocks schematic: four times the reference
 current, with MP1 at 52 fingers, RREF at a quarter (w = 4 um), each DAC
 resistor four times as wide and each switch four times as wide. The settling
 fell to 32 ns at slow and 22 ns at fast. VBIAS then moved with a time constant
