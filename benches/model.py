@@ -37,18 +37,23 @@ def main():
     trim_table = []
     for table_code in TABLE_CODES:
         runs[table_code] = tester.trim_run(bench, f"trim_gain_6p5_code{table_code:02d}", table_code)
-        window = (tester.GAIN_SETTLE, tester.GAIN_SETTLE + tester.GAIN_WINDOW)
-        gain = tester.gain_db(runs[table_code], tester.TRIM_RF_HZ, tester.TRIM_LO_HZ, window)
-        trim_table.append((6.5e9, table_code, gain))
+        trim_table.append((6.5e9, table_code, tester.trim_gain_db(runs[table_code])))
     code = tester.production_trim(bench, runs)
 
-    # Gains at the corner
+    # Gains at the corner. A corner at the trim conditions (tt) takes its 6.5 GHz gains from the
+    # trim runs, which are the same decks.
+    at_trim = (bench.temp, bench.vdd) == (tester.TRIM_TEMP, tester.TRIM_VDD)
+
+    def corner_gain(name, table_code, frf):
+        if at_trim and frf == tester.TRIM_RF_HZ and table_code in runs:
+            return tester.trim_gain_db(runs[table_code])
+        return tester.gain_at(bench, name, table_code, frf)
+
     table = []
     for frf, label in tester.BAND:
         for table_code in TABLE_CODES:
-            gain = tester.gain_at(bench, f"gain_{label}_code{table_code:02d}", table_code, frf)
-            table.append((frf, table_code, gain))
-    trimmed_gain = tester.gain_at(bench, "gain_trimmed", code, 6.5e9)
+            table.append((frf, table_code, corner_gain(f"gain_{label}_code{table_code:02d}", table_code, frf)))
+    trimmed_gain = corner_gain("gain_trimmed", code, tester.TRIM_RF_HZ)
     sweep = [tester.gain_at(bench, f"sweep_{-level:02.0f}dbm", code, SWEEP_HZ, rf_dbm=level) for level in SWEEP_DBM]
     for level, gain in zip(SWEEP_DBM, sweep):
         print(f"10.6 GHz at {level:g} dBm: {gain:.3f} dB", flush=True)

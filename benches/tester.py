@@ -50,6 +50,7 @@ TRIM_LO_HZ = 6.0e9
 # rectified base current.
 GAIN_SETTLE = 2e-9
 GAIN_WINDOW = 2e-9
+GAIN_READ = (GAIN_SETTLE, GAIN_SETTLE + GAIN_WINDOW)
 BAND = [(3.1e9, "3p1"), (4.5e9, "4p5"), (6.5e9, "6p5"), (8.5e9, "8p5"), (10.6e9, "10p6")]
 # Products at the IF load beside the IF: its second and third harmonics, and the first three LO
 # harmonics each with up to two IF periods either side. A window that holds whole periods of the
@@ -380,8 +381,13 @@ def detector_margin_db(data):
 def trim_run(bench, name, code):
     """A fixed-code run at the trim conditions: 6.5 GHz RF, 6.0 GHz LO, 27 C and 2.5 V."""
     return bench.run(name, macro(TRIM_RF_HZ, TRIM_LO_HZ) + fixed_code(code),
-                     transient(GAIN_SETTLE + GAIN_WINDOW, TRIM_RF_HZ), ["v(ifp)", "v(ifn)"],
+                     transient(GAIN_READ[1], TRIM_RF_HZ), ["v(ifp)", "v(ifn)"],
                      temp=TRIM_TEMP, vdd=TRIM_VDD)
+
+
+def trim_gain_db(data):
+    """Gain of a trim_run record."""
+    return gain_db(data, TRIM_RF_HZ, TRIM_LO_HZ, GAIN_READ)
 
 
 def production_trim(bench, runs=None):
@@ -405,10 +411,9 @@ def production_trim(bench, runs=None):
 def gain_at(bench, name, code, frf, rf_dbm=RF_DBM, temp=None, vdd=None):
     """Gain at a fixed code from one short run, read after the tail and lines settle."""
     flo = frf - IF_HZ
-    window = (GAIN_SETTLE, GAIN_SETTLE + GAIN_WINDOW)
-    data = bench.run(name, macro(frf, flo, rf_dbm=rf_dbm) + fixed_code(code), transient(window[1], frf),
+    data = bench.run(name, macro(frf, flo, rf_dbm=rf_dbm) + fixed_code(code), transient(GAIN_READ[1], frf),
                      ["v(ifp)", "v(ifn)"], temp=temp, vdd=vdd)
-    return gain_db(data, frf, flo, window, rf_dbm=rf_dbm)
+    return gain_db(data, frf, flo, GAIN_READ, rf_dbm=rf_dbm)
 
 
 def supply_mw(data, vdd, window):

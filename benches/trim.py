@@ -10,7 +10,6 @@ from benches.spice import Bench, main_guard
 FRF = tester.TRIM_RF_HZ
 FLO = tester.TRIM_LO_HZ
 TARGET_DB = tester.TARGET_DBM - tester.RF_DBM
-SWEEP_WINDOW = (2e-9, 4e-9)
 STEP_AT = 2e-9
 SETTLE_STOP = 56e-9
 SETTLE_TOLERANCE_DB = 0.02
@@ -24,9 +23,7 @@ def main():
 
     gains = []
     for sweep in range(32):
-        data = bench.run(f"code{sweep:02d}", tester.macro(FRF, FLO) + tester.fixed_code(sweep),
-                         tester.transient(SWEEP_WINDOW[1], FRF), ["v(ifp)", "v(ifn)"])
-        gains.append(tester.gain_db(data, FRF, FLO, SWEEP_WINDOW))
+        gains.append(tester.trim_gain_db(tester.trim_run(bench, f"code{sweep:02d}", sweep)))
         print(f"code {sweep:2d}: {gains[-1]:.3f} dB", flush=True)
     best = int(np.argmin(np.abs(np.array(gains) - TARGET_DB)))
 

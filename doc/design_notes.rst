@@ -840,7 +840,9 @@ slow and fast, because the gain of a fixed-code run still drifts down slowly
 between 4 and 30 ns as VBIAS follows the LO. Every decision of the three
 stepped trims in that run lay further from the threshold than that (the
 closest, code 16 at tt, read -0.042 dB in the 31 ns run and -0.016 dB from the
-steady state), so the same codes follow.
+steady state), so the same codes follow. At typical, whose conditions are the
+trim conditions, the model bench also takes its 6.5 GHz table and trimmed gain
+from those runs, and the trim bench's exhaustive sweep uses the same run.
 
 Gains at 3.1 and 10.6 GHz were read over 10 ns, the shortest window of whole
 RF, LO and IF periods. They are now read over one IF period from 2 ns, as at
