@@ -271,7 +271,8 @@ over one evening.
 Three .ci/run of these benches on fresh clones with an empty HOME, from the
 package installs to the last verdict, gave the same values.csv. They ran before
 the model bench took its 6.5 GHz gains at typical from the trim runs, which
-saves eleven fixed-code runs a sign-off and moves no figure. The first took 24.0
+saves up to twelve fixed-code runs a sign-off (six at typical in the model
+bench and six in its planted fault) and moves no figure. The first took 24.0
 minutes on 8 cores and 71.0 CPU-minutes (67.7 in the benches and faults),
 although other runs shared the machine for part of it. The second and third,
 alone on the machine, took 29.6 and 32.4 minutes and 87.5 and 97.9 CPU-minutes
