@@ -51,9 +51,10 @@ signoff: all venv
 typical: all venv
 	signoff sim signoff/downmixer.toml system --corner tt --out build/signoff/typical
 
-# Datasheet curves, redrawn from the result folders of the last make signoff
+# Datasheet curves, redrawn from the result folders of the last make signoff, which ran on this commit
 plots: venv
-	$(PYTHON) -m doc.plots --results build/signoff/downmixer --out doc
+	commit=$$(git rev-parse --short HEAD) && \
+	  $(PYTHON) -m doc.plots --results build/signoff/downmixer --out doc --run "make signoff at $$commit"
 
 # Everything built but the Python environment, which distclean removes too
 clean:

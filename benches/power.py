@@ -7,7 +7,7 @@ from benches.spice import Bench, main_guard
 
 FRF = tester.TRIM_RF_HZ
 FLO = tester.TRIM_LO_HZ
-WINDOW = (250e-9, 252e-9)
+WINDOW = (tester.TRIM_END, tester.TRIM_END + 2e-9)
 CODE0_WINDOW = (2e-9, 4e-9)
 
 

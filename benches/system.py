@@ -7,7 +7,7 @@ from benches.spice import Bench, main_guard
 
 FRF = tester.TRIM_RF_HZ
 FLO = tester.TRIM_LO_HZ
-IF_WINDOW = (260e-9, 262e-9)
+IF_WINDOW = (tester.TRIM_END + 10e-9, tester.TRIM_END + 12e-9)
 
 
 def main():

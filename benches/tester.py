@@ -22,7 +22,9 @@ LOAD_OHMS = 100.0
 # its outputs on the falling edges.
 CLOCK_PERIOD = 20e-9
 START_SAMPLE = 40e-9
-STEP = 40e-9
+# The tester reads the IF in the last 20 ns of each step, 60 ns after the code moves, since the
+# tail takes up to 48 ns (slow) to settle within 0.02 dB after a 0 to 16 code step.
+STEP = 80e-9
 STEPS = 5
 DETECT_WINDOW = 10e-9
 # The detector's band-pass sections, series RLC into 100 ohm with a Q of 3 at the IF
@@ -38,7 +40,7 @@ RESET_OPENS = 40e-12
 # comparator's bridge (10 ps) by 10 ps.
 FLOP_SAMPLE_DELAY = 60e-12
 DONE_BY = START_SAMPLE + STEPS * STEP + 5e-9
-TRIM_END = 250e-9
+TRIM_END = START_SAMPLE + STEPS * STEP + 10e-9
 SOURCE_OHMS = 200
 TRIM_TEMP = 27.0
 TRIM_VDD = 2.5
@@ -73,7 +75,8 @@ def code_sample(k):
 
 
 def detect_window(k):
-    return code_sample(k) + 20e-9, code_sample(k) + 20e-9 + DETECT_WINDOW
+    start = code_sample(k) + STEP - CLOCK_PERIOD
+    return start, start + DETECT_WINDOW
 
 
 def rf_amplitude(dbm):
@@ -148,7 +151,7 @@ def sar():
     strobe_edges = []
     reset_edges = []
     for k in range(STEPS):
-        strobe_edges += [code_sample(k) + 30e-9, code_sample(k) + 50e-9]
+        strobe_edges += [code_sample(k) + STEP - CLOCK_PERIOD / 2, code_sample(k) + STEP + CLOCK_PERIOD / 2]
         start, _ = detect_window(k)
         reset_edges += [start - 300e-12, start - 100e-12]
     resistors = "\n".join(f"r{pin} {pin}_bridge {pin} {SOURCE_OHMS}" for pin in PINS)
@@ -364,7 +367,7 @@ def detector_margin_db(data):
 
     The detector is the one of the whole trim, integrating from RESET_OPENS before its window to
     the flop's sample. The run is periodic over the 2 ns of whole IF, RF and LO periods from
-    GAIN_SETTLE, so its continuation stands for the IF that the detector sees 20 ns after a step.
+    GAIN_SETTLE, so its continuation stands for the IF that the detector sees 60 ns after a step.
     """
     start, end = detect_window(0)
     start, end = start - code_sample(0), end - code_sample(0)

@@ -1,6 +1,6 @@
 """Trim at the corner's process, 27 C and 2.5 V, then gains at the corner's own conditions."""
 
-from measure import print_figure
+from measure import largest_deviation, print_figure
 
 from benches import tester
 from benches.spice import Bench, main_guard
@@ -8,6 +8,9 @@ from benches.spice import Bench, main_guard
 # Dense sweep on multiples of 0.5 GHz up to 12 GHz with the row frequencies added. Those take the
 # rows' own runs.
 SWEEP = sorted({step * 0.5e9 for step in range(7, 25)} | {frequency for frequency, _ in tester.BAND})
+
+# The specification's band; the sweep above it is drawn but not judged
+JUDGED_BAND = (3.1e9, 10.6e9)
 
 
 def frequency_label(frequency):
@@ -32,6 +35,7 @@ def main():
     print_figure("gain_6p5_db", gains["6p5"])
     for label in ("3p1", "4p5", "8p5", "10p6"):
         print_figure(f"dev_{label}_db", gains[label] - gains["6p5"])
+    print_figure("dense_dev_db", largest_deviation(sweep, gains["6p5"], *JUDGED_BAND))
     print_figure("code", code)
     print_figure("untrimmed_6p5_db", untrimmed[16])
     print_figure("gain_code0_6p5_db", untrimmed[0])

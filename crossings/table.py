@@ -1,4 +1,9 @@
-"""Sign-off benches at the corner crossings, judged against the specification and written as doc/crossings.rst."""
+"""Sign-off benches at the corner crossings, judged against the specification and written as doc/crossings.rst.
+
+Rows come from the specification's limits and from the [[spec]] rows of the crossings configuration itself,
+which hold rows of the project's own. --bench and --corner run a part of the table, which then goes to
+the out folder unless --doc names another file.
+"""
 
 import argparse
 import hashlib
@@ -34,6 +39,7 @@ class Row:
     high: float | None
     unit: str
     at: tuple = ()
+    own: bool = False
 
 
 @dataclass(frozen=True)
@@ -71,11 +77,20 @@ def frozen_at(at):
     return tuple(pairs)
 
 
-def read_rows(limits, benches=BENCHES):
-    """Rows of the benches that hold at every corner, and the (name, reason) of those left out."""
+def read_rows(limits, benches=BENCHES, own=None):
+    """Rows of the benches that hold at every corner, and the (name, reason) of those left out.
+
+    own is a configuration whose [[spec]] rows are the project's own, judged beside the specification's.
+    """
     rows = []
     skipped = []
-    for spec in limits.get("spec", []):
+    specs = [(spec, False) for spec in limits.get("spec", [])]
+    specs += [(spec, True) for spec in (own or {}).get("spec", [])]
+    names = [spec.get("name") for spec, _ in specs]
+    twice = sorted({name for name in names if name and names.count(name) > 1})
+    if twice:
+        raise MeasureError(f"rows named twice: {', '.join(twice)}")
+    for spec, is_own in specs:
         name = spec.get("name")
         bench, _, figure = str(spec.get("figure", "")).partition(".")
         if bench not in benches:
@@ -91,7 +106,7 @@ def read_rows(limits, benches=BENCHES):
         if "min" not in spec and "max" not in spec:
             raise MeasureError(f"row {name} has no limit")
         rows.append(Row(name, bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                        frozen_at(spec.get("at", {}))))
+                        frozen_at(spec.get("at", {})), is_own))
 
     missing = [bench for bench in benches if not any(row.bench == bench for row in rows)]
     if missing:
@@ -214,10 +229,12 @@ def judge(row, values):
 def limit_text(row):
     unit = f" {row.unit}" if row.unit else ""
     if row.low is not None and row.high is not None:
-        return f"{row.low:g} to {row.high:g}{unit}"
-    if row.high is not None:
-        return f"at most {row.high:g}{unit}"
-    return f"at least {row.low:g}{unit}"
+        text = f"{row.low:g} to {row.high:g}{unit}"
+    elif row.high is not None:
+        text = f"at most {row.high:g}{unit}"
+    else:
+        text = f"at least {row.low:g}{unit}"
+    return f"{text} (own)" if row.own else text
 
 
 def at_text(at):
@@ -308,19 +325,21 @@ def render(rows, skipped, corners, outcomes, locked=()):
                   "should repeat the sign-off's.", ""]
 
     lines += [
-        "Each figure is judged against the specification's limit. A row with conditions runs at those",
-        "supplies and temperatures on the corner's process and passives, as in the sign-off, and the",
-        "figure shown is its worst over them. The trimmed bench sets the trim at the corner's process,",
-        "27 C and 2.5 V, and then reads the gains at the corner's own conditions. Every run must use the",
-        "same cell netlists, and a run whose netlists differ from the first run's is written as failed.",
+        "Each figure is judged against its row's limit, the specification's or, where the limit is marked",
+        "(own), the project's own, which crossings/crossings.toml sets as signoff/downmixer.toml does.",
+        "A row with conditions runs at those supplies and temperatures on the corner's process and",
+        "passives, as in the sign-off, and the figure shown is its worst over them. The trimmed bench sets",
+        "the trim at the corner's process, 27 C and 2.5 V, and then reads the gains at the corner's own",
+        "conditions. Every run must use the same cell netlists, and a run whose netlists differ from the",
+        "first run's is written as failed.",
         "",
     ]
     lines += list_table(["Row", "Limit"] + list(corners), body)
 
     if not misses and not failures:
-        lines += ["Every figure met the specification's limit.", ""]
+        lines += ["Every figure met its limit.", ""]
     else:
-        summary = (f"{counted(len(misses), 'figure')} missed the specification's limit, and "
+        summary = (f"{counted(len(misses), 'figure')} missed {'its limit' if len(misses) == 1 else 'their limits'}, and "
                    f"{counted(len(failures), 'run')} failed.")
         lines += [summary[0].upper() + summary[1:], ""]
     if misses:
@@ -339,16 +358,26 @@ def main():
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--out", type=Path, default=OUT)
-    parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--doc", type=Path, help=f"the document, {DOC} for the whole table, "
+                        "crossings.rst in the out folder for a part")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="run this bench alone (repeatable)")
+    parser.add_argument("--corner", action="append", help="run at this corner alone (repeatable)")
     arguments = parser.parse_args()
+    part = bool(arguments.bench or arguments.corner)
+    doc = arguments.doc or (arguments.out / "crossings.rst" if part else DOC)
 
     try:
         config = read_toml(arguments.config)
         corners = {corner["name"]: corner for corner in config.get("corner", [])}
         if not corners:
             raise MeasureError(f"{arguments.config} names no corner")
+        unknown = [name for name in arguments.corner or [] if name not in corners]
+        if unknown:
+            raise MeasureError(f"{arguments.config} names no corner {', '.join(unknown)}")
+        if arguments.corner:
+            corners = {name: corners[name] for name in corners if name in arguments.corner}
         limits = read_toml(arguments.limits)
-        rows, skipped = read_rows(limits)
+        rows, skipped = read_rows(limits, tuple(arguments.bench or BENCHES), config)
     except (MeasureError, KeyError) as error:
         print(f"crossings failed: {error}", flush=True)
         sys.exit(1)
@@ -359,9 +388,10 @@ def main():
     same_netlists(jobs, outcomes)
 
     outcomes = {(job.bench, job.corner, job.at): outcome for job, outcome in outcomes.items()}
-    arguments.doc.write_text("\n".join(render(rows, skipped, corners, outcomes, limits.get("corner", []))))
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text("\n".join(render(rows, skipped, corners, outcomes, limits.get("corner", []))))
     failed = sum(outcome.failure is not None for outcome in outcomes.values())
-    print(f"wrote {arguments.doc}; {failed} of {len(jobs)} jobs failed", flush=True)
+    print(f"wrote {doc}; {failed} of {len(jobs)} jobs failed", flush=True)
     sys.exit(1 if failed else 0)
 
 

@@ -5,8 +5,8 @@ foreach device {npn4 npn1 remitter rdegen ccouple rref rload cdec ptap} {
     gds read devices/$device.gds
 }
 
-# All coordinates are in um. Wires on metal2 run across, trunks on metal3 run up
-# and down, and the lines that join the two cells run across on metal4.
+# All coordinates are in um. Straps on metal2 run across, trunks on metal3 run
+# up and down, and the lines that join the two cells run across on metal4.
 
 proc paint_box {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -42,154 +42,258 @@ proc pin {name layer x y} {
     port make
 }
 
-# npn13G2 terminal bars from the PCell: collector metal1 above the emitter
-# fingers, base metal1 below them, emitters joined on metal2 between.
-proc collector {x y right trunk} {
-    paint_box m1 [expr {$x - 0.925}] [expr {$y + 1.0}] [expr {$x + $right}] [expr {$y + 2.65}]
-    paint_box m2 [expr {min([lindex $trunk 0], $x - 0.925)}] [expr {$y + 1.85}] [expr {max([lindex $trunk 1], $x + $right)}] [expr {$y + 2.55}]
-    via via1 [expr {$x - 0.925}] [expr {$y + 1.85}] [expr {$x + $right}] [expr {$y + 2.55}]
-    via via2 [lindex $trunk 0] [expr {$y + 1.85}] [lindex $trunk 1] [expr {$y + 2.55}]
-}
-
-# The strap runs on metal2 at height LOW..LOW+0.7 under the base, from its
-# trunk to the device.
-proc base {x y right low trunk} {
-    set left [lindex $trunk 0]
-    paint_box m1 [expr {$x - 0.975}] [expr {$y + $low - 0.05}] [expr {$x + $right + 0.05}] [expr {$y - 1.02}]
-    paint_box m2 [expr {min($left, $x - 0.975)}] [expr {$y + $low}] [expr {max([lindex $trunk 1], $x + $right + 0.05)}] [expr {$y + $low + 0.7}]
-    via via1 [expr {$x - 0.975}] [expr {$y + $low}] [expr {$x + $right + 0.05}] [expr {$y + $low + 0.7}]
-    via via2 $left [expr {$y + $low}] [lindex $trunk 1] [expr {$y + $low + 0.7}]
-}
-
-proc trunk_via {trunk y1 y2} {
-    via via2 [lindex $trunk 0] $y1 [lindex $trunk 1] $y2
-}
-
 # ---------------------------------------------------------------------------
-# gilbert_cell, drawn with the core's centre to its right
+# gilbert_cell, drawn about its own vertical axis at x = 0
+#
+# The cell is drawn as two mirror images about its axis, so that nc1, the RF
+# input rf and e1 on the left have the same wiring as nc2, the reference input
+# and e2 on the right. Each fF of difference between nc1 and nc2, to ground or
+# to any other net, puts about -80 dBm of fLO into the IF load. A SIDE of -1
+# draws the left image of a shape given by its right-hand coordinates.
+
+proc side_box {layer side x1 y1 x2 y2} {
+    if {$side > 0} {
+        paint_box $layer $x1 $y1 $x2 $y2
+    } else {
+        paint_box $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }
+}
+
+proc side_via {layer side x1 y1 x2 y2} {
+    if {$side > 0} {
+        via $layer $x1 $y1 $x2 $y2
+    } else {
+        via $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }
+}
+
+# A metal2 strap tapped by a metal3 trunk
+proc trunk_tap {side trunk y1 y2} {
+    side_via via2 $side [lindex $trunk 0] $y1 [lindex $trunk 1] $y2
+}
+
+proc trunk {side trunk y1 y2} {
+    side_box m3 $side [lindex $trunk 0] $y1 [lindex $trunk 1] $y2
+}
 
 load gilbert_cell -silent
 
-set rf_trunk {-7.0 -5.4}
-set lon_trunk {-9.6 -8.0}
-set lop_trunk {-6.6 -5.0}
-# e1 and e2 run over the RF array, one each side of its middle column
-set e1_trunk {9.25 10.85}
-set e2_trunk {15.95 17.55}
-set outp_trunk {10.0 11.6}
-set gnd_trunk {33.2 34.8}
-set outn_trunk {33.2 34.8}
-set nc1_trunk {35.6 37.2}
-set nc2_trunk {38.0 39.6}
-set reference_trunk {40.4 42.0}
+# Trunks beside the RF array, right-hand side, from the array outwards
+set emitter_trunk {34.1 35.7}
+set ground_trunk {38.8 40.4}
+set collector_trunk {41.0 42.6}
+set base_trunk {43.2 44.8}
+set rd_x 37.74
 
-# RF pair as one array of 8 rows of 5 Nx=1 units. Each row is all Q1 or all
-# Q2, in the order Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1 from the bottom, so that both halves
-# share the centroid in the middle of the array. Units abut along a row, and the
-# 9 um row pitch spreads the array under CC, which is taller than it.
-# Q1 bases go out to the RF trunk at the outer edge, Q2 bases in to the
-# reference trunk, and every collector in to its nc trunk.
-set columns {0 6.7 13.4 20.1 26.8}
-set row_right 27.725
-set remitter_x 32.2
+# RF pair as 4 rows of 10 Nx=1 units in the order Q1 Q2 Q2 Q1 from the bottom,
+# so that both halves share the array's centroid. Each row is symmetric about
+# the axis, and a Q1 row takes its base, emitter and collector out to the left
+# trunks as a Q2 row does to the right ones. nc1 and nc2 therefore meet the
+# same straps, trunks and crossings, one row apart.
+set columns {}
+for {set k 0} {$k < 10} {incr k} {
+    lappend columns [expr {-30.15 + 6.7 * $k}]
+}
 set row 0
-foreach half {q1 q2 q2 q1 q1 q2 q2 q1} {
+foreach side {-1 1 1 -1} {
     set y [expr {9.0 * $row}]
     foreach x $columns {
         place npn1 $x $y
     }
-    if {$half eq "q1"} {
-        collector 0 $y $row_right $nc1_trunk
-        base 0 $y $row_right -2.2 $rf_trunk
-        set emitter_trunk $e1_trunk
-    } else {
-        collector 0 $y $row_right $nc2_trunk
-        base 0 $y $row_right -2.2 $reference_trunk
-        set emitter_trunk $e2_trunk
-    }
 
-    # emitters joined along the row, tapped by the e1 or e2 trunk
-    paint_box m2 -0.925 [expr {$y - 0.785}] [expr {$remitter_x - 1.04}] [expr {$y + 0.77}]
-    trunk_via $emitter_trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
+    # collectors, out to the nc trunk of the row's side
+    paint_box m1 -31.075 [expr {$y + 1.0}] 31.075 [expr {$y + 2.65}]
+    paint_box m2 -31.075 [expr {$y + 1.85}] 31.075 [expr {$y + 2.55}]
+    via via1 -31.075 [expr {$y + 1.85}] 31.075 [expr {$y + 2.55}]
+    side_box m2 $side 31.0 [expr {$y + 1.85}] [lindex $collector_trunk 1] [expr {$y + 2.55}]
+    trunk_tap $side $collector_trunk [expr {$y + 1.85}] [expr {$y + 2.55}]
 
-    # RD1 or RD2 unit at the row's end, in the same order as the rows, turned
-    # to run from the emitter strap on its left to the ground trunk
-    place remitter $remitter_x [expr {$y - 1.0}] 270
-    foreach x1 [list [expr {$remitter_x - 1.44}] [expr {$remitter_x + 0.08}]] {
-        paint_box m1 $x1 [expr {$y - 0.785}] [expr {$x1 + 0.4}] [expr {$y + 0.77}]
-        via via1 $x1 [expr {$y - 0.785}] [expr {$x1 + 0.4}] [expr {$y + 0.77}]
+    # bases, out to the rf or reference trunk
+    paint_box m1 -31.125 [expr {$y - 2.25}] 31.125 [expr {$y - 1.02}]
+    paint_box m2 -31.125 [expr {$y - 2.2}] 31.125 [expr {$y - 1.5}]
+    via via1 -31.125 [expr {$y - 2.2}] 31.125 [expr {$y - 1.5}]
+    side_box m2 $side 31.0 [expr {$y - 2.2}] [lindex $base_trunk 1] [expr {$y - 1.5}]
+    trunk_tap $side $base_trunk [expr {$y - 2.2}] [expr {$y - 1.5}]
+
+    # emitters joined along the row from one RD unit to the other, tapped by
+    # the emitter trunk of the row's side
+    paint_box m2 [expr {-$rd_x + 1.04}] [expr {$y - 0.785}] [expr {$rd_x - 1.04}] [expr {$y + 0.77}]
+    trunk_tap $side $emitter_trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
+
+    # RD units at both ends, turned to run from the emitter strap to the
+    # ground trunk outside them
+    place remitter $rd_x [expr {$y - 1.0}] 270
+    place remitter [expr {-$rd_x}] [expr {$y - 1.0}] 270h
+    foreach side_of_row {-1 1} {
+        foreach x1 [list [expr {$rd_x - 1.44}] [expr {$rd_x + 0.08}]] {
+            side_box m1 $side_of_row $x1 [expr {$y - 0.785}] [expr {$x1 + 0.4}] [expr {$y + 0.77}]
+            side_via via1 $side_of_row $x1 [expr {$y - 0.785}] [expr {$x1 + 0.4}] [expr {$y + 0.77}]
+        }
+        side_box m2 $side_of_row [expr {$rd_x + 0.08}] [expr {$y - 0.785}] [lindex $ground_trunk 1] [expr {$y + 0.77}]
+        trunk_tap $side_of_row $ground_trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
     }
-    paint_box m2 [expr {$remitter_x + 0.08}] [expr {$y - 0.785}] [lindex $gnd_trunk 1] [expr {$y + 0.77}]
-    trunk_via $gnd_trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
 
     incr row
 }
 
-# RS lies under the array across the feet of the two emitter trunks, with e1
-# on its upper bar and es on its lower bar, so that e1, RS, CC and e2 close
-# within a few um of the array's middle. Each bar is strapped along its full
-# 25 um, as its metal1 alone would add more than RS's own 8 ohm.
-place rdegen 0.9 -5.5
-paint_box m2 0.92 -4.92 25.88 -4.22
-via via1 0.92 -4.92 25.88 -4.52
-trunk_via $e1_trunk -4.92 -4.22
-
-# es climbs from the lower bar to TopMetal1 and on to CC's top plate
-paint_box m2 0.92 -9.5 25.88 -5.58
-via via1 0.92 -5.98 25.88 -5.58
-stack 2 5 0.92 -9.5 25.88 -6.3
-via via5 1.62 -8.9 25.18 -6.9
-paint_box m6 0.92 -9.5 25.88 -3.5
-
-# CC over the array, its Metal5 bottom plate on e2 just above RS
-place ccouple -31.6 -4.7
-stack 3 5 [lindex $e2_trunk 0] -4.4 [lindex $e2_trunk 1] -2.6
-
-# Quad as a cross-coupled 2 x 2: the collectors share a column, the emitters
-# a row, and each LO phase sits on one diagonal, so that every device has one
-# neighbour of the other phase beside it and one above or below.
-# LOP and LON come down side by side at the cell's outer edge. Each phase has
-# one short base strap and one that runs under the other column, so each
-# crosses the OUTP trunk once and no RF net at all.
-foreach {x y phase} {0 86.0 lop 16 86.0 lon 0 74.0 lon 16 74.0 lop} {
-    place npn4 $x $y
-    if {$x == 0} {
-        collector $x $y 6.475 $outp_trunk
-        base $x $y 6.475 -2.2 [set ${phase}_trunk]
-    } else {
-        collector $x $y 6.475 $outn_trunk
-        base $x $y 6.475 -3.15 [set ${phase}_trunk]
+# Grounded metal1 and metal2 shields between the rows and above and below the
+# array. Without them nc1, whose rows are the outer two, faces open space and
+# one base fewer than nc2, about 1 fF more to ground and 1.4 fF less to its own
+# base than its mirror.
+foreach y {-4.325 4.675 13.675 22.675 31.675} {
+    paint_box m1 -33.4 [expr {$y - 0.35}] 33.4 [expr {$y + 0.35}]
+    via via1 -33.4 [expr {$y - 0.35}] 33.4 [expr {$y + 0.35}]
+    paint_box m2 [expr {-[lindex $ground_trunk 1]}] [expr {$y - 0.35}] [lindex $ground_trunk 1] [expr {$y + 0.35}]
+    foreach side {-1 1} {
+        trunk_tap $side $ground_trunk [expr {$y - 0.35}] [expr {$y + 0.35}]
     }
 }
-foreach {y trunk} [list 86.0 $nc1_trunk 74.0 $nc2_trunk] {
-    paint_box m2 -0.925 [expr {$y - 0.785}] [lindex $trunk 1] [expr {$y + 0.77}]
-    trunk_via $trunk [expr {$y - 0.785}] [expr {$y + 0.77}]
+
+# Both sides' trunks span the same heights, though the reference input and nc2
+# would need less, so that each trunk is the other's mirror image.
+foreach side {-1 1} {
+    trunk $side $emitter_trunk -7.42 27.77
+    trunk $side $ground_trunk -92.0 32.025
+    trunk $side $collector_trunk -4.5 33.6
+    trunk $side $base_trunk -4.5 33.6
 }
 
-foreach {trunk y1 y2} [list \
-        $rf_trunk -3.0 61.5  $reference_trunk 6.8 52.5 \
-        $e1_trunk -4.92 63.77  $e2_trunk -4.4 54.77  $gnd_trunk -14.0 63.77 \
-        $nc1_trunk 1.85 86.77  $nc2_trunk 10.85 74.77 \
-        $lon_trunk 70.8 108.0  $lop_trunk 70.8 108.0 \
-        $outp_trunk 75.85 96.0  $outn_trunk 75.85 93.0] {
-    paint_box m3 [lindex $trunk 0] $y1 [lindex $trunk 1] $y2
+# ---------------------------------------------------------------------------
+# Quad as a cross-coupled 2 x 2 above the array: nc1 is the left column (Q3
+# over Q4) and nc2 the right (Q5 over Q6), each LO phase on one diagonal. The
+# right column is the left one mirrored, with LOP and LON exchanged.
+
+set quad_x 10.775
+set quad_bottom 39.0
+set quad_top 49.0
+set nc_riser {14.6 16.2}
+set lo_trunk {17.4 19.0}
+
+# nc leaves its array trunk above the array and rises beside its column
+foreach side {-1 1} {
+    side_box m4 $side [lindex $nc_riser 0] 32.0 [lindex $collector_trunk 1] 33.6
+    foreach column [list $nc_riser $collector_trunk] {
+        side_via via3 $side [lindex $column 0] 32.0 [lindex $column 1] 33.6
+    }
+    trunk $side $nc_riser 32.0 [expr {$quad_top + 0.77}]
+    trunk $side $lo_trunk [expr {$quad_bottom - 3.6}] 58.0
 }
+
+foreach y [list $quad_bottom $quad_top] {
+    place npn4 [expr {-$quad_x}] $y
+    place npn4 $quad_x $y h
+
+    foreach side {-1 1} {
+        # collector, base and emitter bars of the column's device
+        side_box m1 $side 4.3 [expr {$y + 1.0}] 11.7 [expr {$y + 2.65}]
+        side_via via1 $side 4.3 [expr {$y + 1.85}] 11.7 [expr {$y + 2.55}]
+        side_box m1 $side 4.25 [expr {$y - 2.25}] 11.75 [expr {$y - 1.02}]
+        side_via via1 $side 4.25 [expr {$y - 2.2}] 11.75 [expr {$y - 1.5}]
+        side_box m2 $side 4.3 [expr {$y - 0.785}] [lindex $nc_riser 1] [expr {$y + 0.77}]
+        trunk_tap $side $nc_riser [expr {$y - 0.785}] [expr {$y + 0.77}]
+    }
+
+    # OUTP joins the top row's collectors and OUTN the bottom row's, across
+    # the axis
+    paint_box m2 -11.7 [expr {$y + 1.85}] 11.7 [expr {$y + 2.55}]
+}
+
+# Top row: each base strap comes in from its own LO trunk
+foreach side {-1 1} {
+    side_box m2 $side 4.0 [expr {$quad_top - 2.2}] [lindex $lo_trunk 1] [expr {$quad_top - 1.5}]
+    trunk_tap $side $lo_trunk [expr {$quad_top - 2.2}] [expr {$quad_top - 1.5}]
+}
+
+# Bottom row: the near strap under each device is its own base, and the far
+# strap carries the other phase in from the LO trunk on its side. The two
+# phases cross at the axis, LOP on metal3 and LON on metal4 along mirrored
+# paths, so that each column sees its own phase near and the other far.
+set near [list [expr {$quad_bottom - 2.2}] [expr {$quad_bottom - 1.5}]]
+set far [list [expr {$quad_bottom - 3.6}] [expr {$quad_bottom - 2.9}]]
+foreach side {-1 1} {
+    side_box m2 $side 4.0 [lindex $near 0] 11.8 [lindex $near 1]
+    side_box m2 $side 4.0 [lindex $far 0] [lindex $lo_trunk 1] [lindex $far 1]
+    trunk_tap $side $lo_trunk {*}$far
+}
+
+# LOP from the left far strap to the right near strap, on metal3
+set near_low [lindex $near 0]
+set near_high [lindex $near 1]
+set far_low [lindex $far 0]
+set far_high [lindex $far 1]
+via via2 -5.6 $far_low -4.0 $far_high
+paint_box m3 -5.6 $far_low 3.0 $far_high
+paint_box m3 1.4 $far_low 3.0 $near_high
+paint_box m3 1.4 $near_low 5.6 $near_high
+via via2 4.0 $near_low 5.6 $near_high
+
+# LON from the right far strap to the left near strap, the same path mirrored
+# on metal4
+stack 2 4 4.0 $far_low 5.6 $far_high
+paint_box m4 -3.0 $far_low 5.6 $far_high
+paint_box m4 -3.0 $far_low -1.4 $near_high
+paint_box m4 -5.6 $near_low -1.4 $near_high
+stack 2 4 -5.6 $near_low -4.0 $near_high
+
+# OUTP leaves on metal3 and OUTN on metal5, both up the axis, so that neither
+# passes one column closer than the other
+set outn_y [expr {$quad_bottom + 1.85}]
+set outp_y [expr {$quad_top + 1.85}]
+stack 2 5 -0.8 $outn_y 0.8 [expr {$outn_y + 0.7}]
+paint_box m5 -0.8 $outn_y 0.8 64.0
+via via2 -0.8 $outp_y 0.8 [expr {$outp_y + 0.7}]
+paint_box m3 -0.8 $outp_y 0.8 67.0
+
+# ---------------------------------------------------------------------------
+# RS and CC below the array, away from every nc, base and LO wire. RS takes
+# e1 on its upper bar and es on its lower bar, and CC has es on its top plate
+# and e2 on its bottom plate. Each bar of RS is strapped along its full 25 um,
+# as its metal1 alone would add more than RS's own 8 ohm.
+set rs_y -8.0
+place rdegen -12.5 $rs_y
+paint_box m2 [expr {-[lindex $emitter_trunk 1]}] [expr {$rs_y + 0.58}] 12.48 [expr {$rs_y + 1.28}]
+via via1 -12.48 [expr {$rs_y + 0.58}] 12.48 [expr {$rs_y + 0.98}]
+trunk_tap -1 $emitter_trunk [expr {$rs_y + 0.58}] [expr {$rs_y + 1.28}]
+
+# es climbs from the lower bar to TopMetal1 and down onto CC's top plate
+paint_box m2 -12.48 [expr {$rs_y - 4.0}] 12.48 [expr {$rs_y - 0.08}]
+via via1 -12.48 [expr {$rs_y - 0.48}] 12.48 [expr {$rs_y - 0.08}]
+stack 2 5 -12.48 [expr {$rs_y - 4.0}] 12.48 [expr {$rs_y - 0.8}]
+via via5 -11.78 [expr {$rs_y - 3.4}] 11.78 [expr {$rs_y - 1.4}]
+paint_box m6 -12.48 -16.0 12.48 [expr {$rs_y - 0.8}]
+
+set cc_y -87.2
+place ccouple -37.0 $cc_y
+
+# e2 reaches CC's bottom plate just above the MIM
+trunk 1 $emitter_trunk -13.1 -7.42
+stack 3 5 [lindex $emitter_trunk 0] -13.1 [lindex $emitter_trunk 1] -11.5
 
 # ---------------------------------------------------------------------------
 # mixer_core: the two cells mirrored about the IF axis at x = 0
 
 load mixer_core -silent
-place gilbert_cell -51.0 0
-place gilbert_cell 51.0 0 h
+set cell_x 54.0
+place gilbert_cell [expr {-$cell_x}] 0
+place gilbert_cell $cell_x 0 h
 
-# QREF1 to QREF4 between the two RF arrays, one beside each pair of rows, so
+# QREF1 to QREF4 between the two RF arrays, spread over the arrays' height so
 # that their centroid is the arrays' and the mirror averages the gradient the
 # arrays see
-foreach y {4.5 22.5 40.5 58.5} {
+set vbias_trunk {-7.0 -5.4}
+foreach y {-13.5 4.5 22.5 40.5} {
     place npn1 -1.25 $y
     place rref 3.25 [expr {$y - 7.28}]
-    collector -1.25 $y 0.925 {-7.0 -5.4}
-    base -1.25 $y 0.925 -2.2 {-7.0 -5.4}
+
+    paint_box m1 -2.175 [expr {$y + 1.0}] -0.325 [expr {$y + 2.65}]
+    paint_box m2 -7.0 [expr {$y + 1.85}] -0.325 [expr {$y + 2.55}]
+    via via1 -2.175 [expr {$y + 1.85}] -0.325 [expr {$y + 2.55}]
+    via via2 [lindex $vbias_trunk 0] [expr {$y + 1.85}] [lindex $vbias_trunk 1] [expr {$y + 2.55}]
+
+    paint_box m1 -2.225 [expr {$y - 2.25}] -0.275 [expr {$y - 1.02}]
+    paint_box m2 -7.0 [expr {$y - 2.2}] -0.275 [expr {$y - 1.5}]
+    via via1 -2.225 [expr {$y - 2.2}] -0.275 [expr {$y - 1.5}]
+    via via2 [lindex $vbias_trunk 0] [expr {$y - 2.2}] [lindex $vbias_trunk 1] [expr {$y - 1.5}]
 
     paint_box m2 -0.4 [expr {$y - 0.785}] 4.45 [expr {$y + 0.77}]
     via via1 3.27 [expr {$y - 0.2}] 4.23 [expr {$y + 0.2}]
@@ -197,79 +301,84 @@ foreach y {4.5 22.5 40.5 58.5} {
     via via1 3.27 [expr {$y - 7.76}] 4.23 [expr {$y - 7.36}]
     via via2 5.4 [expr {$y - 7.81}] 7.0 [expr {$y - 7.31}]
 }
-paint_box m3 -7.0 -11.0 -5.4 61.05
-paint_box m3 5.4 -14.0 7.0 51.19
+paint_box m3 [lindex $vbias_trunk 0] -27.0 [lindex $vbias_trunk 1] 43.05
+paint_box m3 5.4 -92.0 7.0 33.19
 
 # VBIAS from the QREF column down to its decoupling under everything
-paint_box m4 -7.0 -11.0 2.0 -9.0
-via via3 -7.0 -11.0 -5.4 -9.0
+paint_box m4 -7.0 -27.0 2.0 -25.0
+via via3 -7.0 -27.0 -5.4 -25.0
 # The kit allows 5625 um2 a MIM, so the 10 pF is four 41 um squares in a row
 # with both plates strapped across the gaps.
 foreach x {-85.0 -42.0 1.0 44.0} {
-    place cdec $x -54.0
+    place cdec $x -134.0
 }
-paint_box m5 -85.6 -54.6 85.6 -12.0
-paint_box m6 -84.5 -35.0 84.5 -32.0
-paint_box m6 -2.0 -35.0 2.0 -8.0
+paint_box m5 -85.6 -134.6 85.6 -90.0
+paint_box m6 -84.5 -115.0 84.5 -112.0
+paint_box m6 -2.0 -115.0 2.0 -24.0
 # TopMetal1 must enclose its vias by 0.42 um, hence the smaller via5 area
-stack 4 5 -2.0 -11.0 2.0 -8.0
-via via5 -1.4 -10.5 1.4 -8.5
+stack 4 5 -2.0 -27.0 2.0 -24.0
+via via5 -1.4 -26.5 1.4 -24.5
 
 # Ground rail, the capacitors' lower plate and the substrate ties
-paint_box m4 -85.6 -14.0 85.6 -12.0
-foreach x {-17.8 5.4 16.2} {
-    via via3 $x -14.0 [expr {$x + 1.6}] -12.0
+set rail_low -92.0
+set rail_high -90.0
+paint_box m4 -99.0 $rail_low 99.0 $rail_high
+foreach x {-94.4 -15.2 5.4 13.6 92.8} {
+    via via3 $x $rail_low [expr {$x + 1.6}] $rail_high
 }
-via via4 -85.0 -14.0 85.0 -12.0
+via via4 -85.0 $rail_low 85.0 $rail_high
 foreach x {-45.5 -30.5 -0.5 29.5 44.5} {
-    place ptap $x -13.5
-    stack 1 4 [expr {$x + 0.08}] -13.42 [expr {$x + 0.92}] -12.58
+    place ptap $x -91.5
+    stack 1 4 [expr {$x + 0.08}] -91.42 [expr {$x + 0.92}] -90.58
 }
 
-# IF lines joining the cells
-paint_box m4 -41.0 94.0 41.0 96.0
-paint_box m4 -17.8 91.0 17.8 93.0
-foreach x {-41.0 39.4} {
-    via via3 $x 94.0 [expr {$x + 1.6}] 96.0
-}
-foreach x {-17.8 16.2} {
-    via via3 $x 91.0 [expr {$x + 1.6}] 93.0
+# IF lines from each cell's axis to the loads
+set outp_line {65.0 67.0}
+set outn_line {62.0 64.0}
+paint_box m4 [expr {-$cell_x - 0.8}] [lindex $outp_line 0] [expr {$cell_x + 0.8}] [lindex $outp_line 1]
+paint_box m4 [expr {-$cell_x - 0.8}] [lindex $outn_line 0] [expr {$cell_x + 0.8}] [lindex $outn_line 1]
+foreach x [list [expr {-$cell_x}] $cell_x] {
+    via via3 [expr {$x - 0.8}] [lindex $outp_line 0] [expr {$x + 0.8}] [lindex $outp_line 1]
+    via via4 [expr {$x - 0.8}] [lindex $outn_line 0] [expr {$x + 0.8}] [lindex $outn_line 1]
 }
 
 # RLP and RLN each as two halves in the order P N N P, centred on the IF axis
 set load_width 4.0
-paint_box m6 -16.0 102.4 16.0 106.4
-foreach {x0 line} {-11.0 94.0 -5.0 91.0 1.0 91.0 7.0 94.0} {
-    place rload $x0 98.0
+set load_y 69.0
+paint_box m6 -16.0 [expr {$load_y + 4.4}] 16.0 [expr {$load_y + 8.4}]
+foreach {x0 line} [list -11.0 [lindex $outp_line 0] -5.0 [lindex $outn_line 0] \
+        1.0 [lindex $outn_line 0] 7.0 [lindex $outp_line 0]] {
+    place rload $x0 $load_y
     set centre [expr {$x0 + $load_width / 2}]
-    paint_box m2 $x0 97.47 [expr {$x0 + $load_width}] 97.97
-    via via1 $x0 97.52 [expr {$x0 + $load_width}] 97.92
-    paint_box m3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] 97.97
-    via via2 [expr {$centre - 1.0}] 97.47 [expr {$centre + 1.0}] 97.97
+    paint_box m2 $x0 [expr {$load_y - 0.53}] [expr {$x0 + $load_width}] [expr {$load_y - 0.03}]
+    via via1 $x0 [expr {$load_y - 0.48}] [expr {$x0 + $load_width}] [expr {$load_y - 0.08}]
+    paint_box m3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] [expr {$load_y - 0.03}]
+    via via2 [expr {$centre - 1.0}] [expr {$load_y - 0.53}] [expr {$centre + 1.0}] [expr {$load_y - 0.03}]
     via via3 [expr {$centre - 1.0}] $line [expr {$centre + 1.0}] [expr {$line + 2.0}]
 
-    paint_box m2 $x0 99.85 [expr {$x0 + $load_width}] 100.35
-    via via1 $x0 99.9 [expr {$x0 + $load_width}] 100.3
-    paint_box m3 [expr {$centre - 1.0}] 99.85 [expr {$centre + 1.0}] 104.9
-    via via2 [expr {$centre - 1.0}] 99.85 [expr {$centre + 1.0}] 100.35
-    stack 3 5 [expr {$centre - 1.0}] 102.9 [expr {$centre + 1.0}] 104.9
-    via via5 [expr {$centre - 0.5}] 103.4 [expr {$centre + 0.5}] 104.4
+    paint_box m2 $x0 [expr {$load_y + 1.85}] [expr {$x0 + $load_width}] [expr {$load_y + 2.35}]
+    via via1 $x0 [expr {$load_y + 1.9}] [expr {$x0 + $load_width}] [expr {$load_y + 2.3}]
+    paint_box m3 [expr {$centre - 1.0}] [expr {$load_y + 1.85}] [expr {$centre + 1.0}] [expr {$load_y + 6.9}]
+    via via2 [expr {$centre - 1.0}] [expr {$load_y + 1.85}] [expr {$centre + 1.0}] [expr {$load_y + 2.35}]
+    stack 3 5 [expr {$centre - 1.0}] [expr {$load_y + 4.9}] [expr {$centre + 1.0}] [expr {$load_y + 6.9}]
+    via via5 [expr {$centre - 0.5}] [expr {$load_y + 5.4}] [expr {$centre + 0.5}] [expr {$load_y + 6.4}]
 }
 
-# RF enters at the foot of each cell's outer edge, LO at its top
-pin vdd m6 0.0 104.4
-pin gnd m4 -70.0 -13.0
-pin vbias m4 -4.2 -10.0
-pin rf1 m3 -57.2 -2.0
-pin rf2 m3 57.2 -2.0
-pin ref1 m3 -9.8 30.0
-pin ref2 m3 9.8 30.0
-pin lop1 m3 -56.8 107.0
-pin lon1 m3 -59.8 107.0
-pin lop2 m3 56.8 107.0
-pin lon2 m3 59.8 107.0
-pin outp m4 -25.0 95.0
-pin outn m4 -8.0 92.0
+# RF and the reference input enter at the foot of each cell's outer and inner
+# trunks, LO at the top of its trunks
+pin vdd m6 0.0 [expr {$load_y + 6.4}]
+pin gnd m4 -70.0 -91.0
+pin vbias m4 -4.2 -26.0
+pin rf1 m3 -98.0 -3.8
+pin rf2 m3 98.0 -3.8
+pin ref1 m3 -10.0 -3.8
+pin ref2 m3 10.0 -3.8
+pin lop1 m3 -72.2 57.3
+pin lon1 m3 -35.8 57.3
+pin lop2 m3 72.2 57.3
+pin lon2 m3 35.8 57.3
+pin outp m4 -25.0 66.0
+pin outn m4 -25.0 63.0
 
 gds write mixer_core
 quit -noprompt

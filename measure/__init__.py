@@ -1,7 +1,7 @@
 """Measurements on ngspice results for the mixer benches."""
 
 from .checks import MeasureError
-from .figures import decode_code, parse_figures, print_figure, worst
+from .figures import decode_code, largest_deviation, parse_figures, print_figure, worst
 from .rawfile import read_ascii_raw
 from .rf import (
     device_noise_powers,
@@ -24,6 +24,7 @@ __all__ = [
     "differential_tone_power_dbm",
     "dsb_noise_figure_db",
     "if_referred_noise_factor",
+    "largest_deviation",
     "noise_figure_db",
     "parse_figures",
     "period_power",

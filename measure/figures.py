@@ -17,6 +17,20 @@ def worst(named_values, largest=True):
     return name, checked[name]
 
 
+def largest_deviation(values, reference, low, high):
+    """Signed value less reference of largest magnitude, over the keys from low to high inclusive."""
+    if not isinstance(values, dict) or not values:
+        raise MeasureError(f"expected a non-empty dictionary of values, got {values!r}")
+    reference = finite_number(reference, "reference")
+    checked = {finite_number(key, f"key {key!r}"): finite_number(value, f"value at {key!r}")
+               for key, value in values.items()}
+
+    deviations = [value - reference for key, value in sorted(checked.items()) if low <= key <= high]
+    if not deviations:
+        raise MeasureError(f"no value from {low:g} to {high:g}")
+    return max(deviations, key=abs)
+
+
 def decode_code(levels, high):
     """Integer code of digital levels given msb first, threshold high / 2."""
     high = finite_number(high, "high")

@@ -94,3 +94,42 @@ def devices(text, top, instance, connections, model):
         raise MeasureError(f"no {model} below {instance}")
     return result
 
+
+
+_SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_value(word):
+    """A SPICE number such as 4.7e-15 or 0.2228f, in base units."""
+    text = word.lower()
+    scale = 1.0
+    if text and text[-1] in _SCALES:
+        scale = _SCALES[text[-1]]
+        text = text[:-1]
+    try:
+        return float(text) * scale
+    except ValueError:
+        raise MeasureError(f"not a number: {word!r}") from None
+
+
+def capacitances(text, subckt):
+    """Sum of the two-terminal capacitors in subcircuit `subckt` between each pair of nets, in F.
+
+    Returns a dictionary (net, net) -> farads, each pair in sorted order. A capacitor from a net
+    to itself is left out.
+    """
+    library = subcircuits(text)
+    if subckt.lower() not in library:
+        raise MeasureError(f"subcircuit {subckt} is not in the netlist")
+    pairs = {}
+    for line in library[subckt.lower()][1]:
+        words = line.split()
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) != 4:
+            raise MeasureError(f"capacitor line not of the form C NAME NET NET VALUE: {line!r}")
+        first, second = sorted((words[1].lower(), words[2].lower()))
+        if first == second:
+            continue
+        pairs[(first, second)] = pairs.get((first, second), 0.0) + spice_value(words[3])
+    return pairs

@@ -114,6 +114,12 @@ def test_trimmed_on_the_standin(tmp_path, cosim_model):
         assert not (tmp_path / "run" / f"band_{label}").exists()
     assert (tmp_path / "run" / "band_7p0").is_dir()
 
+    judged = [band[name] - figures["gain_6p5_db"] for name, frequency in zip(names, trimmed.SWEEP)
+              if frequency <= 10.6e9]
+    dense = parse_figures(result.stdout, ["dense_dev_db"])["dense_dev_db"]
+    assert dense == pytest.approx(max(judged, key=abs), abs=0.01)
+    assert abs(dense) < 0.05
+
 
 def test_trimmed_fails_with_a_deleted_subrun(tmp_path, cosim_model):
     copy_project(tmp_path, cosim_model, "subrun_deleted.patch")
@@ -158,7 +164,7 @@ def test_power_on_the_standin(tmp_path, cosim_model):
 
 def record(done_at, codes, vddd=1.2):
     """A synthetic trim record: done rising at done_at and the T pins stepping through codes."""
-    time = np.linspace(0, 280e-9, 2801)
+    time = np.linspace(0, 480e-9, 4801)
     data = {"time": time, "v(done)": np.where(time >= done_at, vddd, 0.0)}
     for bit, pin in zip(range(4, -1, -1), tester.PINS):
         level = np.zeros_like(time)
@@ -169,8 +175,8 @@ def record(done_at, codes, vddd=1.2):
 
 
 def test_latched_code_reads_the_code_after_done():
-    data = record(240.5e-9, [(0, 0), (40e-9, 16), (240e-9, 19)])
-    assert tester.latched_code(data, 1.2, (260e-9, 270e-9)) == 19
+    data = record(440.5e-9, [(0, 0), (40e-9, 16), (440e-9, 19)])
+    assert tester.latched_code(data, 1.2, (460e-9, 470e-9)) == 19
 
 
 def test_latched_code_refuses_an_early_done():
@@ -180,9 +186,9 @@ def test_latched_code_refuses_an_early_done():
 
 
 def test_latched_code_refuses_a_code_that_moves_in_the_window():
-    data = record(240.5e-9, [(0, 0), (240e-9, 19), (265e-9, 18)])
+    data = record(440.5e-9, [(0, 0), (440e-9, 19), (465e-9, 18)])
     with pytest.raises(MeasureError, match="differs from the latched code"):
-        tester.latched_code(data, 1.2, (260e-9, 270e-9))
+        tester.latched_code(data, 1.2, (460e-9, 470e-9))
 
 
 def test_latched_code_refuses_a_done_that_never_rose():

@@ -59,6 +59,38 @@ def test_locked_limits_give_rows_for_every_bench():
     assert all(row.low is not None or row.high is not None for row in rows)
 
 
+def test_own_rows_of_the_configuration_join_the_specifications():
+    own = {"spec": [{"name": "hot", "figure": "headroom.vbc_max_v", "max": 0.3, "unit": "V",
+                     "at": {"vdd": 2.25, "temp": 85}}]}
+    rows, _ = read_rows(read_toml(CASES / "limits.toml"), ("trimmed", "headroom", "isolation"), own)
+
+    assert [(row.name, row.own) for row in rows] == [("gain", False), ("vce", False), ("isolation", False),
+                                                      ("hot", True)]
+    assert rows[3].at == (("temp", (85,)), ("vdd", (2.25,)))
+    assert limit_text(rows[3]) == "at most 0.3 V (own)"
+
+
+def test_own_rows_alone_can_cover_a_bench():
+    own = {"spec": [{"name": "hot", "figure": "headroom.vbc_max_v", "max": 0.3}]}
+    rows, _ = read_rows({}, ("headroom",), own)
+    assert [row.name for row in rows] == ["hot"]
+
+
+def test_a_row_named_twice_fails():
+    own = {"spec": [{"name": "vce", "figure": "headroom.vce_max_v", "max": 1.45}]}
+    with pytest.raises(MeasureError, match="named twice: vce"):
+        read_rows(read_toml(CASES / "limits.toml"), ("trimmed", "headroom", "isolation"), own)
+
+
+def test_crossings_judge_active_hot_at_every_corner():
+    config = read_toml(ROOT / "crossings" / "crossings.toml")
+    rows, _ = read_rows(read_toml(ROOT / "signoff" / "downmixer.limits.toml"), own=config)
+    hot = [row for row in rows if row.name == "active_hot"]
+    assert hot == [Row("active_hot", "headroom", "vbc_max_v", None, 0.3, "V", (("temp", (85,)), ("vdd", (2.25,))), True)]
+    jobs = plan(rows, [corner["name"] for corner in config["corner"]], Path("out"))
+    assert ("headroom", "passives_bcs_cap_hot_low_supply", hot[0].at) in [(job.bench, job.corner, job.at) for job in jobs]
+
+
 def test_unreadable_limits_fail(tmp_path):
     (tmp_path / "limits.toml").write_text("[[spec]\nname = 1\n")
     with pytest.raises(MeasureError, match="cannot read"):
@@ -210,7 +242,7 @@ def test_document_marks_met_missed_and_failed():
     assert "   * - vce (-20 and 85 C, 2.75 V)\n     - at most 1.5 V\n     - 1.459 met\n     - failed, see note 1\n" in text
     assert "- s11 at hot reads -6.5 dB against at most -7 dB." in text
     assert "1. ``signoff sim exited with 1: bench failed: 'timestep' too small``" in text
-    assert "One figure missed the specification's limit, and one run failed." in text
+    assert "One figure missed its limit, and one run failed." in text
     assert "- isolation_mismatch, because it takes 5 mismatch samples." in text
     assert "Every figure met" not in text
 
@@ -218,11 +250,11 @@ def test_document_marks_met_missed_and_failed():
 def test_document_of_a_clean_run():
     corners = {"hot": {"process": "ff", "vdd": 2.25, "temp": 85}}
     lines = render([S11], [], corners, {("s11", "hot", ()): Outcome(values={"s11_max_db": [-15.8]})})
-    assert "Every figure met the specification's limit." in lines
+    assert "Every figure met its limit." in lines
     assert "Failed runs:" not in lines
 
 
 def test_document_counts_a_lone_failure():
     corners = {"hot": {"process": "ff", "vdd": 2.25, "temp": 85}}
     lines = render([S11], [], corners, {("s11", "hot", ()): Outcome(failure="signoff sim exited with 1: no output")})
-    assert "No figures missed the specification's limit, and one run failed." in lines
+    assert "No figures missed their limits, and one run failed." in lines

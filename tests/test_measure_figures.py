@@ -1,6 +1,6 @@
 import pytest
 
-from measure import MeasureError, decode_code, parse_figures, print_figure, worst
+from measure import MeasureError, decode_code, largest_deviation, parse_figures, print_figure, worst
 
 
 def test_worst_in_both_orders():
@@ -15,6 +15,42 @@ def test_worst_rejects_empty_and_nan():
         worst({})
     with pytest.raises(MeasureError, match="not finite"):
         worst({"tt": 1.0, "ff": float("nan")})
+
+
+def test_largest_deviation_known_answer():
+    gains = {3.1e9: 8.25, 6.5e9: 8.0, 8.5e9: 7.5, 10.6e9: 7.875}
+    assert largest_deviation(gains, 8.0, 3.1e9, 10.6e9) == pytest.approx(-0.5)
+
+
+def test_largest_deviation_keeps_its_sign_in_both_orders():
+    rising = {3.1e9: 8.75, 6.5e9: 8.0, 10.6e9: 7.5}
+    falling = {3.1e9: 7.5, 6.5e9: 8.0, 10.6e9: 8.75}
+    assert largest_deviation(rising, 8.0, 3.1e9, 10.6e9) == pytest.approx(0.75)
+    assert largest_deviation(falling, 8.0, 3.1e9, 10.6e9) == pytest.approx(0.75)
+
+    rising = {3.1e9: 8.25, 6.5e9: 8.0, 10.6e9: 7.0}
+    falling = {3.1e9: 7.0, 6.5e9: 8.0, 10.6e9: 8.25}
+    assert largest_deviation(rising, 8.0, 3.1e9, 10.6e9) == pytest.approx(-1.0)
+    assert largest_deviation(falling, 8.0, 3.1e9, 10.6e9) == pytest.approx(-1.0)
+
+
+def test_largest_deviation_ignores_points_outside_the_band():
+    gains = {3.0e9: 11.0, 3.1e9: 8.125, 6.5e9: 8.0, 10.6e9: 7.75, 11.0e9: 6.0, 12.0e9: 5.0}
+    assert largest_deviation(gains, 8.0, 3.1e9, 10.6e9) == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("gains, reference, match", [
+    ({}, 8.0, "non-empty"),
+    ([8.0, 7.5], 8.0, "non-empty"),
+    ({3.1e9: 8.0, 6.5e9: float("nan")}, 8.0, "not finite"),
+    ({3.1e9: 8.0, 12.0e9: float("inf")}, 8.0, "not finite"),
+    ({3.1e9: 8.0, 6.5e9: "7.5"}, 8.0, "real number"),
+    ({3.1e9: 8.0, 6.5e9: 8.0}, float("nan"), "not finite"),
+    ({11.0e9: 8.0, 12.0e9: 7.5}, 8.0, "no value"),
+])
+def test_largest_deviation_fails_on_bad_input(gains, reference, match):
+    with pytest.raises(MeasureError, match=match):
+        largest_deviation(gains, reference, 3.1e9, 10.6e9)
 
 
 def test_decode_code_msb_first():

@@ -19,17 +19,17 @@ KNOWN_OUTPUT = """\
 level 0 00000 0
 level 40000 10000 0
 step 0 code 16
-level 80000 01000 0
+level 120000 01000 0
 step 1 code 8
-level 120000 01100 0
+level 200000 01100 0
 step 2 code 12
-level 160000 01110 0
+level 280000 01110 0
 step 3 code 14
-level 200000 01101 0
+level 360000 01101 0
 step 4 code 13
-level 240000 01101 1
-end 290000
-benches/logic/trim_steps.sv:62: $finish called at 290000 (1ps)
+level 440000 01101 1
+end 490000
+benches/logic/trim_steps.sv:62: $finish called at 490000 (1ps)
 """
 
 
@@ -96,17 +96,17 @@ def test_known_output_gives_its_code():
 @pytest.mark.parametrize("old, new", [
     ("level 0 00000 0\n", ""),
     ("level 0 00000 0\n", "level 0 xxxxx x\n"),
-    ("level 120000 01100 0\n", "level 120000 01z00 0\n"),
+    ("level 200000 01100 0\n", "level 200000 01z00 0\n"),
     ("step 2 code 12\n", "step 2 code x\n"),
     ("step 3 code 14\n", ""),
-    ("end 290000\n", ""),
-    ("end 290000\n", "end 250000\n"),
-    ("end 290000\n", "end 290000\nend 290000\n"),
-    ("benches/logic/trim_steps.sv:62: $finish called at 290000 (1ps)\n", ""),
-    ("end 290000\n", "end 290000\nFATAL: trim_steps: no answer of 0 or 1 at step 4\n"),
-    ("level 240000 01101 1\n", "level 240000 01101 1\nlevel 280000 01110 1\n"),
-    ("level 240000 01101 1\n", "level 160000 01101 1\n"),
-    ("level 240000 01101 1\n", "level 240000 01101 1\nlevel 248000 01101 0\n"),
+    ("end 490000\n", ""),
+    ("end 490000\n", "end 450000\n"),
+    ("end 490000\n", "end 490000\nend 490000\n"),
+    ("benches/logic/trim_steps.sv:62: $finish called at 490000 (1ps)\n", ""),
+    ("end 490000\n", "end 490000\nFATAL: trim_steps: no answer of 0 or 1 at step 4\n"),
+    ("level 440000 01101 1\n", "level 440000 01101 1\nlevel 480000 01110 1\n"),
+    ("level 440000 01101 1\n", "level 280000 01101 1\n"),
+    ("level 440000 01101 1\n", "level 440000 01101 1\nlevel 448000 01101 0\n"),
 ])
 def test_missing_garbled_or_failed_output_fails(old, new):
     assert KNOWN_OUTPUT.count(old) == 1

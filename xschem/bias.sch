@@ -163,7 +163,7 @@ m=1}
 C {lab_pin.sym} 840 310 0 1 {name=l29 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 160 0 0 {name=MN1
 l=1u
-w=24u
+w=22u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1080 160 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 1220 160 0 1 {name=l32 lab=gnd}
 C {lab_pin.sym} 1140 210 0 1 {name=l33 lab=sn1}
 C {sg13g2_pr/rppd.sym} 1140 260 0 0 {name=RN1
-w=12e-6
+w=11e-6
 l=7.5e-6
 model=rppd
 body=gnd
@@ -253,9 +253,9 @@ turnaround sink
 T {MN0 with RN0
 NMOS reference for the sinks
 0.1 V degeneration} 780 350 0 0 0.2 0.2 {}
-T {MN1 with RN1 12x
-0.6 mA PTAT VLOB sink} 1080 350 0 0 0.2 0.2 {}
-T {RD 760 ohm VLOB = VDD - 0.74 V
+T {MN1 with RN1 11x
+0.55 mA PTAT VLOB sink} 1080 350 0 0 0.2 0.2 {}
+T {RD 760 ohm VLOB = VDD - 0.71 V
 at 27 C and 2.5 V} 1100 -200 0 0 0.2 0.2 {}
 T {CD1 to CD4 10 pF VLOB decoupling
 where the LO terminations return, in four
@@ -276,6 +276,6 @@ C {lab_pin.sym} 1620 -350 0 1 {name=l90 lab=vlob}
 C {lab_pin.sym} 1620 -250 0 1 {name=l91 lab=gnd}
 T {RV 4.5 kohm adds a flat share to the
 VLOB current, so D = VDD - VLOB grows
-about 1.6 mV/K instead of PTAT and rises
+about 1.5 mV/K instead of PTAT and rises
 with VDD, which keeps both the RF pair
 and the quad active and under 1.5 V} 1580 -200 0 0 0.2 0.2 {}

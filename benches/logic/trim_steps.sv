@@ -10,9 +10,9 @@ module trim_steps;
   localparam time PERIOD_PS = 20000;
   localparam time RESET_PS = 15000;
   localparam time START_SAMPLE_PS = 40000;
-  localparam time STEP_PS = 40000;
+  localparam time STEP_PS = 80000;
   // Two rising edges past the transistor trim's end, for the caller's check that the code holds
-  localparam time END_PS = 290000;
+  localparam time END_PS = 490000;
   localparam int STEPS = 5;
   localparam int STANDARD_INPUT = 32'h8000_0000;
 
@@ -47,7 +47,7 @@ module trim_steps;
     #(PERIOD_PS) start = 1'b0;
 
     for (int k = 0; k < STEPS; k++) begin
-      #(START_SAMPLE_PS + k * STEP_PS + 3 * PERIOD_PS / 2 - $time);
+      #(START_SAMPLE_PS + (k + 1) * STEP_PS - PERIOD_PS / 2 - $time);
       $display("step %0d code %0d", k, trim);
       $fflush();
       count = $fscanf(STANDARD_INPUT, "%d", answer);

@@ -1,8 +1,9 @@
 `timescale 1ps / 1fs
 
-// Production tester around the real-number model. It follows the transistor tester's
-// timeline: 50 MHz clock, start and strobe moved on falling edges, 40 ns steps, and the
-// IF power read as its Fourier component over 10 ns before each strobe.
+// Production tester around the real-number model. It keeps the transistor tester's 50 MHz
+// clock, moves start and strobe on falling edges and reads the IF power as its Fourier
+// component over 10 ns before each strobe. Its steps are 40 ns, half the transistor tester's,
+// since the model has no tail to settle.
 
 module production_tester #(
     parameter real RF_HZ = 6.5e9,
