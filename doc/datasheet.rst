@@ -131,7 +131,7 @@ all bcs).
 Results
 -------
 
-Every figure comes from the ``make signoff`` of CI on a fresh clone of this tree, which runs ``signoff run`` on each configuration in signoff/. The bench named beside each
+Every figure comes from ``make signoff`` at 2a49caf, whose circuits, benches and layout this tree keeps. It runs ``signoff run`` on each configuration in signoff/. The bench named beside each
 figure made it. Transistor figures were simulated with mixer_core as its
 extracted layout and the other blocks as schematics. Model figures come from the
 real-number model, whose parameters the model bench fits to transistor runs at
@@ -149,86 +149,86 @@ flow.
      - Bench
    * - Gain at 6.5 GHz after the production trim, logic in d_cosim
      - 7.0 to 9.0 dB
-     - 7.884 dB (code 16)
-     - 7.884 to 8.147 dB
+     - 7.955 dB (code 16)
+     - 7.955 to 8.049 dB
      - transistors, extracted core
      - system
    * - Gain at 6.5 GHz, trimmed at 27 C and 2.5 V
      - 7.0 to 9.0 dB
-     - 8.061 dB
-     - 8.031 to 8.088 dB
+     - 8.006 dB
+     - 7.953 to 8.061 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 3.1 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.373 dB
-     - -0.118 to 0.853 dB
+     - 0.323 dB
+     - -0.158 to 0.808 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 4.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - 0.301 dB
-     - 0.007 to 0.622 dB
+     - 0.276 dB
+     - -0.025 to 0.591 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 8.5 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.550 dB
-     - -0.795 to -0.242 dB
+     - -0.507 dB
+     - -0.759 to -0.208 dB
      - transistors, extracted core
      - trimmed
    * - Gain at 10.6 GHz less gain at 6.5 GHz
      - -1.5 to 1.5 dB
-     - -0.734 dB
-     - -0.847 to -0.459 dB
+     - -0.687 dB
+     - -0.822 to -0.394 dB
      - transistors, extracted core
      - trimmed
    * - Largest RF-port S11 over the band, LO static
      - at most -7 dB
-     - -14.23 dB
-     - worst -12.61 dB (slow)
+     - -14.30 dB
+     - worst -12.68 dB (slow)
      - transistors, extracted core
      - s11
    * - LO-to-RF isolation at 6 GHz
      - at least 35 dB
-     - 85.39 dB
-     - worst 84.34 dB (slow), and 63.45 dB in the worst of 5 mismatch samples at typical
+     - 84.98 dB
+     - worst 82.19 dB (slow), and 58.75 dB in the worst of 5 mismatch samples at typical
      - transistors, extracted core
      - isolation
    * - Trim code against an exhaustive sweep
      - at most 1 LSB
-     - 1, 1 and 1 LSB over 3 mismatch samples
+     - 1, 0 and 0 LSB over 3 mismatch samples
      - 1 LSB at slow, 0 LSB at fast
      - transistors, extracted core
      - trim
    * - IIP3 at 10.6 GHz
      - at least -18 dBm
-     - -5.58 dBm
-     - worst -7.24 dBm (slow)
+     - -5.57 dBm
+     - worst -7.22 dBm (slow)
      - model
      - model
    * - Model against transistors, trimmed gain at 6.5 GHz
      - at most 0.5 dB
-     - 0.014 dB
-     - worst 0.069 dB (slow)
+     - 0.003 dB
+     - worst 0.112 dB (fast)
      - model, and transistors with the extracted core
      - model
    * - VDD power after the trim, LO on
      - at most 53 mW
-     - 38.77 mW
+     - 38.69 mW
      - typical only
      - transistors, extracted core
      - power
    * - Largest base-collector forward bias, 2.25 V, -20 C
      - at most 0.3 V
-     - 0.200 V
-     - worst 0.206 V (slow process at -20 C)
+     - 0.176 V
+     - worst 0.181 V (slow process at -20 C)
      - transistors, extracted core
      - headroom
    * - Largest collector-emitter voltage, 2.75 V
      - at most 1.5 V
-     - 1.442 V
-     - worst 1.467 V (slow process at 85 C)
+     - 1.407 V
+     - worst 1.430 V (slow process at 85 C)
      - transistors, extracted core
      - headroom
    * - IF-buffer gain above its 0.5 GHz gain, 0.1 to 50 GHz
@@ -239,28 +239,46 @@ flow.
      - stability
    * - DSB noise figure at 6.5 GHz, an estimate (stretch)
      - at most 11 dB
-     - 9.60 dB
-     - worst 10.14 dB (slow)
+     - 9.59 dB
+     - worst 10.13 dB (slow)
      - transistors, extracted core, .noise
      - noise
    * - LO at the IF load, code 16, LO at 2.6, 6.0 and 10.1 GHz, row of the project's own
      - at most -50 dBm
-     - -61.40, -72.08 and -64.85 dBm
-     - worst -61.19 dBm (fast, LO 2.6 GHz), and -54.59 dBm in the worst of 10 mismatch samples at typical (LO 2.6 GHz)
+     - -79.79, -81.13 and -75.55 dBm
+     - worst -63.99 dBm (fast, LO 2.6 GHz), and -55.13 dBm in the worst of 10 mismatch samples at typical (LO 2.6 GHz)
      - transistors, extracted core
      - lo_leak
    * - Gain at 0.25 and 0.75 GHz IF less gain at 0.5 GHz, code 16, row of the project's own
      - -1.0 to 1.0 dB
-     - 0.035 and -0.180 dB
-     - -0.602 to 0.230 dB, both at slow
+     - 0.036 and -0.182 dB
+     - -0.604 to 0.231 dB, both at slow
      - transistors, extracted core
      - if_response
    * - The model's trimmed gain at 6.5 GHz, row of the project's own
      - 7.0 to 9.0 dB
-     - 8.047 dB
-     - 8.006 to 8.157 dB
+     - 8.003 dB
+     - 8.003 to 8.130 dB
      - model
      - model
+   * - LO at the IF load without mismatch, LO at 2.6, 6.0 and 10.1 GHz, row of the project's own
+     - at most -70 dBm
+     - -79.79, -81.13 and -75.55 dBm
+     - -72.12 dBm worst at slow, missed at fast (-63.99 dBm, LO 2.6 GHz), in the pending list
+     - transistors, extracted core
+     - lo_leak
+   * - Largest trimmed gain deviation from the 6.5 GHz gain, 3.1 to 10.6 GHz in 0.5 GHz steps, row of the project's own
+     - -0.75 to 0.75 dB
+     - -0.727 dB
+     - -0.397 dB at fast, missed at slow (-0.955 dB at 9.5 GHz), in the pending list
+     - transistors, extracted core
+     - trimmed
+   * - Largest base-collector forward bias, 2.25 V, 85 C, row of the project's own
+     - at most 0.3 V
+     - 0.204 V
+     - worst 0.212 V (slow process)
+     - transistors, extracted core
+     - headroom
    * - Logic bench failures
      - 0
      - 0
@@ -318,9 +336,9 @@ fast against the 0.5 GHz gain, so the Sallen-Key followers show no peaking.
 Power
 -----
 
-The macro draws 38.77 mW from VDD at the typical corner after the trim (code
+The macro draws 38.69 mW from VDD at the typical corner after the trim (code
 16), with the LO on, read from a transient by the power bench on transistors. At
-code 0, the highest tail current, it draws 46.67 mW. The trim logic runs in
+code 0, the highest tail current, it draws 46.58 mW. The trim logic runs in
 d_cosim during these runs, so its VDDD power is not simulated. The OpenROAD
 flow's estimate for the logic is 42.7 uW on VDDD at 50 MHz, from OpenSTA with
 the typical Liberty (1.2 V, 25 C), the clock toggling every cycle and every other
@@ -335,24 +353,27 @@ remains, about 11 nW in the same estimate.
      - Typical power
      - Source
    * - VDD
-     - 38.77 mW
+     - 38.69 mW
      - transistors, extracted core, power bench
    * - VDDD, clk at 50 MHz
      - 0.043 mW
      - OpenROAD flow's estimate, flow bench
    * - Sum
-     - 38.81 mW
+     - 38.73 mW
      -
 
 LO leakage at the IF port
 -------------------------
 
 The system bench reads the LO component in the differential IF load after the
-trim, with the LO at 6.0 GHz. It is -72.06 dBm at typical, -66.94 dBm at slow
-and -73.23 dBm at fast, 35 dB or more below the -32 dBm IF tone of production.
+trim, with the LO at 6.0 GHz. It is -81.17 dBm at typical, -86.93 dBm at slow
+and -73.30 dBm at fast, 41 dB or more below the -32 dBm IF tone of production.
 The LO-leak bench reads the same figure at code 16 without the trim, with the LO
 at 2.6, 6.0 and 10.1 GHz, and a row of the project's own bounds it at -50 dBm at
-every corner and in each of 10 mismatch samples at typical, at all three LOs.
+every corner and in each of 10 mismatch samples at typical, at all three LOs. A
+second row bounds the matched figure at -70 dBm, which the drawn core misses at
+fast with the LO at 2.6 GHz, because the rppd that stands for the replica line's
+50 ohm source moves with the kit's resistor corner while the RF source does not.
 
 .. list-table::
    :header-rows: 1
@@ -363,20 +384,20 @@ every corner and in each of 10 mismatch samples at typical, at all three LOs.
      - Fast
      - 10 mismatch samples at typical
    * - 2.6 GHz
-     - -61.40 dBm
-     - -63.63 dBm
-     - -61.19 dBm
-     - -63.39 to -54.59 dBm
+     - -79.79 dBm
+     - -72.12 dBm
+     - -63.99 dBm
+     - -85.45 to -55.13 dBm
    * - 6.0 GHz
-     - -72.08 dBm
-     - -67.63 dBm
-     - -71.99 dBm
-     - -77.22 to -64.81 dBm
+     - -81.13 dBm
+     - -88.64 dBm
+     - -72.39 dBm
+     - -84.12 to -68.83 dBm
    * - 10.1 GHz
-     - -64.85 dBm
-     - -63.89 dBm
-     - -69.76 dBm
-     - -71.59 to -60.37 dBm
+     - -75.55 dBm
+     - -85.07 dBm
+     - -71.62 dBm
+     - -87.82 to -68.08 dBm
 
 The leak under mismatch comes from the RF pairs' area mismatch, which leaves a
 DC difference between the quad pairs' tails that the quads chop to fLO. The
@@ -389,9 +410,9 @@ LO harmonic at the RF port
 
 Every part puts some 2 fLO on its RF port, because the quads' common emitters
 swing at twice the LO and couple back through the RF pairs' collector-base
-capacitance. The isolation bench reads -31.82 dBm of 12 GHz into the 50 ohm
-source at typical, -32.03 dBm at slow and -31.92 dBm at fast, and -31.90 to
--31.68 dBm over five mismatch samples at typical (transistors, extracted core).
+capacitance. The isolation bench reads -31.57 dBm of 12 GHz into the 50 ohm
+source at typical, -31.83 dBm at slow and -31.62 dBm at fast, and -31.71 to
+-31.29 dBm over five mismatch samples at typical (transistors, extracted core).
 With the LO below 5.3 GHz this harmonic falls inside 3.1 to 10.6 GHz, where the
 UWB emission mask allows -41.3 dBm/MHz. No row judges it.
 
@@ -407,25 +428,24 @@ The times below are those of the benches, counted from the start of the run.
 1. The tester holds rst_n low and releases it at 15 ns. trim and done are 0.
 2. The tester raises start on the falling edge at 30 ns and drops it at 50 ns.
    The rising edge at 40 ns loads code 16 (10000) and puts bit 4 under test.
-3. The tester waits 20 ns for the tail current to settle. The trim bench found
+3. The tester waits 60 ns for the tail current to settle. The trim bench found
    the IF power within 0.02 dB of its final value 48 ns (slow) and 42 ns (fast)
-   after a 0 to 16 code step, so the reading window below still sees the tail
-   moving. The latched code stays within one LSB of the exhaustive sweep's, but
-   this release has no settling margin in its step.
-4. From 60 to 70 ns the tester reads the IF power over five IF periods. It sets
-   above high if the power is above -32.0 dBm and low otherwise.
-5. The tester raises strobe on the falling edge at 70 ns, with above valid, and
-   drops it at 90 ns. The rising edge at 80 ns keeps the bit under test if above
-   is high (the gain is still too high, so more code), clears it otherwise, and
-   sets the next lower bit.
-6. Steps 3 to 5 repeat every 40 ns for bits 3, 2, 1 and 0. The reading windows
-   are 100 to 110, 140 to 150, 180 to 190 and 220 to 230 ns.
-7. The rising edge at 240 ns takes the fifth strobe, latches the code and raises
+   after a 0 to 16 code step, so the reading below starts 12 ns after the
+   slowest corner has settled.
+4. From 100 to 110 ns the tester reads the IF power over five IF periods. It
+   sets above high if the power is above -32.0 dBm and low otherwise.
+5. The tester raises strobe on the falling edge at 110 ns, with above valid,
+   and drops it at 130 ns. The rising edge at 120 ns keeps the bit under test if
+   above is high (the gain is still too high, so more code), clears it
+   otherwise, and sets the next lower bit.
+6. Steps 3 to 5 repeat every 80 ns for bits 3, 2, 1 and 0. The reading windows
+   are 180 to 190, 260 to 270, 340 to 350 and 420 to 430 ns.
+7. The rising edge at 440 ns takes the fifth strobe, latches the code and raises
    done. From then on the code holds until the next start or reset, and further
    strobes are ignored.
 
 The latched code is the highest code whose gain is at or above 8.0 dB, so the
-trimmed gain lies within one LSB above target at the trim conditions. The whole trim takes 250 ns. The untrimmed gain at 6.5 GHz from the
+trimmed gain lies within one LSB above target at the trim conditions. The whole trim takes 450 ns. The untrimmed gain at 6.5 GHz from the
 trimmed bench shows the range that the trim covers.
 
 .. list-table::
@@ -437,20 +457,20 @@ trimmed bench shows the range that the trim covers.
      - Code 31
      - Trimmed code
    * - tt
-     - 9.515 dB
-     - 7.942 dB
-     - 5.627 dB
-     - 15
+     - 9.561 dB
+     - 8.006 dB
+     - 5.742 dB
+     - 16
    * - slow
-     - 8.440 dB
-     - 6.775 dB
-     - 4.346 dB
-     - 4
+     - 8.499 dB
+     - 6.872 dB
+     - 4.496 dB
+     - 5
    * - fast
-     - 10.30 dB
-     - 8.783 dB
-     - 6.609 dB
-     - 22
+     - 10.34 dB
+     - 8.834 dB
+     - 6.688 dB
+     - 23
 
 .. image:: trim_sequence.png
    :alt: The production trim at typical on transistors
@@ -476,20 +496,20 @@ levels from -40 to -8 dBm at the trimmed code.
      - IIP3 at 10.6 GHz
      - Trimmed code, transistors and model
    * - tt
-     - 48.13 /V2
+     - 48.06 /V2
      - -15.24 dBm
-     - -5.575 dBm
-     - 15 and 15
+     - -5.569 dBm
+     - 16 and 16
    * - slow
-     - 70.60 /V2
-     - -16.86 dBm
-     - -7.240 dBm
-     - 4 and 3
+     - 70.26 /V2
+     - -16.85 dBm
+     - -7.218 dBm
+     - 5 and 4
    * - fast
-     - 33.37 /V2
-     - -13.60 dBm
-     - -3.985 dBm
-     - 22 and 22
+     - 33.31 /V2
+     - -13.59 dBm
+     - -3.977 dBm
+     - 23 and 22
 
 The compression point comes from the transistor sweep and the intercept from the
 model's two-tone run.
@@ -527,8 +547,8 @@ clocks come from the bench. The trim logic has been through the stock OpenROAD
 flow for its route and timing, but the flow's own LVS was not run. The noise
 figure is an estimate from ``.noise``.
 
-The tail settles in 42 to 48 ns after a code step, longer than the trim's 40 ns
-step, although every trim in the sign-off landed within one LSB. The matched
-drawn core leaks -61 to -64 dBm of a 2.6 GHz LO into the IF load, against
--89 dBm for its schematic, from an imbalance of the drawing that no run has
-isolated.
+The tail settles in 42 to 48 ns after a code step, so the trim's steps are 80 ns
+and the whole trim takes 450 ns. The matched LO at the IF reads -63.99 dBm at
+fast with a 2.6 GHz LO, against the project's own aim of -70 dBm, and the
+trimmed gain at slow falls to 0.955 dB under its 6.5 GHz value at 9.5 GHz,
+against the aim of 0.75 dB. Both stand in signoff/pending.

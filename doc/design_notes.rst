@@ -923,3 +923,321 @@ when a group turns on, QT passes the kick to the turnaround's gate gp, and gp
 recovered over some 20 ns with MP1's fourfold gate. The change was not kept. A
 fix needs the DAC's kick kept off the bias block as well as a lower impedance
 at VBIAS.
+
+A balanced drawn core
+---------------------
+
+The first drawing of the RF units put -60.1 to -64.1 dBm of a 2.6 GHz LO into
+the IF load on the matched netlists, against -88.7 dBm with the core's extracted
+capacitors taken out. The quad emitter nodes nc1 and nc2 of each cell act on
+the load with opposite signs, so every fF of difference between them, to ground
+or to any other net, is about -80 dBm of fLO at the load. That drawing ran nc1
+and nc2 on trunks of different lengths, at different distances from the bases,
+the emitters and the LO lines.
+
+Each cell is now drawn as two mirror images about its own vertical axis. Its 40
+RF units stand in 4 rows of 10, in the order Q1, Q2, Q2, Q1, and each row is
+symmetric about the axis. A Q1 row takes its base, emitter and collector straps
+to trunks on the left and a Q2 row to the same trunks mirrored on the right, so
+that nc1, e1 and the RF input have the wiring of nc2, e2 and the reference
+input. An RD unit stands at each end of every row. The quad is a 2 by 2 above
+the array, nc1 in the left column and nc2 in the right, each column fed by its
+own riser and by the LO phase on its own side. The two phases cross once, at the
+axis, on metal3 and metal4 along mirrored paths, and OUTP and OUTN leave up the
+axis. RS and CC now lie below the array.
+
+Three steps were needed, each read with the lo_leak bench at typical
+(``signoff sim signoff/downmixer.toml lo_leak --corner tt --samples 0``) at LO
+2.6, 6.0 and 10.1 GHz. The first row comes from the CI run of the same bench at
+687d1a0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Drawing
+     - Matched LO at the IF, tt
+   * - Before, at 687d1a0
+     - -61.40, -72.08, -64.85 dBm
+   * - Mirrored cell, the trunks of the reference side shorter
+     - -72.52, -80.56, -77.74 dBm
+   * - Trunks of both sides over the same heights
+     - -72.69, -80.42, -77.50 dBm
+   * - Grounded metal1 and metal2 shields between the rows and around the array
+     - -79.77, -81.12, -75.56 dBm
+
+Without the shields nc1, whose Q1 rows are the outer two, faced open space on
+one side, which left it about 1 fF more to ground and 1.4 fF less to its own
+base than nc2. The table gives cell A's extracted capacitances at typical
+before and after (``signoff extract signoff/mixer_core.toml mixer_core``, then
+``python3 -m layout.capacitance mixer_core.spice xa_nc1 xa_nc2``). Cell B's
+figures differ from cell A's by at most 0.13 fF before and 0.01 fF after. A
+net on nc1's side is paired with its mirror on nc2's side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Capacitance (fF)
+     - nc1 before
+     - nc2 before
+     - nc1 after
+     - nc2 after
+   * - To ground
+     - 27.52
+     - 24.15
+     - 29.95
+     - 29.98
+   * - To its own side's emitter (e1, e2)
+     - 12.52
+     - 20.36
+     - 12.38
+     - 12.54
+   * - To the other side's emitter
+     - 9.20
+     - 1.42
+     - 0.02
+     - 0.09
+   * - To its own side's base (rf1, ref1)
+     - 1.98
+     - 5.70
+     - 4.75
+     - 4.75
+   * - To the other side's base
+     - 2.08
+     - 1.01
+     - 0.00
+     - 0.03
+   * - To the LO phase of its side (LOP for nc1, LON for nc2)
+     - 1.31
+     - 1.07
+     - 2.44
+     - 2.43
+   * - To the other LO phase
+     - 1.15
+     - 1.13
+     - 1.14
+     - 1.10
+   * - To OUTP and OUTN
+     - 3.97
+     - 2.66
+     - 1.98
+     - 1.98
+   * - To each other
+     - 4.53
+     - 4.53
+     - 0.10
+     - 0.10
+   * - Total
+     - 64.43
+     - 62.37
+     - 52.80
+     - 53.05
+
+The RF and reference inputs now carry 39.73 and 39.38 fF of wiring, against
+46.39 and 49.02 fF. The one large difference left in a cell is CC's bottom
+plate, which puts 63.1 fF from e2 to ground against 17.3 fF on e1. Taking every
+emitter capacitor out of the typical run read -92, -97 and -94 dBm, so it sets
+most of what remains at typical. A MIM has one bottom plate, and two CC in
+series, each of twice the capacitance, would take four MIM squares under the
+kit's 5625 um2 limit against one now.
+
+The sign-off run at 2a49caf (``make signoff``) gives the matched leak at each
+corner and the worst of the mismatch samples, against -61.40, -72.08 and
+-64.85 dBm matched at typical and -54.59, -64.81 and -60.37 dBm under mismatch
+before. The core grew from 171.2 by 162.6 um to 198.0 by 212.0 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - LO 2.6 GHz
+     - LO 6.0 GHz
+     - LO 10.1 GHz
+   * - tt
+     - -79.79 dBm
+     - -81.13 dBm
+     - -75.55 dBm
+   * - slow
+     - -72.12 dBm
+     - -88.64 dBm
+     - -85.07 dBm
+   * - fast
+     - -63.99 dBm
+     - -72.39 dBm
+     - -71.62 dBm
+   * - Worst of 10 mismatch samples at tt
+     - -55.13 dBm
+     - -68.83 dBm
+     - -68.08 dBm
+
+The row lo_if_leak_matched, at most -70 dBm, is met at typical and slow and
+missed at fast with the LO at 2.6 GHz. With every extracted capacitor of the
+core taken out of that fast run, the leak still read -63.0 dBm, so the drawing
+is not the cause. It follows the replica line's source instead, RREF of the
+downmixer (rppd, w = 10 um, l = 1.65 um), which stands for the RF source's
+50 ohm and moves with the kit's resistor corner while the bench's RF source does
+not. On copies of the fast run with RREF replaced by an ideal resistor, the
+leak read -62.7, -69.8, -76.1 and -61.6 dBm at 45, 47.5, 50 and 55 ohm, and on
+copies of the slow run -80.7 dBm at 50 ohm and -65.7 dBm at 60 ohm. Every
+resistor of the kit moves the same way at a corner, so no mix of them holds
+50 ohm, and the row stands in signoff/pending with its three attempts.
+
+Trial capacitors of 1 fF, each added alone to the typical run with the core's
+extracted capacitors taken out, gave at 2.6 GHz the scale for each kind of imbalance: about -75 dBm from nc to ground or to an LO
+line, -73.6 dBm from nc to OUTP, -73 dBm from nc to the other side's base and
+-76 dBm from e1 to nc2. At 10.1 GHz, 34 fF from e2 to ground gave -80 dBm and
+5 fF from the RF input to ground -75 dBm.
+
+Band slope after the redraw
+---------------------------
+
+The trimmed bench prints the largest deviation of its dense sweep, 3.1 to
+10.6 GHz in 0.5 GHz steps, from the 6.5 GHz gain (dense_dev_db), and the row
+flat_dense holds it within +/-0.75 dB. The redraw shortened the base wiring
+from about 46 to 40 fF a tap. The sign-off run at 2a49caf reads
+-0.727, -0.955 and -0.397 dB at typical, slow and fast, so the row is met at typical and fast and missed at slow, where
+the gain falls from 8.87 dB at 3.1 GHz to 7.11 dB at 9.5 GHz and rises
+again above 10 GHz.
+
+The changes below were each run on a copy of the project at slow
+(``signoff sim signoff/downmixer.toml trimmed --corner slow --samples 0``),
+with S11 where the RF line changed. None was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - Dense deviation, slow
+     - Deviation at 3.1 GHz
+     - Code-0 gain at 6.5 GHz
+   * - None (RF pads 10.5 um, CC 74 um, LO pads 11 um)
+     - -0.955 dB
+     - +0.808 dB
+     - 8.50 dB
+   * - RF pads 9.5 um
+     - -0.996 dB
+     - +0.648 dB
+     - 8.77 dB
+   * - RF pads 9.0 um
+     - -1.021 dB
+     - +0.575 dB
+     - 8.90 dB
+   * - RF pads 11.5 um (S11 -11.16 dB)
+     - +0.990 dB
+     - +0.990 dB
+     - 8.19 dB
+   * - RF pads 12.5 um (S11 -9.92 dB)
+     - +1.185 dB
+     - +1.185 dB
+     - 7.85 dB
+   * - CC 56 um, about 4.7 pF
+     - -0.939 dB
+     - +0.593 dB
+     - 8.50 dB
+   * - CC 48 um, about 3.5 pF
+     - -0.917 dB
+     - +0.333 dB
+     - 8.47 dB
+   * - LO pads 10 um
+     - -0.951 dB
+     - +0.809 dB
+     - 8.50 dB
+   * - LO pads 12 um
+     - -0.938 dB
+     - +0.807 dB
+     - 8.50 dB
+
+Smaller RF pads raise the line's cutoff and lower the bottom of the band, but
+the fall towards 9.5 GHz stays, and larger pads lift the top only with the low
+end and take the trim below 8.0 dB at code 0. A smaller CC adds RF
+degeneration at the bottom of the band and centres the sweep, but at 48 um it
+took the fast run's 3.1 GHz deviation to -0.889 dB (tt -0.657 dB), and it does
+not move the top. The LO pads hardly act.
+
+The slow run's fixed-code decks at 3.1, 6.5 and 9.5 GHz were then run again
+with capacitors of the extracted core taken out. With all of them out, the
+deviations read +0.386 dB at 3.1 GHz and -0.693 dB at 9.5 GHz, against +0.808
+and -0.955 dB. Taken out by groups on the CC 48 um copy, nc1 and nc2 gave
+0.20 dB of the 9.5 GHz fall, e1 and e2 0.11 dB and the base nets 0.03 dB, and
+no one pair of nets more than 0.07 dB. At slow the devices and lines alone
+fall 0.69 dB from 6.5 to 9.5 GHz, so the wiring cannot be thinned enough to
+meet the row, and flat_dense stands in signoff/pending with its attempts.
+
+Headroom at 2.25 V and 85 C
+---------------------------
+
+The specification's range includes 2.25 V at 85 C, which the locked row
+active_cold (-20 C) does not run. The row active_hot holds the headroom bench's
+largest base-collector forward bias there to 0.3 V at every process, and
+``make crossings`` runs it also at tt process with wcs resistors and HBTs and
+bcs capacitors, the mix where the largest figure was found.
+
+The worst base-collector bias is on an RF unit at code 0, and the worst
+collector-emitter voltage on a quad transistor at 2.75 V and code 31, as the
+bench's log names them. Both are set by the quad emitters, which sit a V_BE
+below VLOB = VDD - D. A larger D lowers nc, which forward biases the RF units'
+collectors at the low supply and widens the quads' V_CE at the high supply. The
+squeeze is D's spread, because D rises with temperature and supply, and at
+typical it runs from 0.60 V at -20 C and 2.25 V to 0.83 V at 85 C and 2.75 V
+(operating points of the headroom bench's decks). The RF units want D small
+when hot at 2.25 V, the quads want it small when hot at 2.75 V, and the quads'
+own base-collector junction, whose base rises with the LO above VLOB, wants it
+large when cold at 2.75 V. It reaches about 0 V there (tt, code 0, LO
+10.1 GHz).
+
+The VLOB sink, MN1 with RN1, went from 12 to 11 units, which cuts D at typical
+from 0.74 to 0.71 V and its temperature slope from about 1.5 to 1.4 mV/K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (worst corner)
+     - D = 0.74 V
+     - D = 0.71 V
+   * - active_hot, V_BC at 2.25 V and 85 C (slow)
+     - 0.249 V
+     - 0.212 V
+   * - The same at tt with wcs resistors and HBTs, bcs capacitors
+     - 0.252 V
+     - 0.215 V
+   * - active_cold, V_BC at 2.25 V and -20 C (slow)
+     - 0.205 V
+     - 0.181 V
+   * - vce_high, V_CE at 2.75 V (slow, 85 C)
+     - 1.468 V
+     - 1.430 V
+   * - The same at tt with wcs resistors and HBTs, bcs capacitors
+     - 1.472 V
+     - 1.434 V
+
+The figures come from ``signoff sim signoff/downmixer.toml headroom --corner
+tt,slow,fast --samples 0`` and from ``python3 -m crossings.table --bench
+headroom --corner passives_bcs_cap_hot_low_supply``, on copies with each D. Over
+all crossings (``make crossings``, doc/crossings.rst) the largest active_hot
+figure is now 0.235 V, at tt process with bcs resistors and capacitors and wcs
+HBTs, and the largest vce_high figure 1.434 V, so the two bounds keep 65 and
+66 mV.
+
+Trim step after the redraw
+--------------------------
+
+The redraw raised the slow gains at the trim conditions by about 0.06 dB, and the exhaustive sweep's nearest code went from 4 to 5 (7.988 dB at code
+5, 8.079 dB at code 4). trim_sar in d_cosim still latched 3, so trim_code read
+2 LSB at slow. The same run with the old VLOB drop gave the same codes, and the
+released drawing latched 3 against a nearest code of 4. The logic latches the
+highest code whose gain is at or above 8.0 dB, which was 4 in both drawings
+(8.021 dB before), so the reading at code 4 fell below the target. The tester read each step 20 to
+30 ns after the code moved, while the tail takes 48 ns at slow to settle within
+0.02 dB (see "Tail settling").
+
+The tester's step is now 80 ns, and it reads the IF 60 to 70 ns after each code
+step. The trim bench then latched 4 at slow (nearest 5) and 23 at fast
+(nearest 23), and the system bench latched 16, 5 and 22 at typical, slow and
+fast (``signoff sim signoff/downmixer.toml trim system --samples 0``). The trim
+transient grew from 250 to 450 ns, which raised its CPU time from about 70 to
+115 to 140 s a run. The model's tester keeps its 40 ns steps, since the model
+has no tail to settle.

@@ -271,10 +271,120 @@ filter holds a DC offset chopped to fLO only where fLO lies far above the IF.
        RREF grew to 1.9 kohm. VBIAS carries CDEC and, through their 50 ohm
        terminations, the DC blocks of the RF line and its replica.
      - minor
-     - No fix yet. The trim still lands within one LSB of the exhaustive sweep
-       at slow, fast and in three samples. Half of CDEC gained only 8 ns at
-       typical. Four times the reference current gave 32 and 22 ns but moved
-       the gain and left a slow tail from the DAC's kick on the bias block
-       (design notes, "Tail settling").
+     - The settling is unchanged. Half of CDEC gained only 8 ns at typical,
+       and four times the reference current gave 32 and 22 ns but moved the
+       gain and left a slow tail from the DAC's kick on the bias block (design
+       notes, "Tail settling"). After the redraw the slow trim latched 2 LSB
+       from the sweep, so the tester's step is now 80 ns and it reads 60 ns
+       after each code step (design notes, "Trim step after the redraw").
      - The trim bench's settle_ns at slow and fast, and rows trim_code and
        trim_code_mismatch.
+
+Review of the LO-at-the-IF release
+----------------------------------
+
+A fourth review ran the release with the RF units and the Sallen-Key followers
+on the extracted core, at the three sign-off corners and five crossings, with a
+mismatch seed that the sign-off does not use, and on copies of one extracted
+run with capacitors taken out or added. The fix at the source held, and what
+remained was mostly in the drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The matched LO at the IF read -60.1 to -64.1 dBm at a 2.6 GHz LO and
+       -63.5 to -69.8 dBm at 10.1 GHz over eight corners, against -88.7 dBm
+       with the core's extracted capacitors taken out. nc1 had 27.5 fF to
+       ground against 24.2 fF on nc2, and nc2 5.7 fF to the Q2 base against
+       2.0 fF from nc1 to the Q1 base, at about -80 dBm of leak per fF of
+       difference. The drawing's term adds to every mismatch draw.
+     - serious
+     - Each cell is drawn as two mirror images about its axis, and nc1 and
+       nc2 now agree within 0.25 fF in total and 0.16 fF to any one net. The
+       leak at fast with a 2.6 GHz LO follows the replica line's rppd source
+       and stays above -70 dBm, in signoff/pending with three attempts
+       (design notes, "A balanced drawn core").
+     - Bench lo_leak, row lo_if_leak_matched (at most -70 dBm at every corner
+       and all three LOs, extracted core), beside lo_if_leak and
+       lo_if_leak_mismatch.
+   * - M2
+     - 2 fLO at the RF port read -30.4 to -32.3 dBm over eight corners, against
+       -34.3 to -36.3 dBm before the emitter tie, about as much as the
+       self-test's planned -30 dBm injection.
+     - minor
+     - Not reduced in this release. After the redraw it reads -31.57, -31.83
+       and -31.62 dBm at typical, slow and fast.
+     - The isolation bench's lo2_rf_dbm at every corner, and the self-test's
+       2 fLO row once the self-test is built.
+   * - M3
+     - The trimmed band in 0.5 GHz steps spanned -0.995 to +0.871 dB around the
+       6.5 GHz gain over eight corners, against -0.50 to +0.52 dB before the RF
+       units. At tt the gain fell 1.14 dB from 3.1 to 9.5 GHz on the extracted
+       core and 0.35 dB with its extracted capacitors taken out.
+     - minor
+     - The redraw shortened the base wiring from about 46 to 40 fF a tap. At
+       slow the band still deviates -0.955 dB at 9.5 GHz, 0.69 dB of it
+       without any wiring, and the row stands in signoff/pending with its
+       attempts (design notes, "Band slope after the redraw").
+     - The trimmed bench's dense_dev_db and row flat_dense (+/-0.75 dB, every
+       corner), beside the flatness rows.
+   * - M4
+     - At 2.25 V and 85 C an RF unit's base-collector junction was forward
+       biased by 0.253 V (tt process, wcs resistors and HBTs, bcs capacitors)
+       and 0.250 V (ss), and V_CE reached 1.467 V at ss, 2.75 V and 85 C.
+     - minor
+     - The VLOB sink went from 12 to 11 units, which cuts VLOB's drop from
+       0.74 to 0.71 V. Over the sign-off corners and the crossings the worst
+       figures are now 0.235 V (tt, bcs passives, wcs HBTs) and 1.434 V
+       (design notes, "Headroom at 2.25 V and 85 C").
+     - Row active_hot (headroom bench at 2.25 V and 85 C, every corner) and the
+       same row in doc/crossings.rst.
+   * - M5
+     - The committed plots named their run by a folder of the machine that drew
+       them.
+     - minor
+     - doc/plots.py takes the run as its command and commit, refuses a folder,
+       and writes both into each title and PNG description. make plots passes
+       the commit it runs on.
+     - tests/test_plots.py, and the plots' titles.
+   * - M6
+     - CI on a clean clone took 76.2 CPU-minutes, against the one-variant aim
+       of 60 in the pending list, and variant three and the self-test must fit
+       the same 200.
+     - minor
+     - No bench was shortened. The 80 ns trim steps add about 45 CPU-s to
+       each of the nine d_cosim runs of a sign-off, and the aim stays in
+       signoff/pending.
+     - The CPU sum that .ci/run prints at its end.
+
+Review of the plan for the next three steps
+-------------------------------------------
+
+A fifth review read the plan for the balanced core, variant three and the
+LO-leakage self-test by hand calculation. Its rows on variant three and the
+self-test come with those parts. The row below concerns the balanced core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N8
+     - active_hot at the three sign-off corners never runs the passive mix
+       (tt process, wcs resistors and HBTs, bcs capacitors) where 0.253 V was
+       found.
+     - minor
+     - make crossings runs the headroom bench at that mix at 2.25 V and 85 C
+       and judges active_hot there.
+     - doc/crossings.rst, row active_hot at passives_bcs_cap_hot_low_supply.

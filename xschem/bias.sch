@@ -276,6 +276,6 @@ C {lab_pin.sym} 1620 -350 0 1 {name=l90 lab=vlob}
 C {lab_pin.sym} 1620 -250 0 1 {name=l91 lab=gnd}
 T {RV 4.5 kohm adds a flat share to the
 VLOB current, so D = VDD - VLOB grows
-about 1.5 mV/K instead of PTAT and rises
+about 1.4 mV/K instead of PTAT and rises
 with VDD, which keeps both the RF pair
 and the quad active and under 1.5 V} 1580 -200 0 0 0.2 0.2 {}

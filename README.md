@@ -55,22 +55,27 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 
 mixer_core is drawn by one Magic script, layout/mixer_core.tcl, from devices
 that IHP's KLayout PCells draw one at a time (layout/device.py). `make layout`
-builds build/layout/mixer_core.gds. Each cell's 40 RF units stand in 8 rows of
-5, the rows in the order Q1, Q2, Q2, Q1, Q1, Q2, Q2, Q1, so that both halves
-share one centroid, with an RD unit at the end of each row. RS lies under the
-array and CC over it, so that the path from e1 through RS and CC to e2 closes
-near the array's middle. The quad is a cross-coupled 2 by 2, the two cells are
-mirrored about the IF axis, QREF1 to QREF4 stand between the two arrays, and
-the loads are split in 4 um wide halves in the order P, N, N, P. The core
-measures 171.2 by 162.6 um. The script's comments say what each placement
-matches. doc/mixer_core.png is drawn from the built GDS by
+builds build/layout/mixer_core.gds. Each Gilbert cell is drawn as two mirror
+images about its own axis, so that nc1, e1 and the RF input have the same
+wiring as nc2, e2 and the reference input, and their extracted capacitances
+agree within 0.25 fF. The cell's 40 RF units stand in 4 rows of 10, in the
+order Q1, Q2, Q2, Q1, so that both halves share one centroid. Each row is
+symmetric about the axis, has an RD unit at both ends, and takes its straps to
+trunks on its own half's side, with grounded shields between the rows. The
+quad is a cross-coupled 2 by 2 above the array, nc1 in the left column and nc2
+in the right, and RS and CC lie below the array. The two cells are mirrored
+about the IF axis, QREF1 to QREF4 stand between them, and the loads are split
+in 4 um wide halves in the order P, N, N, P. The core measures 198.0 by
+212.0 um. The script's comments say what each placement matches, and
+`python3 -m layout.capacitance NETLIST NET ...` lists the extracted capacitance
+of chosen nets. doc/mixer_core.png is drawn from the built GDS by
 layout/picture.py (`make picture`).
 
 ![mixer_core](doc/mixer_core.png)
 
 `signoff run signoff/mixer_core.toml` checks the core alone: zero DRC errors in
 the kit's KLayout deck, an LVS match, and the specification's S11 row on the
-extracted core (s11_core), -14.23 dB at typical and -12.61 dB at worst (slow).
+extracted core (s11_core), -14.30 dB at typical and -12.68 dB at worst (slow).
 Its planted fault straps one quad base to the wrong LO phase, and LVS catches
 it.
 
@@ -81,8 +86,8 @@ operating conditions, results with the source of each figure, power, the trim
 procedure step by step and the main curves. `make signoff` on this tree gives
 `SIGNOFF PASS` for both configurations.
 
-All figures below come from the `make signoff` of .ci/run on a fresh clone of
-this tree. mixer_core is the extracted layout in every run, and the other blocks
+All figures below come from `make signoff` at 2a49caf, whose circuits, benches
+and layout this tree keeps. mixer_core is the extracted layout in every run, and the other blocks
 are their schematics, since only the core is drawn. signoff's own table and values.csv mark these rows "met
 on the schematic", which seems to follow the undrawn blocks in the same run. The
 runs do simulate the extracted core, whose wiring capacitors stand in each
@@ -93,25 +98,25 @@ process.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| function_tt | 7.0 to 9.0 dB | 7.884 dB (code 16) | typical only | system |
-| function | 7.0 to 9.0 dB | 7.884 dB | 7.884 to 8.147 dB | system |
-| gain_6g5 | 7.0 to 9.0 dB | 8.061 dB | 8.031 to 8.088 dB | trimmed |
-| flat_3g1 | -1.5 to 1.5 dB | 0.373 dB | -0.118 to 0.853 dB | trimmed |
-| flat_4g5 | -1.5 to 1.5 dB | 0.301 dB | 0.007 to 0.622 dB | trimmed |
-| flat_8g5 | -1.5 to 1.5 dB | -0.550 dB | -0.795 to -0.242 dB | trimmed |
-| flat_10g6 | -1.5 to 1.5 dB | -0.734 dB | -0.847 to -0.459 dB | trimmed |
-| s11 | at most -7 dB | -14.23 dB | worst -12.61 dB (slow) | s11 |
-| lo_rf_isolation | at least 35 dB | 85.39 dB | worst 84.34 dB (slow) | isolation |
-| lo_rf_isolation_mismatch | at least 35 dB | 63.45 dB worst of 5 samples | typical only | isolation |
+| function_tt | 7.0 to 9.0 dB | 7.955 dB (code 16) | typical only | system |
+| function | 7.0 to 9.0 dB | 7.955 dB | 7.955 to 8.049 dB | system |
+| gain_6g5 | 7.0 to 9.0 dB | 8.006 dB | 7.953 to 8.061 dB | trimmed |
+| flat_3g1 | -1.5 to 1.5 dB | 0.323 dB | -0.158 to 0.808 dB | trimmed |
+| flat_4g5 | -1.5 to 1.5 dB | 0.276 dB | -0.025 to 0.591 dB | trimmed |
+| flat_8g5 | -1.5 to 1.5 dB | -0.507 dB | -0.759 to -0.208 dB | trimmed |
+| flat_10g6 | -1.5 to 1.5 dB | -0.687 dB | -0.822 to -0.394 dB | trimmed |
+| s11 | at most -7 dB | -14.30 dB | worst -12.68 dB (slow) | s11 |
+| lo_rf_isolation | at least 35 dB | 84.98 dB | worst 82.19 dB (slow) | isolation |
+| lo_rf_isolation_mismatch | at least 35 dB | 58.75 dB worst of 5 samples | typical only | isolation |
 | trim_code | at most 1 LSB | slow and fast only | 1 (slow), 0 (fast) | trim |
-| trim_code_mismatch | at most 1 LSB | 1, 1, 1 over 3 samples | typical only | trim |
-| iip3_10g6 (model) | at least -18 dBm | -5.58 dBm | worst -7.24 dBm (slow) | model |
-| model_agreement | at most 0.5 dB | 0.014 dB | worst 0.069 dB (slow) | model |
-| power | at most 53 mW | 38.77 mW of VDD power (code 16) | typical only | power |
-| active_cold | at most 0.3 V | 0.200 V | worst 0.206 V (slow process at -20 C) | headroom |
-| vce_high | at most 1.5 V | 1.442 V (85 C) | worst 1.467 V (slow process at 85 C) | headroom |
+| trim_code_mismatch | at most 1 LSB | 1, 0, 0 over 3 samples | typical only | trim |
+| iip3_10g6 (model) | at least -18 dBm | -5.57 dBm | worst -7.22 dBm (slow) | model |
+| model_agreement | at most 0.5 dB | 0.003 dB | worst 0.112 dB (fast) | model |
+| power | at most 53 mW | 38.69 mW of VDD power (code 16) | typical only | power |
+| active_cold | at most 0.3 V | 0.176 V | worst 0.181 V (slow process at -20 C) | headroom |
+| vce_high | at most 1.5 V | 1.407 V (-20 C) | worst 1.430 V (slow process at 85 C) | headroom |
 | stability_if_buffer | at most 3 dB | 0.032 dB | worst 0.165 dB (fast) | stability |
-| nf_dsb_6g5 (stretch) | at most 11 dB | 9.60 dB | worst 10.14 dB (slow) | noise |
+| nf_dsb_6g5 (stretch) | at most 11 dB | 9.59 dB | worst 10.13 dB (slow) | noise |
 | logic_bench | 0 failures | 0 | no analog corner | logic_bench |
 | logic_bench_checks | at least 32 | 32 | no analog corner | logic_bench |
 | logic_reset | 0 unknown bits | 0 | no analog corner | logic_reset |
@@ -119,7 +124,7 @@ process.
 | setup_slack_slow, hold_slack_slow | at least 0 ns | 3.841 ns, 0.353 ns | one flow run | flow |
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 4.517 ns, 0.118 ns | one flow run | flow |
 
-Four rows are the project's own and stand in signoff/downmixer.toml, not in the
+Seven rows are the project's own and stand in signoff/downmixer.toml, not in the
 locked limits. The LO-leak bench (benches/lo_leak.sp) runs the macro at code 16
 at each of three LOs, 2.6, 6.0 and 10.1 GHz, each with -40 dBm of RF 0.5 GHz
 above it, and reads the LO in the IF load. The 2.6 GHz leak, the closest to its
@@ -129,14 +134,21 @@ five -40 dBm RF tones at 6.125 to 7.0 GHz on one source with the LO at 6.0 GHz,
 so that the IF tones fall at 0.125, 0.25, 0.5, 0.75 and 1.0 GHz, and reads each
 gain over 2 to 10 ns. A UWB channel is 499.2 MHz wide, so the 0.5 GHz IF
 carries 0.25 to 0.75 GHz. The model bench's own trimmed gain at 6.5 GHz is held
-to the gain band, so that a circuit fault shows in the model.
+to the gain band, so that a circuit fault shows in the model. lo_if_leak_matched
+holds the matched leak of the drawn core to -70 dBm, flat_dense holds the
+trimmed bench's largest deviation from the 6.5 GHz gain over 3.1 to 10.6 GHz in
+0.5 GHz steps (dense_dev_db), and active_hot runs the headroom bench at 2.25 V
+and 85 C, the hot end that active_cold leaves out.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
-| lo_if_leak | at most -50 dBm | -61.40, -72.08, -64.85 dBm at LO 2.6, 6.0, 10.1 GHz | worst -61.19 dBm (fast, LO 2.6 GHz) | lo_leak |
-| lo_if_leak_mismatch | at most -50 dBm | worst of 10 samples -54.59 dBm (LO 2.6 GHz), -64.81 dBm (6.0 GHz), -60.37 dBm (10.1 GHz) | typical only | lo_leak |
-| if_flatness | -1.0 to 1.0 dB | 0.035 dB (0.25 GHz), -0.180 dB (0.75 GHz) | -0.602 to 0.230 dB, both at slow | if_response |
-| model_gain_6g5 | 7.0 to 9.0 dB | 8.047 dB | 8.006 to 8.157 dB | model |
+| lo_if_leak | at most -50 dBm | -79.79, -81.13, -75.55 dBm at LO 2.6, 6.0, 10.1 GHz | worst -63.99 dBm (fast, LO 2.6 GHz) | lo_leak |
+| lo_if_leak_mismatch | at most -50 dBm | worst of 10 samples -55.13 dBm (LO 2.6 GHz), -68.83 dBm (6.0 GHz), -68.08 dBm (10.1 GHz) | typical only | lo_leak |
+| if_flatness | -1.0 to 1.0 dB | 0.036 dB (0.25 GHz), -0.182 dB (0.75 GHz) | -0.604 to 0.231 dB, both at slow | if_response |
+| model_gain_6g5 | 7.0 to 9.0 dB | 8.003 dB | 8.003 to 8.130 dB | model |
+| lo_if_leak_matched | at most -70 dBm | as lo_if_leak | -72.12 dBm at slow, missed at fast (-63.99 dBm, LO 2.6 GHz), pending | lo_leak |
+| flat_dense | -0.75 to 0.75 dB | -0.727 dB | -0.397 dB at fast, missed at slow (-0.955 dB at 9.5 GHz), pending | trimmed |
+| active_hot | at most 0.3 V | 0.204 V | worst 0.212 V (slow) | headroom |
 
 The leak under mismatch comes from the RF pairs' area draws. The kit draws each
 HBT's area alone, 10 percent at one sigma whatever its size, which leaves a DC
@@ -158,16 +170,37 @@ three RC sections of the released design read -35.3 dBm in the worst of the same
 at slow, on copies of the netlists with every block schematic. The design notes
 give each option that was tried with its leak, tilt, noise, trim range and 2 fLO.
 
-The matched core itself now leaks -61 to -64 dBm at a 2.6 GHz LO at every
-corner, against -89 dBm on the schematic core, so the drawing adds an imbalance
-that no run has isolated. It stays 11 dB under the limit.
+The first drawing of the RF units leaked -61 to -64 dBm of a 2.6 GHz LO on the
+matched netlists, against -89 dBm on the schematic core, because the quad
+emitter nodes nc1 and nc2 of each cell were wired differently. Each fF of
+difference between them is about -80 dBm at the IF load. Each cell is now drawn
+as two mirror images, nc1 and nc2 agree within 0.25 fF, and the matched leak at
+typical fell by 9 to 18 dB. At fast with a 2.6 GHz LO it still reads
+-63.99 dBm, and the same run with every extracted capacitor of the core taken
+out reads -63.0 dBm. That leak follows the replica line's 50 ohm source, an
+rppd that the kit's resistor corner moves by 10 percent while the RF source
+stays at 50 ohm, so lo_if_leak_matched stands in signoff/pending. The design
+notes give the capacitances before and after and the three drawings tried.
+
+The trimmed band at slow falls from 8.87 dB at 3.1 GHz to 7.11 dB at 9.5 GHz.
+The redraw cut the wiring on each RF tap from about 46 to 40 fF, but with every
+extracted capacitor of the core taken out the slow fall from 6.5 to 9.5 GHz is
+still 0.69 dB, which lies in the devices and lines at slow process. Smaller or
+larger tap pads, a smaller CC and other LO pads did not bring the slow
+deviation inside 0.75 dB without costing another corner or the trim range, so
+flat_dense stands in signoff/pending too.
 
 RD of the bias block went from 800 to 760 ohm, which raises VLOB by about 40 mV,
 because without the load capacitors the quad collectors carry the 2 fLO and sum
-products unfiltered. The worst collector-emitter voltage is on a quad
-transistor, xcore.xa_xq5 (Q5 of cell A), at code 31 with the LO at 6.0 GHz, and
-the worst base-collector bias on an RF-pair unit at code 0 and 2.25 V, -20 C, as
-the headroom bench's log names them. The stability bench also prints
+products unfiltered. VLOB's sink then went from 12 to 11 units, which cuts the
+drop D = VDD - VLOB at typical from 0.74 to 0.71 V. A larger D forward biases
+the RF units at 2.25 V and widens the quads' V_CE at 2.75 V, and the quads' own
+base-collector junction at the LO's peak bounds it from below when cold. The
+worst collector-emitter voltage is on a quad transistor, xcore.xa_xq6 (Q6 of
+cell A), at code 31 with the LO at 6.0 GHz and 85 C, and the worst
+base-collector bias on an RF unit at code 0, 2.25 V and 85 C, as the headroom
+bench's log names them. Over the sign-off corners and the crossings the
+base-collector bound keeps 65 mV and the collector-emitter bound 66 mV. The stability bench also prints
 rise_above_1g_db, the buffer's largest gain above 1 GHz against its 0.5 GHz
 gain, so that peaking stays visible whatever the low-pass does: -0.070 dB at
 typical, -0.582 dB at slow and 0.165 dB at fast.
@@ -177,8 +210,8 @@ noise bench runs `.noise` at 6.5 GHz with the quad held fully switched by DC
 pushed into the LO taps, and converts that frozen figure to a DSB figure with
 the hard-switching factor of pi^2/8 (0.91 dB). The IF chain's own noise (buffer,
 low-pass and IF load) comes from a second `.noise` run at 0.5 GHz and is referred
-with the loads' transimpedance at both frequencies. The estimate is 9.60 dB at
-typical and 10.14 dB at slow, against 9.50 and 9.96 dB for the released design,
+with the loads' transimpedance at both frequencies. The estimate is 9.59 dB at
+typical and 10.13 dB at slow, against 9.50 and 9.96 dB for the released design,
 so the smaller low-pass did not win the noise back. Its resistors and the
 smaller loads take what the RC sections took.
 
@@ -186,27 +219,27 @@ The power row's figure is the VDD power of the macro at the typical corner
 after the trim, with the LO on, taken from a transient. The trim logic runs in
 d_cosim, so its VDDD power is not simulated and is not in this figure. The
 OpenROAD flow estimates the logic at 42.7 uW on VDDD with the clock at 50 MHz,
-which brings the sum to 38.81 mW.
+which brings the sum to 38.73 mW.
 
-The system, trim and power benches run the whole 250 ns production trim with
+The system, trim and power benches run the whole 450 ns production trim with
 trim_sar in d_cosim. The trimmed and model benches take their code from trim_sar
 in Icarus, stepped strobe by strobe. Each strobe is answered by the tester's
 detector, evaluated on the steady state of a 4 ns fixed-code run at 27 C and
 2.5 V over the same interval as in the whole trim. At the trim
 conditions the d_cosim trims (the system bench at tt, the trim bench at slow and
-fast) latch 16, 3 and 22 in this run, and the stepped trims 15, 4 and 22, so the
-two ways now differ by one LSB at tt and slow. Both lie within one LSB of the
-exhaustive sweep's code. The d_cosim runs set ngspice's `rshunt` to 1 Tohm,
+fast) latch 16, 4 and 23 in this run, and the stepped trims 16, 5 and 23, so the
+two ways differ by one LSB at slow. Both lie within one LSB of the exhaustive
+sweep's code. The d_cosim runs set ngspice's `rshunt` to 1 Tohm,
 without which the system bench's operating point failed at fast.
 
-The trim bench's tail settling after a 0 to 16 code step is now 48 ns at slow and
-42 ns at fast, longer than the tester's 40 ns step. The larger RREF raised the
-impedance of VBIAS against its 10 pF, and the DC blocks of the RF line and of
-its replica load VBIAS as well, through their 50 ohm terminations. Half of CDEC
-shortened the settling at typical only from 50 to 42 ns, so the fix needs a
-lower impedance at VBIAS. The trim still lands within one LSB of the exhaustive
-sweep at slow, fast and in the three samples, but the step has no margin left,
-and a longer step or a faster VBIAS is open work.
+The trim bench's tail settling after a 0 to 16 code step is 48 ns at slow and
+42 ns at fast. The larger RREF raised the impedance of VBIAS against its 10 pF,
+and the DC blocks of the RF line and of its replica load VBIAS as well, through
+their 50 ohm terminations. With the tester's first 40 ns steps, which read the
+IF 20 ns after each code step, the redrawn core's slow trim latched 2 LSB from
+the exhaustive sweep. The tester's step is now 80 ns and it reads 60 to 70 ns
+after each code step, 12 ns after the slowest corner settles. A faster VBIAS
+would let the step shrink again.
 
 The model bench fits the real-number model (model/downmixer_model.sv) at each
 corner to transistor runs: gains at the five band frequencies and codes 0, 8,
@@ -222,13 +255,13 @@ search. The flow bench takes trim_sar through the kit's stock OpenROAD flow at
 Its 60 cells sit in a core of 102 by 102 um, which the power ring needs.
 
 The system bench also prints the LO at the IF load after the trim, lo_if_dbm.
-It is -72.06 dBm at typical, -66.94 dBm at slow and -73.23 dBm at fast (LO at
+It is -81.17 dBm at typical, -86.93 dBm at slow and -73.30 dBm at fast (LO at
 6.0 GHz), against the IF tone at -32 dBm.
 
 The isolation bench also prints the 2 fLO (12 GHz) that reaches the RF source,
-lo2_rf_dbm, which no row judges. It is -31.82 dBm at typical, -32.03 dBm at slow,
--31.92 dBm at fast and -31.90 to -31.68 dBm over the five mismatch samples, about
-3.5 dB above the released design. Tying each half's emitters to one node took
+lo2_rf_dbm, which no row judges. It is -31.57 dBm at typical, -31.83 dBm at slow,
+-31.62 dBm at fast and -31.71 to -31.29 dBm over the five mismatch samples, about
+3.5 dB above the design before the RF units. Tying each half's emitters to one node took
 2.7 dB of that on the schematic copies. With the LO below 5.3 GHz it falls
 inside 3.1 to 10.6 GHz.
 
@@ -237,18 +270,17 @@ same run. 8.0 dB lies between codes 0 and 31 at every process.
 
 | Corner | Code 0 | Code 16 | Code 31 | Trimmed code |
 |---|---|---|---|---|
-| tt | 9.515 dB | 7.942 dB | 5.627 dB | 15 |
-| slow | 8.440 dB | 6.775 dB | 4.346 dB | 4 |
-| fast | 10.30 dB | 8.783 dB | 6.609 dB | 22 |
+| tt | 9.561 dB | 8.006 dB | 5.742 dB | 16 |
+| slow | 8.499 dB | 6.872 dB | 4.496 dB | 5 |
+| fast | 10.34 dB | 8.834 dB | 6.688 dB | 23 |
 
 It also reads the trimmed gain across the band, at 3.1 and 10.6 GHz and at every
 0.5 GHz from 3.5 to 12 GHz (band_3p5_db and so on), which gain_band.png draws.
-From 3.1 to 12 GHz it spans 7.275 to 8.440 dB at typical, 7.093 to 8.941 dB at
-slow and 7.568 to 8.059 dB at fast. The extracted core puts about 46 fF of wiring
-on each RF tap against 13.5 fF before, and the band tilts more than on the
-schematic core.
+From 3.1 to 12 GHz it spans 7.279 to 8.332 dB at typical, 7.105 to 8.869 dB at
+slow and 7.556 to 7.965 dB at fast. The extracted core puts about 40 fF of wiring
+on each RF tap, and the band tilts more than on the schematic core.
 
-VDD power at code 0 is 46.67 mW at typical.
+VDD power at code 0 is 46.58 mW at typical.
 
 The 20 units a side raised the macro from 55 to 127 HBTs and about doubled the
 CPU time of every transistor run, so the benches simulate less without moving a
@@ -268,8 +300,9 @@ took about a fifth more CPU time each on this machine. CPU time here also moves
 with the load on the machine's host. The same 4 ns run took 1.8 to 3.7 CPU-s
 over one evening.
 
-Three .ci/run of these benches on fresh clones with an empty HOME, from the
-package installs to the last verdict, gave the same values.csv. They ran before
+Before the redraw and the 80 ns trim steps, three .ci/run of the same benches on
+fresh clones with an empty HOME, from the package installs to the last verdict,
+gave the same values.csv. They ran before
 the model bench took its 6.5 GHz gains at typical from the trim runs, which
 saves up to twelve fixed-code runs a sign-off (six at typical in the model
 bench and six in its planted fault) and moves no figure. The first took 24.0
@@ -283,8 +316,9 @@ against 57 s in the first. The largest sums over the three were the trim bench
 (305 to 450 CPU-s). The previous release's .ci/run took 122.7
 CPU-minutes here. .ci/run prints each bench's CPU sum and the whole run's at its
 end (measure/cpu.py). This is within the project's budget of 200 CPU-minutes,
-but above the 60 that this release aimed at for one variant, and
-signoff/pending says so. CI does not run `make typical`, whose run the sign-off
+but above the 60 aimed at for one variant, and signoff/pending says so. The
+80 ns trim steps add about 45 CPU-s to each of the nine d_cosim runs of a
+sign-off. CI does not run `make typical`, whose run the sign-off
 makes as well. The transient benches use ngspice's KLU solver, which gives the
 same tones to eight digits. The command benches count the CPU time of each
 ngspice, Icarus and flow run, and the decks count ngspice's own run time, which
@@ -293,12 +327,13 @@ this build reports as elapsed time.
 The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
 `make crossings`, which CI does not run. Its runs use the extracted core and
-the other blocks' schematics, as the sign-off does. The table there is from this
-design, and every figure met its limit. The closest were vce_high at 1.472 V
-with bcs passives and wcs HBTs, active_cold at 0.225 V at the same corner, and
-gain_6g5 at 7.848 dB at ff, 85 C and 2.25 V. The rows of the project's own
-(the LO leak and the IF flatness) are not run at the crossings. Those runs
-predate the shorter windows and step limits of the command benches.
+the other blocks' schematics, as the sign-off does. The table there comes from
+2a49caf, and every figure met its limit. A sixth crossing runs the headroom
+bench at tt process with wcs resistors and HBTs and bcs capacitors, where
+active_hot reads 0.215 V. The closest figures were vce_high at 1.434 V with bcs
+passives and wcs HBTs and at that sixth crossing, active_hot at 0.235 V with
+bcs passives and wcs HBTs, and gain_6g5 at 7.542 dB at the sixth crossing.
+active_hot is the one row of the project's own that the crossings judge.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to a copy
 of the project, must be caught in every sign-off run.
@@ -310,16 +345,19 @@ of the project, must be caught in every sign-off run.
 | quad_base_lo_phase | a quad base of the drawn core strapped to the wrong LO phase | LVS of mixer_core |
 | sar_above_inverted | trim_sar keeping the bit under test when above is low | logic_bench |
 
-In the same run every fault was caught. The S11 fault read -1.61 to -1.81 dB,
-and the model's trimmed gain under turnaround_width read 4.60 dB at typical,
-3.37 dB at slow and 5.58 dB at fast, at least 1.4 dB outside the band. The
+In the same run every fault was caught. The S11 fault read -1.59 to -1.79 dB,
+and the model's trimmed gain under turnaround_width read 4.74 dB at typical,
+3.53 dB at slow and 5.68 dB at fast, at least 1.3 dB outside the band. The
 model's intercept hardly moves with any slip outside the drawn core, because a
 slip that cuts the clipping currents also cuts the gain, so no planted case aims
 at iip3_10g6. The design notes give the slips that were tried.
 
 signoff/pending lists what is not met or not built, with the reason for each.
-In this release it holds one row of the project's own, ci_cpu, the CI time
-against its aim. Every row of the specification is met.
+In this release it holds three items of the project's own: ci_cpu, the CI time
+against its aim, and the rows lo_if_leak_matched and flat_dense, each missed at
+one corner after three recorded attempts. Every row of the specification is
+met, and `signoff run signoff/downmixer.toml` ends with `SIGNOFF OPEN` for those
+two rows alone.
 
 ## Tools
 
@@ -359,7 +397,7 @@ the Python environment, and `make distclean` removes that too.
 ## Trim
 
 The tester applies -40 dBm at 6.5 GHz with the LO at 6.0 GHz, pulses start,
-and answers five strobes, 40 ns apart, with the IF power against -32.0 dBm.
+and answers five strobes, 80 ns apart, with the IF power against -32.0 dBm.
 trim_sar keeps each bit while the gain is still above target, latches the code
 after the fifth strobe and raises done. Trim is set once per process at 27 C and
 2.5 V, and gain falls as the code rises. The datasheet gives the sequence step
