@@ -9,7 +9,7 @@ from benches.spice import Bench, main_guard
 # rows' own runs.
 SWEEP = sorted({step * 0.5e9 for step in range(7, 25)} | {frequency for frequency, _ in tester.BAND})
 
-# The specification's band; the sweep above it is drawn but not judged
+# The specification's band, which flat_dense judges. The sweep above it is only drawn.
 JUDGED_BAND = (3.1e9, 10.6e9)
 
 

@@ -1,9 +1,4 @@
-"""Sign-off benches at the corner crossings, judged against the specification and written as doc/crossings.rst.
-
-Rows come from the specification's limits and from the [[spec]] rows of the crossings configuration itself,
-which hold rows of the project's own. --bench and --corner run a part of the table, which then goes to
-the out folder unless --doc names another file.
-"""
+"""Sign-off benches at the corner crossings, judged against the specification and written as doc/crossings.rst."""
 
 import argparse
 import hashlib

@@ -948,7 +948,7 @@ axis. RS and CC now lie below the array.
 
 Three steps were needed, each read with the lo_leak bench at typical
 (``signoff sim signoff/downmixer.toml lo_leak --corner tt --samples 0``) at LO
-2.6, 6.0 and 10.1 GHz. The first row comes from the CI run of the same bench at
+2.6, 6.0 and 10.1 GHz, on the extracted core with the other blocks schematic. The first row comes from the CI run of the same bench at
 687d1a0.
 
 .. list-table::
@@ -1035,17 +1035,30 @@ net on nc1's side is paired with its mirror on nc2's side.
      - 53.05
 
 The RF and reference inputs now carry 39.73 and 39.38 fF of wiring, against
-46.39 and 49.02 fF. The one large difference left in a cell is CC's bottom
-plate, which puts 63.1 fF from e2 to ground against 17.3 fF on e1. Taking every
-emitter capacitor out of the typical run read -92, -97 and -94 dBm, so it sets
-most of what remains at typical. A MIM has one bottom plate, and two CC in
-series, each of twice the capacitance, would take four MIM squares under the
-kit's 5625 um2 limit against one now.
+46.39 and 49.02 fF, of which 20.31 and 19.45 fF go to ground. The one large
+difference left in a cell is CC's bottom plate, which puts 63.1 fF from e2 to
+ground against 17.3 fF on e1.
+
+The figures below come from copies of the lo_leak run folders of ``make
+signoff`` at 2a49caf (extracted core, other blocks schematic), each with its
+cells.spice or run.sp edited and run again at LO 2.6, 6.0 and 10.1 GHz. With
+every extracted capacitor of the core taken out, the typical run reads -89.92,
+-95.63 and -99.02 dBm, near the schematic core's -88.7 dBm at 2.6 GHz. With
+45.8 fF moved off each e2, so that e1 and e2 carry the same capacitance to
+ground, it reads -94.46, -88.77 and -82.87 dBm at typical, but -72.83, -80.65
+and -82.45 dBm at slow and -63.36, -74.61 and -76.78 dBm at fast, against
+-72.12, -88.64 and -85.07 and -63.99, -72.39 and -71.62 dBm as drawn. Moving
+the plate to es instead, as a CC turned over would, or half of it, gained at
+most 3.7 dB at typical. A balanced e1 and e2 therefore brings the typical leak
+to the schematic's but does not mend fast, and at slow it costs 8 dB at
+6.0 GHz. It would take a second plate of CC's size on e1 in each cell, either
+two 75 um squares side by side, wider than the cell pitch, or one more row of
+them under the core, about 80 um more height. The drawing keeps CC as it is.
 
 The sign-off run at 2a49caf (``make signoff``) gives the matched leak at each
-corner and the worst of the mismatch samples, against -61.40, -72.08 and
--64.85 dBm matched at typical and -54.59, -64.81 and -60.37 dBm under mismatch
-before. The core grew from 171.2 by 162.6 um to 198.0 by 212.0 um.
+corner and the worst of the mismatch samples on the extracted core, against
+-61.40, -72.08 and -64.85 dBm matched at typical and -54.59, -64.81 and
+-60.37 dBm under mismatch before. The core grew from 171.2 by 162.6 um to 198.0 by 212.0 um.
 
 .. list-table::
    :header-rows: 1
@@ -1074,21 +1087,22 @@ before. The core grew from 171.2 by 162.6 um to 198.0 by 212.0 um.
 
 The row lo_if_leak_matched, at most -70 dBm, is met at typical and slow and
 missed at fast with the LO at 2.6 GHz. With every extracted capacitor of the
-core taken out of that fast run, the leak still read -63.0 dBm, so the drawing
-is not the cause. It follows the replica line's source instead, RREF of the
+core taken out of that fast run (a copy as above), the leak still read
+-63.04 dBm, so the drawing is not the cause. It follows the replica line's source instead, RREF of the
 downmixer (rppd, w = 10 um, l = 1.65 um), which stands for the RF source's
 50 ohm and moves with the kit's resistor corner while the bench's RF source does
 not. On copies of the fast run with RREF replaced by an ideal resistor, the
-leak read -62.7, -69.8, -76.1 and -61.6 dBm at 45, 47.5, 50 and 55 ohm, and on
-copies of the slow run -80.7 dBm at 50 ohm and -65.7 dBm at 60 ohm. Every
+leak at 2.6 GHz read -62.76, -76.14 and -61.57 dBm at 45, 50 and 55 ohm, and on
+copies of the slow run -80.69 dBm at 50 ohm and -65.67 dBm at 60 ohm. Every
 resistor of the kit moves the same way at a corner, so no mix of them holds
 50 ohm, and the row stands in signoff/pending with its three attempts.
 
-Trial capacitors of 1 fF, each added alone to the typical run with the core's
-extracted capacitors taken out, gave at 2.6 GHz the scale for each kind of imbalance: about -75 dBm from nc to ground or to an LO
-line, -73.6 dBm from nc to OUTP, -73 dBm from nc to the other side's base and
--76 dBm from e1 to nc2. At 10.1 GHz, 34 fF from e2 to ground gave -80 dBm and
-5 fF from the RF input to ground -75 dBm.
+Trial capacitors, each added alone in both cells to the typical copy with the
+core's extracted capacitors taken out, gave the scale for each kind of
+imbalance. 1 fF gave at 2.6 GHz -74.86 dBm from nc1 to ground, -75.06 dBm from
+nc1 to LOP, -73.57 dBm from nc1 to OUTP, -73.15 dBm from nc1 to the reference
+input and -76.12 dBm from e1 to nc2. At 10.1 GHz, 34 fF from e2 to ground gave
+-80.18 dBm and 5 fF from the RF input to ground -75.45 dBm.
 
 Band slope after the redraw
 ---------------------------
@@ -1102,8 +1116,9 @@ the gain falls from 8.87 dB at 3.1 GHz to 7.11 dB at 9.5 GHz and rises
 again above 10 GHz.
 
 The changes below were each run on a copy of the project at slow
-(``signoff sim signoff/downmixer.toml trimmed --corner slow --samples 0``),
-with S11 where the RF line changed. None was kept.
+(``signoff sim signoff/downmixer.toml trimmed --corner slow --samples 0``, with
+s11 where the RF line changed), on the extracted core with the other blocks
+schematic. None was kept.
 
 .. list-table::
    :header-rows: 1
@@ -1157,8 +1172,8 @@ degeneration at the bottom of the band and centres the sweep, but at 48 um it
 took the fast run's 3.1 GHz deviation to -0.889 dB (tt -0.657 dB), and it does
 not move the top. The LO pads hardly act.
 
-The slow run's fixed-code decks at 3.1, 6.5 and 9.5 GHz were then run again
-with capacitors of the extracted core taken out. With all of them out, the
+The fixed-code decks at 3.1, 6.5 and 9.5 GHz of the first row's run were then
+run again with capacitors of the extracted core taken out. With all of them out, the
 deviations read +0.386 dB at 3.1 GHz and -0.693 dB at 9.5 GHz, against +0.808
 and -0.955 dB. Taken out by groups on the CC 48 um copy, nc1 and nc2 gave
 0.20 dB of the 9.5 GHz fall, e1 and e2 0.11 dB and the base nets 0.03 dB, and
@@ -1216,7 +1231,8 @@ from 0.74 to 0.71 V and its temperature slope from about 1.5 to 1.4 mV/K.
 
 The figures come from ``signoff sim signoff/downmixer.toml headroom --corner
 tt,slow,fast --samples 0`` and from ``python3 -m crossings.table --bench
-headroom --corner passives_bcs_cap_hot_low_supply``, on copies with each D. Over
+headroom --corner passives_bcs_cap_hot_low_supply``, on copies with each D, with
+the extracted core and the other blocks schematic. Over
 all crossings (``make crossings``, doc/crossings.rst) the largest active_hot
 figure is now 0.235 V, at tt process with bcs resistors and capacitors and wcs
 HBTs, and the largest vce_high figure 1.434 V, so the two bounds keep 65 and
@@ -1237,7 +1253,8 @@ highest code whose gain is at or above 8.0 dB, which was 4 in both drawings
 The tester's step is now 80 ns, and it reads the IF 60 to 70 ns after each code
 step. The trim bench then latched 4 at slow (nearest 5) and 23 at fast
 (nearest 23), and the system bench latched 16, 5 and 22 at typical, slow and
-fast (``signoff sim signoff/downmixer.toml trim system --samples 0``). The trim
+fast (``signoff sim signoff/downmixer.toml trim system --samples 0``, extracted
+core, other blocks schematic). The trim
 transient grew from 250 to 450 ns, which raised its CPU time from about 70 to
 115 to 140 s a run. The model's tester keeps its 40 ns steps, since the model
 has no tail to settle.

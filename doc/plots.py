@@ -72,6 +72,8 @@ def run_name(text):
         raise MeasureError("--run is empty; give the command and the commit, as in 'make signoff at 687d1a0'")
     if re.search(r"(^|\s)[~/]", text):
         raise MeasureError(f"--run {text!r} holds a folder; give the command and the commit")
+    if not re.search(r"\b[0-9a-f]{7,40}\b", text):
+        raise MeasureError(f"--run {text!r} names no commit; give the command and the commit")
     return text
 
 

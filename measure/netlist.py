@@ -1,6 +1,6 @@
 """Flattening of a SPICE subcircuit hierarchy into the device terminals ngspice names."""
 
-from .checks import MeasureError
+from .checks import MeasureError, parse_number
 
 _GROUNDS = {"0", "gnd"}
 
@@ -106,10 +106,7 @@ def spice_value(word):
     if text and text[-1] in _SCALES:
         scale = _SCALES[text[-1]]
         text = text[:-1]
-    try:
-        return float(text) * scale
-    except ValueError:
-        raise MeasureError(f"not a number: {word!r}") from None
+    return parse_number(text, f"value {word!r}") * scale
 
 
 def capacitances(text, subckt):

@@ -1,6 +1,8 @@
 """Rows, log parsing, judging and the document of the crossings generator."""
 
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -258,3 +260,11 @@ def test_document_counts_a_lone_failure():
     corners = {"hot": {"process": "ff", "vdd": 2.25, "temp": 85}}
     lines = render([S11], [], corners, {("s11", "hot", ()): Outcome(failure="signoff sim exited with 1: no output")})
     assert "No figures missed their limits, and one run failed." in lines
+
+
+def test_an_unknown_corner_fails_before_any_run(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "crossings.table", "--out", str(tmp_path), "--bench", "headroom",
+                             "--corner", "nocorner"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "names no corner nocorner" in result.stdout
+    assert not any(tmp_path.iterdir())

@@ -85,7 +85,7 @@ def test_capacitance_table_lists_totals_and_largest_first():
 
 
 @pytest.mark.parametrize("text, match", [
-    (EXTRACTED.replace("24f", "24x"), "not a number"),
+    (EXTRACTED.replace("24f", "24x"), "non-numeric"),
     (EXTRACTED.replace("Cw3 nc1 nc2 1.5e-16", "Cw3 nc1 nc2"), "not of the form"),
     (EXTRACTED.replace(".subckt core", ".subckt other"), "not in the netlist"),
 ])

@@ -89,8 +89,9 @@ def test_titles_and_descriptions_name_the_run_and_no_folder(tree, tmp_path, monk
 @pytest.mark.parametrize("name, match", [
     ("", "empty"),
     ("  ", "empty"),
-    ("/tmp/probe/ci3/clean/build/signoff/downmixer", "holds a folder"),
+    ("/data/runs/downmixer", "holds a folder"),
     ("make signoff in ~/downmixer", "holds a folder"),
+    ("make signoff", "names no commit"),
 ])
 def test_run_that_is_empty_or_a_folder_fails(tree, tmp_path, name, match):
     fails(tree, tmp_path / "out", match, name)

@@ -179,8 +179,12 @@ typical fell by 9 to 18 dB. At fast with a 2.6 GHz LO it still reads
 -63.99 dBm, and the same run with every extracted capacitor of the core taken
 out reads -63.0 dBm. That leak follows the replica line's 50 ohm source, an
 rppd that the kit's resistor corner moves by 10 percent while the RF source
-stays at 50 ohm, so lo_if_leak_matched stands in signoff/pending. The design
-notes give the capacitances before and after and the three drawings tried.
+stays at 50 ohm, so lo_if_leak_matched stands in signoff/pending. e1 and e2
+still differ by CC's bottom plate, 63.1 against 17.3 fF to ground. Balancing
+them on copies of the sign-off runs brought the typical leak to the schematic
+core's but not the fast one, and would cost a second plate of CC's size in each
+cell. The design notes give the capacitances before and after, the three
+drawings tried and these trials.
 
 The trimmed band at slow falls from 8.87 dB at 3.1 GHz to 7.11 dB at 9.5 GHz.
 The redraw cut the wiring on each RF tap from about 46 to 40 fF, but with every
