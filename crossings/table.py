@@ -13,6 +13,7 @@ from measure import MeasureError, parse_figures, worst
 
 CONFIG = Path("crossings/crossings.toml")
 LIMITS = Path("signoff/downmixer.limits.toml")
+OWN = Path("signoff/downmixer.toml")
 DOC = Path("doc/crossings.rst")
 OUT = Path("build/crossings")
 BENCHES = ("trimmed", "headroom", "s11", "isolation", "stability")
@@ -75,7 +76,8 @@ def frozen_at(at):
 def read_rows(limits, benches=BENCHES, own=None):
     """Rows of the benches that hold at every corner, and the (name, reason) of those left out.
 
-    own is a configuration whose [[spec]] rows are the project's own, judged beside the specification's.
+    own is the sign-off configuration, whose [[spec]] rows are the project's own, judged beside the
+    specification's where their bench runs at the crossings.
     """
     rows = []
     skipped = []
@@ -321,7 +323,7 @@ def render(rows, skipped, corners, outcomes, locked=()):
 
     lines += [
         "Each figure is judged against its row's limit, the specification's or, where the limit is marked",
-        "(own), the project's own, which crossings/crossings.toml sets as signoff/downmixer.toml does.",
+        "(own), the project's own from signoff/downmixer.toml.",
         "A row with conditions runs at those supplies and temperatures on the corner's process and",
         "passives, as in the sign-off, and the figure shown is its worst over them. The trimmed bench sets",
         "the trim at the corner's process, 27 C and 2.5 V, and then reads the gains at the corner's own",
@@ -352,6 +354,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--own", type=Path, default=OWN, help="the configuration of the project's own rows")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--doc", type=Path, help=f"the document, {DOC} for the whole table, "
                         "crossings.rst in the out folder for a part")
@@ -372,7 +375,7 @@ def main():
         if arguments.corner:
             corners = {name: corners[name] for name in corners if name in arguments.corner}
         limits = read_toml(arguments.limits)
-        rows, skipped = read_rows(limits, tuple(arguments.bench or BENCHES), config)
+        rows, skipped = read_rows(limits, tuple(arguments.bench or BENCHES), read_toml(arguments.own))
     except (MeasureError, KeyError) as error:
         print(f"crossings failed: {error}", flush=True)
         sys.exit(1)

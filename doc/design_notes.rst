@@ -1110,10 +1110,12 @@ Band slope after the redraw
 The trimmed bench prints the largest deviation of its dense sweep, 3.1 to
 10.6 GHz in 0.5 GHz steps, from the 6.5 GHz gain (dense_dev_db), and the row
 flat_dense holds it within +/-0.75 dB. The redraw shortened the base wiring
-from about 46 to 40 fF a tap. The sign-off run at 2a49caf reads
--0.727, -0.955 and -0.397 dB at typical, slow and fast, so the row is met at typical and fast and missed at slow, where
-the gain falls from 8.87 dB at 3.1 GHz to 7.11 dB at 9.5 GHz and rises
-again above 10 GHz.
+from about 46 to 40 fF a tap. The sign-off run at 2a49caf reads -0.727,
+-0.955 and -0.397 dB at typical, slow and fast, so the row is met at typical
+and fast and missed at slow, where the gain falls from 8.87 dB at 3.1 GHz to
+7.11 dB at 9.5 GHz and rises again above 10 GHz. ``make crossings`` on the
+same design misses it at the four crossings with wcs resistors, -0.836 to
+-0.958 dB.
 
 The changes below were each run on a copy of the project at slow
 (``signoff sim signoff/downmixer.toml trimmed --corner slow --samples 0``, with

@@ -84,9 +84,11 @@ def test_a_row_named_twice_fails():
         read_rows(read_toml(CASES / "limits.toml"), ("trimmed", "headroom", "isolation"), own)
 
 
-def test_crossings_judge_active_hot_at_every_corner():
+def test_crossings_judge_the_own_rows_of_their_benches():
     config = read_toml(ROOT / "crossings" / "crossings.toml")
-    rows, _ = read_rows(read_toml(ROOT / "signoff" / "downmixer.limits.toml"), own=config)
+    rows, _ = read_rows(read_toml(ROOT / "signoff" / "downmixer.limits.toml"),
+                        own=read_toml(ROOT / "signoff" / "downmixer.toml"))
+    assert [row.name for row in rows if row.own] == ["flat_dense", "active_hot"]
     hot = [row for row in rows if row.name == "active_hot"]
     assert hot == [Row("active_hot", "headroom", "vbc_max_v", None, 0.3, "V", (("temp", (85,)), ("vdd", (2.25,))), True)]
     jobs = plan(rows, [corner["name"] for corner in config["corner"]], Path("out"))

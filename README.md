@@ -332,12 +332,15 @@ The corner crossings (slow and cold at both supplies, fast and hot at low
 supply, and passives against transistors) are in doc/crossings.rst, written by
 `make crossings`, which CI does not run. Its runs use the extracted core and
 the other blocks' schematics, as the sign-off does. The table there comes from
-2a49caf, and every figure met its limit. A sixth crossing runs the headroom
-bench at tt process with wcs resistors and HBTs and bcs capacitors, where
-active_hot reads 0.215 V. The closest figures were vce_high at 1.434 V with bcs
-passives and wcs HBTs and at that sixth crossing, active_hot at 0.235 V with
-bcs passives and wcs HBTs, and gain_6g5 at 7.542 dB at the sixth crossing.
-active_hot is the one row of the project's own that the crossings judge.
+the design of 2a49caf. A sixth crossing runs the headroom bench at tt process
+with wcs resistors and HBTs and bcs capacitors, where active_hot reads 0.215 V.
+The crossings also judge the rows of the project's own whose benches they run,
+active_hot and flat_dense, taken from signoff/downmixer.toml. Every row of the
+specification and active_hot met its limit there. The closest were vce_high at
+1.434 V with bcs passives and wcs HBTs and at the sixth crossing, active_hot at
+0.235 V with bcs passives and wcs HBTs, and gain_6g5 at 7.542 dB at the sixth
+crossing. flat_dense missed at the four crossings with wcs resistors, -0.836
+to -0.958 dB, as it does at slow.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to a copy
 of the project, must be caught in every sign-off run.
