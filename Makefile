@@ -16,12 +16,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # four, so sign-off runs four.
 SIGNOFF_JOBS ?= 4
 
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# make signoff runs variant two in full and variant three's drawn core, as CI does. Variant
+# three's macro sign-off does not fit CI's CPU budget beside them and runs from signoff-three.
+SIGNOFF_RUNS := downmixer-two mixer_core-two mixer_core-three
 
-.PHONY: all venv test signoff typical plots clean distclean
+.PHONY: all venv test signoff signoff-three typical plots clean distclean
 
-all: netlists cosim layout
+all: netlists decks cosim layout
 
 include make/netlist.mk
 include make/cosim.mk
@@ -41,12 +42,20 @@ venv: $(VENV)/installed
 test: all venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all venv
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
+# A run is CONFIG-VARIANT, and its log build/signoff-CONFIG-VARIANT.log.
+define signoff_runs
+	@status=0; for run in $(1); do \
+	  signoff run -j $(SIGNOFF_JOBS) signoff/$${run%-*}.toml -D variant=$${run##*-} > build/signoff-$$run.log 2>&1; \
+	  code=$$?; cat build/signoff-$$run.log; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
+endef
+
+signoff: all venv
+	$(call signoff_runs,$(SIGNOFF_RUNS))
+
+signoff-three: all venv
+	$(call signoff_runs,downmixer-three)
 
 typical: all venv
 	signoff sim signoff/downmixer.toml system --corner tt --out build/signoff/typical
@@ -54,7 +63,7 @@ typical: all venv
 # Datasheet curves, redrawn from the result folders of the last make signoff, which ran on this commit
 plots: venv
 	commit=$$(git rev-parse --short HEAD) && \
-	  $(PYTHON) -m doc.plots --results build/signoff/downmixer --out doc --run "make signoff at $$commit"
+	  $(PYTHON) -m doc.plots --results build/signoff/downmixer-two --out doc --run "make signoff at $$commit"
 
 # Everything built but the Python environment, which distclean removes too
 clean:

@@ -6,7 +6,7 @@ from measure import MeasureError, print_figure, worst
 from measure.netlist import devices
 
 from benches import tester
-from benches.spice import TOP_NETLIST, Bench, main_guard
+from benches.spice import Bench, main_guard
 
 CASES = [(0, 6.0e9), (31, 6.0e9), (0, 10.1e9), (31, 10.1e9)]
 SETTLE = 2e-9
@@ -19,7 +19,7 @@ PORTS = "rf lop lon ifp ifn ibias t0 t1 t2 t3 t4 vdd 0".split()
 
 def main():
     bench = Bench()
-    text = bench.netlist.read_text() + (bench.root / TOP_NETLIST).read_text()
+    text = bench.netlist.read_text() + bench.top.read_text()
     hbts = devices(text, "downmixer", "xdut", PORTS, "npn13G2")
     nets = sorted({net for terminals in hbts.values() for net in terminals[:3]} - {"0"})
     print(f"{len(hbts)} HBTs in the macro", flush=True)

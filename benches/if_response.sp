@@ -1,5 +1,5 @@
 * Conversion gain against IF frequency at a fixed code, LO at 6.0 GHz
-.include $ROOT/build/netlist/downmixer.spice
+.include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
 

@@ -1,5 +1,5 @@
 * LO-to-RF isolation at 6 GHz
-.include $ROOT/build/netlist/downmixer.spice
+.include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
 

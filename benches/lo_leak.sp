@@ -1,5 +1,5 @@
 * LO at the IF load at a fixed code, at the bottom, middle and top of the band
-.include $ROOT/build/netlist/downmixer.spice
+.include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
 

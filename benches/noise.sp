@@ -1,5 +1,5 @@
 * DSB noise figure estimate at 6.5 GHz with the quad frozen
-.include $ROOT/build/netlist/downmixer.spice
+.include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
 

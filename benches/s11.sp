@@ -1,11 +1,11 @@
 * RF-port S11 with the LO static
-.include $ROOT/build/netlist/downmixer.spice
+.include $ROOT/build/netlist/$variant/downmixer.spice
 * The blocks signoff does not supply: all of them under the core's own configuration
-.include $ROOT/build/netlist/rf_line.spice
-.include $ROOT/build/netlist/lo_line.spice
-.include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/trim_dac.spice
-.include $ROOT/build/netlist/if_buffer.spice
+.include $ROOT/build/netlist/$variant/rf_line.spice
+.include $ROOT/build/netlist/$variant/lo_line.spice
+.include $ROOT/build/netlist/$variant/bias.spice
+.include $ROOT/build/netlist/$variant/trim_dac.spice
+.include $ROOT/build/netlist/$variant/if_buffer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
 

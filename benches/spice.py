@@ -1,5 +1,6 @@
 """Deck assembly and ngspice runs for the command benches."""
 
+import argparse
 import os
 import re
 import resource
@@ -10,7 +11,6 @@ from pathlib import Path
 
 from measure import MeasureError, read_wrdata
 
-TOP_NETLIST = Path("build/netlist/downmixer.spice")
 COSIM_MODEL = Path("build/cosim/trim_cosim.vvp")
 TRUNCATION_TOLERANCE = 20
 
@@ -25,6 +25,13 @@ def _require(name):
     return value
 
 
+def top_netlist(arguments=None):
+    """The variant's downmixer netlist, which the configuration names after --top."""
+    parser = argparse.ArgumentParser(description="a command bench of the downmixer")
+    parser.add_argument("--top", required=True, type=Path, help="the variant's downmixer netlist")
+    return parser.parse_args(arguments).top
+
+
 def children_cpu():
     """User and system CPU seconds of the processes that this one has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -36,6 +43,7 @@ class Bench:
 
     def __init__(self):
         self.root = Path.cwd()
+        self.top = self.root / top_netlist()
         self.folder = Path(_require("SIGNOFF_DIR"))
         self.header = Path(_require("SIGNOFF_HEADER"))
         self.netlist = Path(_require("SIGNOFF_NETLIST"))
@@ -45,7 +53,7 @@ class Bench:
         self.vddd = float(_require("SIGNOFF_VDDD"))
         # Seed of a mismatch sample, None at a process corner
         self.seed = os.environ.get("SIGNOFF_SEED") or None
-        for path in (self.header, self.netlist, self.root / TOP_NETLIST):
+        for path in (self.header, self.netlist, self.top):
             if not path.is_file():
                 raise MeasureError(f"{path} is missing")
         self.runs = []
@@ -90,7 +98,7 @@ class Bench:
             f".include {self.header}",
             *overrides,
             f".include {self.netlist}",
-            f".include {self.root / TOP_NETLIST}",
+            f".include {self.top}",
             body,
             "btemperature temperature_used 0 v=temper",
             ".control",

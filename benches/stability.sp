@@ -1,5 +1,5 @@
 * IF buffer between the core loads and the IF load
-.include $ROOT/build/netlist/downmixer.spice
+.include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
 

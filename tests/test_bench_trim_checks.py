@@ -53,7 +53,8 @@ def run_bench(folder, name, **settings):
         "SPICE_USERINIT_DIR": str(folder / "spice"),
         **settings,
     })
-    return subprocess.run([sys.executable, "-m", f"benches.{name}"], cwd=folder, env=environment,
+    return subprocess.run([sys.executable, "-m", f"benches.{name}", "--top", "build/netlist/downmixer.spice"],
+                          cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=600)
 
 

@@ -1,0 +1,1 @@
+../gilbert_cell.sym
