@@ -131,7 +131,7 @@ all bcs).
 Results
 -------
 
-Every figure comes from ``make signoff`` at 2a49caf, whose circuits, benches and layout this tree keeps. It runs ``signoff run`` on each configuration in signoff/. The bench named beside each
+Every figure of variant two comes from ``make signoff`` at ecd359d, which gave every value of the earlier run at 2a49caf again. It runs ``signoff run`` on both configurations of variant two and on variant three's mixer_core configuration. The bench named beside each
 figure made it. Transistor figures were simulated with mixer_core as its
 extracted layout and the other blocks as schematics. Model figures come from the
 real-number model, whose parameters the model bench fits to transistor runs at
@@ -514,6 +514,177 @@ levels from -40 to -8 dBm at the trimmed code.
 The compression point comes from the transistor sweep and the intercept from the
 model's two-tone run.
 
+Variant three
+-------------
+
+Variant three has the same ports, supplies, trim and conditions as the released
+variant two. It splits the same tail current over three Gilbert cells on RF and
+LO lines of three sections, with 14 units a side in each cell and a 1.6 pF
+capacitor across each cell's RS that lifts the top of the band. Its downmixer
+sign-off runs from ``make signoff-three``, whose run at ecd359d ended with
+``SIGNOFF OPEN downmixer-three``, open only for lo_if_leak_matched at fast
+with the LO at 2.6 GHz, as for variant two. Its mixer_core configuration ends
+with ``SIGNOFF PASS`` in ``make signoff``.
+
+The table gives both variants from ``make signoff`` and ``make signoff-three``
+at ecd359d, on the extracted core with the other blocks schematic. A cell with
+three figures gives tt, slow and fast in that order, except in the LO-leak
+rows, which give LO 2.6, 6.0 and 10.1 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 25 25
+
+   * - Figure
+     - Limit
+     - Variant two
+     - Variant three
+   * - function, system bench (tt, slow, fast)
+     - 7.0 to 9.0 dB
+     - 7.955, 8.028, 8.049 dB
+     - 7.995, 8.060, 8.036 dB
+   * - gain_6g5
+     - 7.0 to 9.0 dB
+     - 8.006, 8.061, 7.953 dB
+     - 8.035, 8.134, 7.930 dB
+   * - flat_3g1
+     - -1.5 to 1.5 dB
+     - 0.323, 0.808, -0.158 dB
+     - 0.023, 0.423, -0.375 dB
+   * - flat_4g5
+     - -1.5 to 1.5 dB
+     - 0.276, 0.591, -0.025 dB
+     - 0.122, 0.385, -0.139 dB
+   * - flat_8g5
+     - -1.5 to 1.5 dB
+     - -0.507, -0.759, -0.208 dB
+     - -0.278, -0.512, 0.005 dB
+   * - flat_10g6
+     - -1.5 to 1.5 dB
+     - -0.687, -0.822, -0.394 dB
+     - -0.436, -0.564, -0.122 dB
+   * - s11 (largest over 3.1 to 10.6 GHz)
+     - at most -7 dB
+     - -14.30, -12.68, -15.91 dB
+     - -14.21, -12.66, -15.87 dB
+   * - S11 at 10.6 GHz, tt
+     -
+     - -15.59 dB
+     - -17.92 dB
+   * - lo_rf_isolation
+     - at least 35 dB
+     - 84.98, 82.19, 87.60 dB
+     - 81.11, 78.03, 83.90 dB
+   * - lo_rf_isolation_mismatch, worst of 5
+     - at least 35 dB
+     - 58.75 dB
+     - 64.49 dB
+   * - trim_code (slow, fast)
+     - at most 1 LSB
+     - 1, 0
+     - 0, 0
+   * - trim_code_mismatch, 3 samples
+     - at most 1 LSB
+     - 1, 0, 0
+     - 0, 1, 0
+   * - iip3_10g6 (model)
+     - at least -18 dBm
+     - -5.57, -7.22, -3.98 dBm
+     - -6.80, -8.61, -5.18 dBm
+   * - model_agreement
+     - at most 0.5 dB
+     - 0.003, 0.070, 0.112 dB
+     - 0.109, 0.024, 0.149 dB
+   * - power, VDD at tt after the trim
+     - at most 53 mW
+     - 38.69 mW (code 16)
+     - 37.53 mW (code 19)
+   * - active_cold, worst
+     - at most 0.3 V
+     - 0.181 V
+     - 0.181 V
+   * - vce_high, worst
+     - at most 1.5 V
+     - 1.430 V
+     - 1.428 V
+   * - stability_if_buffer, worst
+     - at most 3 dB
+     - 0.165 dB
+     - 0.165 dB
+   * - nf_dsb_6g5, estimate
+     - at most 11 dB
+     - 9.59, 10.13, 9.15 dB
+     - 9.47, 9.95, 9.07 dB
+   * - logic rows and flow rows
+     - as in Results
+     - the same
+     - the same
+   * - lo_if_leak_matched, tt at LO 2.6, 6.0, 10.1 GHz
+     - at most -70 dBm
+     - -79.79, -81.13, -75.55 dBm
+     - -77.48, -84.72, -86.57 dBm
+   * - lo_if_leak_matched, slow
+     - at most -70 dBm
+     - -72.12, -88.64, -85.07 dBm
+     - -70.06, -79.24, -81.07 dBm
+   * - lo_if_leak_matched, fast
+     - at most -70 dBm
+     - -63.99, -72.39, -71.62 dBm (pending)
+     - -63.51, -73.74, -79.84 dBm (pending)
+   * - lo_if_leak_mismatch, worst of 10 at LO 2.6, 6.0, 10.1 GHz
+     - at most -50 dBm
+     - -55.13, -68.83, -68.08 dBm
+     - -50.27, -64.28, -63.82 dBm
+   * - if_flatness, worst
+     - -1.0 to 1.0 dB
+     - -0.604 dB (slow)
+     - -0.597 dB (slow)
+   * - model_gain_6g5
+     - 7.0 to 9.0 dB
+     - 8.003 to 8.130 dB
+     - 8.079 to 8.144 dB
+   * - flat_dense
+     - -0.75 to 0.75 dB
+     - -0.727, -0.955 (pending), -0.397 dB
+     - -0.437, -0.609, -0.375 dB
+   * - active_hot, worst
+     - at most 0.3 V
+     - 0.212 V
+     - 0.209 V
+   * - trimmed gain from 3.1 to 12 GHz, tt
+     -
+     - 7.279 to 8.332 dB
+     - 7.598 to 8.157 dB
+   * - the same, slow
+     -
+     - 7.105 to 8.869 dB
+     - 7.526 to 8.571 dB
+   * - the same, fast
+     -
+     - 7.556 to 7.965 dB
+     - 7.555 to 7.942 dB
+   * - 2 fLO at the RF port, LO 6.0 GHz
+     -
+     - -31.57, -31.83, -31.62 dBm
+     - -31.35, -31.60, -31.42 dBm
+   * - code 0 at slow, code 31 at fast (6.5 GHz)
+     - brackets 8.0 dB
+     - 8.499, 6.688 dB
+     - 9.171, 6.909 dB
+   * - mixer_core area
+     -
+     - 41976 um2 (198.0 by 212.0 um)
+     - 58517 um2 (249.5 by 234.5 um)
+   * - CPU of the downmixer sign-off, benches and faults
+     -
+     - 40.3 CPU-minutes
+     - 45.2 CPU-minutes
+
+Variant three is flatter across the band and meets flat_dense at every corner,
+with slightly less noise and power. It has about 1.3 dB less IIP3 at 10.6 GHz,
+about 4 dB less LO-to-RF isolation and about 5 dB more LO at the IF under
+mismatch, and its core is 39 percent larger.
+
 Curves
 ------
 
@@ -551,4 +722,5 @@ The tail settles in 42 to 48 ns after a code step, so the trim's steps are 80 ns
 and the whole trim takes 450 ns. The matched LO at the IF reads -63.99 dBm at
 fast with a 2.6 GHz LO, against the project's own aim of -70 dBm, and the
 trimmed gain at slow falls to 0.955 dB under its 6.5 GHz value at 9.5 GHz,
-against the aim of 0.75 dB. Both stand in signoff/pending.
+against the aim of 0.75 dB. Both stand in signoff/pending. Variant three
+reads -63.51 dBm for the first and meets the second.

@@ -1260,3 +1260,212 @@ core, other blocks schematic). The trim
 transient grew from 250 to 450 ns, which raised its CPU time from about 70 to
 115 to 140 s a run. The model's tester keeps its 40 ns steps, since the model
 has no tail to settle.
+
+Variant three
+-------------
+
+Variant three splits the transconductance over three Gilbert cells on lines of
+three sections, at the same total tail current, with the loads, buffer, bias,
+DAC and trim of variant two. Its blocks that differ stand in xschem/three under
+the names of the variant-two blocks, and xschem/xschemrc puts that folder first
+in the library path when make netlists the variant. Each cell is variant two's
+scaled to 2/3 of its current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Item
+     - Variant three
+     - Reason
+   * - Q1, Q2
+     - 14 Nx = 1 units a side in 4 rows of 7
+     - the two-cell current density, Q1 Q2 Q2 Q1 rows as in variant two
+   * - RD
+     - four 242 ohm rppd a side, 60 ohm
+     - the two-cell DC drop of about 100 mV, so that RREF still matches it
+   * - RS, CC
+     - 12 ohm, 5.5 pF
+     - the two-cell RF degeneration scaled by 3/2
+   * - CP
+     - 1.6 pF across RS
+     - see "Band slope of variant three"
+   * - quad
+     - Nx = 3
+     - the two-cell quad's current density
+   * - lines
+     - L/2, t1, L, t2, L, t3, L/2 with L 0.43 nH, RF pads 106 fF, LO pads
+       101 fF, replica line with three taps
+     - 2/3 of the section for 2/3 of the tap load
+
+The 84 RF units at 60 ohm draw the tail of variant two's 80 at 40 ohm within
+about 1 percent, so the tail mirror and its RREF are unchanged. The trim still
+brackets 8.0 dB at every process. At slow the trimmed bench reads 9.171 dB at
+code 0, and at fast 6.909 dB at code 31 (``make signoff-three`` at ecd359d).
+
+Band slope of variant three
+---------------------------
+
+The first cut of variant three, without CP, missed flat_dense at slow even on
+its schematic. The trimmed bench on the schematic core
+(``signoff sim signoff/downmixer.toml trimmed --schematic -D variant=three``)
+read a dense deviation of -0.468 dB at typical, against -0.436 dB for variant
+two on its schematic, and -0.837 dB at slow. Variant two's gain turns up above 10.5 GHz
+(7.57 dB there, 7.81 dB at 12 GHz at typical), while variant three's fell
+steadily to 7.48 dB at 12 GHz. Near their cutoff the lumped sections lift the
+taps, and the third section moves that cutoff from about 25 to about 37 GHz,
+out of the band. On the extracted core the same cut read -0.843, -1.082 and
+-0.472 dB at typical, slow and fast.
+
+Three changes were tried at slow on copies of the project or of the extracted
+runs. Larger RF pads lift the bottom of the band with the top, as in variant
+two. CP, a MIM across RS, lowers the RF degeneration towards the top of the
+band, as its reactance meets RS near 8 GHz, and so tilts the gain up there. The
+CP rows were run by adding the capacitor to a copy of each extracted trimmed
+run's cells.spice and running the trimmed bench again on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - Dense deviation, slow
+     - Typical
+     - Fast
+   * - None, schematic core
+     - -0.837 dB
+     - -0.468 dB
+     - -0.315 dB
+   * - RF pads 10 um, schematic core
+     - -0.856 dB
+     -
+     -
+   * - RF pads 11 um, schematic core
+     - +1.111 dB (at 3.1 GHz)
+     -
+     -
+   * - None, extracted core
+     - -1.082 dB
+     - -0.843 dB
+     - -0.472 dB
+   * - CP 23 um square, extracted core
+     - -0.772 dB
+     - -0.618 dB
+     -
+   * - CP 28 um square, extracted core
+     - -0.660 dB
+     - -0.501 dB
+     -
+   * - CP 33 um square (1.6 pF), extracted core
+     - -0.610 dB
+     - -0.439 dB
+     - -0.374 dB
+   * - CP 38 um square, extracted core
+     - -0.620 dB
+     -
+     - -0.502 dB
+   * - CP 33 um square drawn, make signoff-three at ecd359d
+     - -0.609 dB
+     - -0.437 dB
+     - -0.375 dB
+
+CP is drawn at 33 um in each cell, directly under RS, with es on its top plate
+and e1 on its bottom plate. CC, the ground rail and the decoupling row moved
+36 um down for it. CP costs linearity at the top of the band, where it takes
+RF degeneration away. The model's IIP3 at 10.6 GHz reads -6.80 dBm at typical
+and -8.61 dBm at slow, against -5.57 and -7.22 dBm for variant two, with the
+specification's floor at -18 dBm. Variant two has no CP. The same capacitor
+could serve variant two's flat_dense, which stays pending, but it was not tried
+there.
+
+The drawn three-cell core
+-------------------------
+
+layout/mixer_core.tcl draws variant three from the same procedures as variant
+two, with each cell's 28 units in 4 rows of 7, the middle cell on the IF axis
+and the outer two mirrored about it. QREF1 to QREF4 stand as two mirrored
+columns of two units in the gaps between the cells, centred on the arrays'
+height. Variant two's GDS is unchanged by the variable, which a KLayout XOR of
+both builds showed on every layer. The extracted capacitances below are in fF
+from ``signoff extract signoff/mixer_core.toml mixer_core -D variant=three``
+and ``python3 -m layout.capacitance``, on the drawing with CP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Net
+     - Cell A (left)
+     - Cell B (middle)
+     - Cell C (right)
+   * - nc1, nc2
+     - 40.61, 40.85
+     - 40.62, 40.85
+     - 40.61, 40.85
+   * - rf, reference input
+     - 29.93, 29.68
+     - 29.86, 29.73
+     - 29.93, 29.68
+   * - e1, e2
+     - 55.90, 79.49
+     - 55.90, 79.50
+     - 55.90, 79.49
+
+Every mirrored pair of nc1 and nc2 couplings is within 0.2 fF. The 0.24 fF
+between the nc totals is mostly nc2 to e2 (8.83 fF) against nc1 to e1
+(8.65 fF), as in variant two (52.80 against 53.05 fF). CP's bottom plate puts
+12 fF more on e1, which narrows the e1 and e2 difference to ground from about
+36 to 26 fF.
+
+The matched LO at the IF on the extracted core, code 16, from ``make
+signoff-three`` at ecd359d:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - LO 2.6 GHz
+     - LO 6.0 GHz
+     - LO 10.1 GHz
+   * - tt
+     - -77.48 dBm
+     - -84.72 dBm
+     - -86.57 dBm
+   * - slow
+     - -70.06 dBm
+     - -79.24 dBm
+     - -81.07 dBm
+   * - fast
+     - -63.51 dBm
+     - -73.74 dBm
+     - -79.84 dBm
+
+The fast figure at 2.6 GHz misses lo_if_leak_matched as variant two's does, and
+for the same cause, the replica line's rppd source (see "A balanced drawn
+core"). It stands in signoff/pending with variant two's. Over the 10 mismatch
+samples at typical the worst leak is -50.27 dBm at 2.6 GHz, -64.28 dBm at 6.0
+GHz and -63.82 dBm at 10.1 GHz, against -55.13, -68.83 and -68.08 dBm for
+variant two. The row lo_if_leak_mismatch is met with 0.27 dB to spare. The plan
+expected the leak under mismatch to stay about the same, and it came out about
+5 dB higher with these 10 seeds.
+
+What the third section bought
+-----------------------------
+
+The figures come from ``make signoff`` and ``make signoff-three``, both at
+ecd359d, on the extracted core with the other blocks schematic. The third
+section with CP made the band flatter. flat_dense is met at every corner,
+-0.609 dB at worst against variant two's -0.955 dB, and the trimmed gain from
+3.1 to 12 GHz spans 0.56 dB at typical against 1.05 dB. The noise estimate fell
+by about 0.1 dB (9.47 against 9.59 dB at typical), VDD power by 1.2 mW (37.53
+against 38.69 mW), and S11 at 10.6 GHz improved from -15.59 to -17.92 dB at
+typical. The S11 row itself reads the same within 0.1 dB, since its worst
+point is at 3.1 GHz, where the 5 pF DC block adds the most reactance. The third section cost 39 %
+more core area (58517 against 41976 um2), 1.2 to 1.4 dB of IIP3 at 10.6 GHz,
+about 4 dB of LO-to-RF isolation at the corners (78.0 to 83.9 against 82.2 to
+87.6 dB), about 5 dB of the LO at the IF under mismatch, and 4.9 CPU-minutes
+more a sign-off. The plan's expectation of a flatter band and a better match at
+the top of the band at the same power and noise held, but the flatness only
+with CP. Without it, variant three's extracted band was steeper than variant
+two's.

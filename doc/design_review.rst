@@ -368,8 +368,8 @@ Review of the plan for the next three steps
 -------------------------------------------
 
 A fifth review read the plan for the balanced core, variant three and the
-LO-leakage self-test by hand calculation. Its rows on variant three and the
-self-test come with those parts. The row below concerns the balanced core.
+LO-leakage self-test by hand calculation. Its rows on the self-test come with that part.
+N8 concerns the balanced core, and N1, N4 and N7 variant three.
 
 .. list-table::
    :header-rows: 1
@@ -380,6 +380,37 @@ self-test come with those parts. The row below concerns the balanced core.
      - Severity
      - Fix
      - Covered by
+   * - N1
+     - Variant three built with two repeated Nx = 7 instances a side, each
+       with its own degeneration, as first planned, would average only two
+       area draws a side and land near -36 dBm of LO at the IF under mismatch
+       at a 2.6 GHz LO, against -50.
+     - serious
+     - The three-section cell is variant two's cell scaled, 14 Nx = 1 units a
+       side on one emitter node in 4 rows of 7, RD 60 ohm, RS 12 ohm, CC
+       5.5 pF, quad Nx = 3, with nc1 and nc2 drawn as mirror images in every
+       cell.
+     - lo_leak bench in ``make signoff-three``, rows lo_if_leak_mismatch
+       (worst -50.27 dBm at 2.6 GHz over 10 samples) and lo_if_leak_matched.
+   * - N4
+     - Both variants and the self-test in CI would take 180 to 264
+       CPU-minutes against the budget of 200.
+     - serious
+     - Variant three's downmixer sign-off runs from ``make signoff-three``,
+       whose last verdict, figures and CPU time stand in the README. CI runs
+       variant three's mixer_core configuration beside both configurations
+       of variant two.
+     - The CPU sum that .ci/run prints, and the README's record of
+       ``make signoff-three``.
+   * - N7
+     - "About 13" RF units a side cannot form equal Q1, Q2, Q2, Q1 rows, and
+       the tail-mirror note counted 84 units at 3 percent high.
+     - minor
+     - 14 units a side in 4 rows of 7. With RD at 60 ohm the 84 units draw
+       the tail of variant two's 80 within about 1 percent, and QREF and RREF
+       are unchanged.
+     - Trimmed bench in ``make signoff-three``, gain_code0_6p5_db at slow
+       (9.171 dB, above 8.0 dB).
    * - N8
      - active_hot at the three sign-off corners never runs the passive mix
        (tt process, wcs resistors and HBTs, bcs capacitors) where 0.253 V was

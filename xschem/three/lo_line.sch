@@ -105,20 +105,20 @@ T {0.215 nH end half-section} 1010 -130 0 0 0.2 0.2 {}
 T {50 ohm termination
 to the LO bias rail} 1220 40 0 0 0.2 0.2 {}
 T {101 fF pad
-about 171 fF per tap with
-the quad's input and wiring
-Z0 near 50 ohm} 90 250 0 0 0.2 0.2 {}
+the drawn core adds about
+9 fF of tap wiring to the
+quad's input} 90 250 0 0 0.2 0.2 {}
 T {5 fF tap wire
 estimate} 260 250 0 0 0.2 0.2 {}
 T {101 fF pad
-about 171 fF per tap with
-the quad's input and wiring
-Z0 near 50 ohm} 430 250 0 0 0.2 0.2 {}
+the drawn core adds about
+9 fF of tap wiring to the
+quad's input} 430 250 0 0 0.2 0.2 {}
 T {5 fF tap wire
 estimate} 600 250 0 0 0.2 0.2 {}
 T {101 fF pad
-about 171 fF per tap with
-the quad's input and wiring
-Z0 near 50 ohm} 770 250 0 0 0.2 0.2 {}
+the drawn core adds about
+9 fF of tap wiring to the
+quad's input} 770 250 0 0 0.2 0.2 {}
 T {5 fF tap wire
 estimate} 940 250 0 0 0.2 0.2 {}

@@ -16,6 +16,10 @@ trims the cells' tail current. Two emitter followers, each wrapped in a
 Sallen-Key low-pass, drive the IF load, and a small SystemVerilog block runs
 the production trim.
 
+The released macro is variant two, with two distributed sections. Variant
+three splits the same tail current over three smaller cells on lines of three
+sections, and is built, drawn and signed off beside it (see Variant three).
+
 Conversion gain is the power delivered into the 100 ohm differential IF load
 over the power available from the 50 ohm RF source. The LO is always low-side,
 0.5 GHz below the RF.
@@ -49,13 +53,15 @@ over the power available from the 50 ohm RF source. The LO is always low-side,
 | trim_dac | xschem/trim_dac.sch | 31 unit HBT mirrors in binary groups, each group switched by an lv NMOS |
 | if_buffer | xschem/if_buffer.sch | two emitter followers, each a unity-gain Sallen-Key low-pass with poles near 1.9 GHz, 40 ohm in each collector, degenerated hv NMOS sinks |
 | downmixer | xschem/downmixer.sch | the macro |
+| variant three | xschem/three/ | gilbert_cell (14 units a side, RD 60 ohm, RS 12 ohm with CP 1.6 pF across it, CC 5.5 pF, quad Nx = 3), mixer_core of three cells, rf_line and lo_line of three sections of 0.43 nH, and the macro; the other blocks are shared |
 | trim_sar | rtl/trim_sar.sv | successive-approximation search and code latch |
 
 ## Drawn core
 
 mixer_core is drawn by one Magic script, layout/mixer_core.tcl, from devices
 that IHP's KLayout PCells draw one at a time (layout/device.py). `make layout`
-builds build/layout/mixer_core.gds. Each Gilbert cell is drawn as two mirror
+builds build/layout/two/mixer_core.gds and build/layout/three/mixer_core.gds,
+the script drawing two or three cells as the variable VARIANT says. Each Gilbert cell is drawn as two mirror
 images about its own axis, so that nc1, e1 and the RF input have the same
 wiring as nc2, e2 and the reference input, and their extracted capacitances
 agree within 0.25 fF. The cell's 40 RF units stand in 4 rows of 10, in the
@@ -66,9 +72,13 @@ quad is a cross-coupled 2 by 2 above the array, nc1 in the left column and nc2
 in the right, and RS and CC lie below the array. The two cells are mirrored
 about the IF axis, QREF1 to QREF4 stand between them, and the loads are split
 in 4 um wide halves in the order P, N, N, P. The core measures 198.0 by
-212.0 um. The script's comments say what each placement matches, and
+212.0 um. Variant three draws each cell's 28 units in 4 rows of 7, puts the
+middle cell on the IF axis with the outer two mirrored about it, and QREF1 to
+QREF4 in two mirrored columns between the cells. Its core measures 249.5 by
+234.5 um, with CP under each cell's RS. The script's comments say what each placement matches, and
 `python3 -m layout.capacitance NETLIST NET ...` lists the extracted capacitance
-of chosen nets. doc/mixer_core.png is drawn from the built GDS by
+of chosen nets. doc/mixer_core.png, variant two on the left and
+three on the right at one scale, is drawn from the built GDS by
 layout/picture.py (`make picture`).
 
 ![mixer_core](doc/mixer_core.png)
@@ -76,18 +86,21 @@ layout/picture.py (`make picture`).
 `signoff run signoff/mixer_core.toml` checks the core alone: zero DRC errors in
 the kit's KLayout deck, an LVS match, and the specification's S11 row on the
 extracted core (s11_core), -14.30 dB at typical and -12.68 dB at worst (slow).
-Its planted fault straps one quad base to the wrong LO phase, and LVS catches
-it.
+With `-D variant=three` it reads -14.21 and -12.66 dB. Both end with
+`SIGNOFF PASS` in `make signoff` at ecd359d. Its planted fault straps one quad
+base of each cell to the wrong LO phase, and LVS catches it in both variants.
 
 ## Results
 
 doc/datasheet.rst is the datasheet for a designer who places the macro: ports,
 operating conditions, results with the source of each figure, power, the trim
 procedure step by step and the main curves. `make signoff` on this tree gives
-`SIGNOFF PASS` for both configurations.
+`SIGNOFF OPEN` for variant two's downmixer configuration, open only for the two
+rows in signoff/pending, and `SIGNOFF PASS` for the mixer_core configuration of
+both variants.
 
-All figures below come from `make signoff` at 2a49caf, whose circuits, benches
-and layout this tree keeps. mixer_core is the extracted layout in every run, and the other blocks
+All figures below are of variant two and come from `make signoff` at ecd359d,
+which gave every value of the earlier run at 2a49caf again. mixer_core is the extracted layout in every run, and the other blocks
 are their schematics, since only the core is drawn. signoff's own table and values.csv mark these rows "met
 on the schematic", which seems to follow the undrawn blocks in the same run. The
 runs do simulate the extracted core, whose wiring capacitors stand in each
@@ -355,6 +368,8 @@ of the project, must be caught in every sign-off run.
 In the same run every fault was caught. The S11 fault read -1.59 to -1.79 dB,
 and the model's trimmed gain under turnaround_width read 4.74 dB at typical,
 3.53 dB at slow and 5.68 dB at fast, at least 1.3 dB outside the band. The
+patches reach both variants, and `make signoff-three` caught each of them too
+(S11 -1.47 to -1.70 dB, the model's gain 3.92 to 5.86 dB). The
 model's intercept hardly moves with any slip outside the drawn core, because a
 slip that cuts the clipping currents also cuts the gain, so no planted case aims
 at iip3_10g6. The design notes give the slips that were tried.
@@ -362,9 +377,83 @@ at iip3_10g6. The design notes give the slips that were tried.
 signoff/pending lists what is not met or not built, with the reason for each.
 In this release it holds three items of the project's own: ci_cpu, the CI time
 against its aim, and the rows lo_if_leak_matched and flat_dense, each missed at
-one corner after three recorded attempts. Every row of the specification is
-met, and `signoff run signoff/downmixer.toml` ends with `SIGNOFF OPEN` for those
-two rows alone.
+one corner after three recorded attempts. lo_if_leak_matched is missed in both
+variants and flat_dense in variant two alone. Every row of the specification is
+met in both variants, and `signoff run signoff/downmixer.toml` ends with
+`SIGNOFF OPEN` for those rows alone.
+
+## Variant three
+
+Variant three keeps variant two's tail current, loads, buffer, bias, DAC and
+trim, and splits the transconductance over three Gilbert cells on RF and LO
+lines of three 0.43 nH sections, which move the lines' cutoff from about 25 to
+about 37 GHz. Each cell is variant two's scaled to 2/3 of its current, with a
+1.6 pF capacitor CP across RS that lifts the top of the band. Its blocks that
+differ stand in xschem/three under the names of variant two's blocks, and the
+sign-off configurations take the variant from their `[vars]` entry, so that
+`-D variant=three` runs the same locked rows, rows of the project's own and
+planted faults on it. The design notes ("Variant three" and the sections after
+it) give its sizes, the trials behind CP and the extracted capacitances of
+every cell.
+
+Both variants together with the coming self-test would not fit CI's budget of
+200 CPU-minutes, so CI runs variant three's mixer_core configuration only, and
+its downmixer configuration runs from `make signoff-three`. Its last run, at
+ecd359d, ended with `SIGNOFF OPEN downmixer-three`, open only for
+lo_if_leak_matched at fast with the LO at 2.6 GHz (-63.51 dBm), which stands in
+signoff/pending with variant two's. Every other row of its 33 was met, and its
+three planted faults were caught. It took 45.2 CPU-minutes in its benches and
+faults, and about 15 minutes on 8 cores beside `make signoff`.
+
+The table gives both variants side by side, from `make signoff` and `make
+signoff-three` at ecd359d, on the extracted core with the other blocks
+schematic. A cell with three figures gives tt, slow and fast in that order,
+except in the LO-leak rows, which give LO 2.6, 6.0 and 10.1 GHz.
+
+| Figure | Limit | Variant two | Variant three |
+|---|---|---|---|
+| function, system bench (tt, slow, fast) | 7.0 to 9.0 dB | 7.955, 8.028, 8.049 dB | 7.995, 8.060, 8.036 dB |
+| gain_6g5 | 7.0 to 9.0 dB | 8.006, 8.061, 7.953 dB | 8.035, 8.134, 7.930 dB |
+| flat_3g1 | -1.5 to 1.5 dB | 0.323, 0.808, -0.158 dB | 0.023, 0.423, -0.375 dB |
+| flat_4g5 | -1.5 to 1.5 dB | 0.276, 0.591, -0.025 dB | 0.122, 0.385, -0.139 dB |
+| flat_8g5 | -1.5 to 1.5 dB | -0.507, -0.759, -0.208 dB | -0.278, -0.512, 0.005 dB |
+| flat_10g6 | -1.5 to 1.5 dB | -0.687, -0.822, -0.394 dB | -0.436, -0.564, -0.122 dB |
+| s11 (largest over 3.1 to 10.6 GHz) | at most -7 dB | -14.30, -12.68, -15.91 dB | -14.21, -12.66, -15.87 dB |
+| S11 at 10.6 GHz, tt | | -15.59 dB | -17.92 dB |
+| lo_rf_isolation | at least 35 dB | 84.98, 82.19, 87.60 dB | 81.11, 78.03, 83.90 dB |
+| lo_rf_isolation_mismatch, worst of 5 | at least 35 dB | 58.75 dB | 64.49 dB |
+| trim_code (slow, fast) | at most 1 LSB | 1, 0 | 0, 0 |
+| trim_code_mismatch, 3 samples | at most 1 LSB | 1, 0, 0 | 0, 1, 0 |
+| iip3_10g6 (model) | at least -18 dBm | -5.57, -7.22, -3.98 dBm | -6.80, -8.61, -5.18 dBm |
+| model_agreement | at most 0.5 dB | 0.003, 0.070, 0.112 dB | 0.109, 0.024, 0.149 dB |
+| power, VDD at tt after the trim | at most 53 mW | 38.69 mW (code 16) | 37.53 mW (code 19) |
+| active_cold, worst | at most 0.3 V | 0.181 V | 0.181 V |
+| vce_high, worst | at most 1.5 V | 1.430 V | 1.428 V |
+| stability_if_buffer, worst | at most 3 dB | 0.165 dB | 0.165 dB |
+| nf_dsb_6g5, estimate | at most 11 dB | 9.59, 10.13, 9.15 dB | 9.47, 9.95, 9.07 dB |
+| logic rows and flow rows | as in Results | the same | the same |
+| lo_if_leak_matched, tt at LO 2.6, 6.0, 10.1 GHz | at most -70 dBm | -79.79, -81.13, -75.55 dBm | -77.48, -84.72, -86.57 dBm |
+| lo_if_leak_matched, slow | at most -70 dBm | -72.12, -88.64, -85.07 dBm | -70.06, -79.24, -81.07 dBm |
+| lo_if_leak_matched, fast | at most -70 dBm | -63.99, -72.39, -71.62 dBm (pending) | -63.51, -73.74, -79.84 dBm (pending) |
+| lo_if_leak_mismatch, worst of 10 at LO 2.6, 6.0, 10.1 GHz | at most -50 dBm | -55.13, -68.83, -68.08 dBm | -50.27, -64.28, -63.82 dBm |
+| if_flatness, worst | -1.0 to 1.0 dB | -0.604 dB (slow) | -0.597 dB (slow) |
+| model_gain_6g5 | 7.0 to 9.0 dB | 8.003 to 8.130 dB | 8.079 to 8.144 dB |
+| flat_dense | -0.75 to 0.75 dB | -0.727, -0.955 (pending), -0.397 dB | -0.437, -0.609, -0.375 dB |
+| active_hot, worst | at most 0.3 V | 0.212 V | 0.209 V |
+| trimmed gain from 3.1 to 12 GHz, tt | | 7.279 to 8.332 dB | 7.598 to 8.157 dB |
+| the same, slow | | 7.105 to 8.869 dB | 7.526 to 8.571 dB |
+| the same, fast | | 7.556 to 7.965 dB | 7.555 to 7.942 dB |
+| 2 fLO at the RF port, LO 6.0 GHz | | -31.57, -31.83, -31.62 dBm | -31.35, -31.60, -31.42 dBm |
+| code 0 at slow, code 31 at fast (6.5 GHz) | brackets 8.0 dB | 8.499, 6.688 dB | 9.171, 6.909 dB |
+| mixer_core area | | 41976 um2 (198.0 by 212.0 um) | 58517 um2 (249.5 by 234.5 um) |
+| CPU of the downmixer sign-off, benches and faults | | 40.3 CPU-minutes | 45.2 CPU-minutes |
+
+The third section with CP made the band flatter and met flat_dense at every
+corner, and lowered the noise estimate and the power a little. It cost area,
+about 1.3 dB of IIP3 at 10.6 GHz, about 4 dB of LO-to-RF isolation and about
+5 dB of the LO at the IF under mismatch, whose worst sample lies 0.27 dB inside
+its row. Without CP variant three's extracted band was steeper than variant
+two's.
 
 ## Tools
 
@@ -395,7 +484,10 @@ Run the tests:
 
 Both commands set up the Python environment themselves, so they are all that a
 fresh clone needs besides the tools above. `make signoff` runs `signoff run` on
-every configuration in signoff/, as CI does after `make test`. `make plots`
+both configurations of variant two and on variant three's mixer_core
+configuration, as CI does after `make test`. `make signoff-three` runs variant
+three's downmixer configuration (`signoff run signoff/downmixer.toml -D
+variant=three`), which CI leaves out for its CPU budget. `make plots`
 redraws the datasheet's curves from its result folders. `make layout` builds the drawn core, `make picture` redraws
 doc/mixer_core.png from it, and `make crossings` runs the benches at the corner
 crossings and writes doc/crossings.rst. `make clean` removes what was built but
