@@ -1301,7 +1301,24 @@ scaled to 2/3 of its current.
 The 84 RF units at 60 ohm draw the tail of variant two's 80 at 40 ohm within
 about 1 percent, so the tail mirror and its RREF are unchanged. The trim still
 brackets 8.0 dB at every process. At slow the trimmed bench reads 9.171 dB at
-code 0, and at fast 6.909 dB at code 31 (``make signoff-three`` at ecd359d).
+code 0, and at fast 6.909 dB at code 31 (``make signoff-three`` at ecd359d,
+extracted core, other blocks schematic).
+
+Three slips were met while variant three was built, each fixed before its
+sign-off.
+
+- The first three-cell netlist carried variant two's gilbert_cell. xschem
+  finds a symbol's schematic beside the symbol it resolved, and only
+  xschem/gilbert_cell.sym existed. xschem/three/gilbert_cell.sym is now a link
+  to that symbol, so that the variant's own schematic is found.
+- signoff fills [vars] into a configuration's paths but not into a deck's
+  text, and a deck must include the top itself for signoff to see which cells
+  it holds (listing downmixer as a cell made s11_core read "bench s11 holds
+  only downmixer"). Each deck names its top under build/netlist/$variant, and
+  make writes one copy of it a variant under build/decks.
+- The first three-cell drawing failed DRC on TopMetal1 to MIM spacing, where
+  the VBIAS risers came down over the decoupling MIMs. The decoupling row was
+  spread so that each riser comes down over a gap.
 
 Band slope of variant three
 ---------------------------
@@ -1318,7 +1335,10 @@ out of the band. On the extracted core the same cut read -0.843, -1.082 and
 -0.472 dB at typical, slow and fast.
 
 Three changes were tried at slow on copies of the project or of the extracted
-runs. Larger RF pads lift the bottom of the band with the top, as in variant
+runs, all on the design of ecd359d without CP. The schematic rows come from
+``signoff sim signoff/downmixer.toml trimmed --corner C --schematic -D
+variant=three``, and the extracted rows from the same command without
+``--schematic``. Larger RF pads lift the bottom of the band with the top, as in variant
 two. CP, a MIM across RS, lowers the RF degeneration towards the top of the
 band, as its reactance meets RS near 8 GHz, and so tilts the gain up there. The
 CP rows were run by adding the capacitor to a copy of each extracted trimmed
@@ -1441,8 +1461,17 @@ signoff-three`` at ecd359d:
      - -73.74 dBm
      - -79.84 dBm
 
+The same deck on the schematic core (``signoff sim signoff/downmixer.toml
+lo_leak --samples 0 --schematic -D variant=three`` at 9529398) reads
+-88.91, -94.25 and -99.14 dBm at typical, -71.48, -75.52 and -98.84 dBm at slow
+and -61.96, -78.39 and -79.59 dBm at fast. At slow and fast the extracted core
+stays within 4 dB of the schematic's at 2.6 GHz, and at typical it reads
+11.4 dB more, where e1 and e2 still differ by 26 fF to ground. Balancing them
+was not tried in variant three. In variant two it brought the typical leak to
+the schematic's but not the fast one (see "A balanced drawn core").
+
 The fast figure at 2.6 GHz misses lo_if_leak_matched as variant two's does, and
-for the same cause, the replica line's rppd source (see "A balanced drawn
+for the same cause, which the schematic core shows too, the replica line's rppd source (see "A balanced drawn
 core"). It stands in signoff/pending with variant two's. Over the 10 mismatch
 samples at typical the worst leak is -50.27 dBm at 2.6 GHz, -64.28 dBm at 6.0
 GHz and -63.82 dBm at 10.1 GHz, against -55.13, -68.83 and -68.08 dBm for

@@ -75,7 +75,8 @@ in 4 um wide halves in the order P, N, N, P. The core measures 198.0 by
 212.0 um. Variant three draws each cell's 28 units in 4 rows of 7, puts the
 middle cell on the IF axis with the outer two mirrored about it, and QREF1 to
 QREF4 in two mirrored columns between the cells. Its core measures 249.5 by
-234.5 um, with CP under each cell's RS. The script's comments say what each placement matches, and
+234.5 um (the drawn GDS, as `make signoff` at ecd359d reads it), with CP under
+each cell's RS. The script's comments say what each placement matches, and
 `python3 -m layout.capacitance NETLIST NET ...` lists the extracted capacitance
 of chosen nets. doc/mixer_core.png, variant two on the left and
 three on the right at one scale, is drawn from the built GDS by
