@@ -95,7 +95,6 @@ def devices(text, top, instance, connections, model):
     return result
 
 
-
 _SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
