@@ -5,16 +5,18 @@ import numpy as np
 from measure import MeasureError, print_figure, worst
 from measure.netlist import devices
 
-from benches import tester
+from benches import leak_tester, tester
 from benches.spice import Bench, main_guard
 
-CASES = [(0, 6.0e9), (31, 6.0e9), (0, 10.1e9), (31, 10.1e9)]
+# Trim code, LO and whether the self-test runs, with its coupling closed at the middle code
+CASES = [(code, flo, selftest) for selftest in (False, True) for flo in (6.0e9, 10.1e9) for code in (0, 31)]
 SETTLE = 2e-9
 STOP = 5e-9
 # Peaks are read from the time points, so the step is held at 4 ps, that of a 12.5 GHz stimulus,
 # which samples 2 fLO at 12.2 GHz about 20 times a period.
 PEAK_HZ = 12.5e9
-PORTS = "rf lop lon ifp ifn ibias t0 t1 t2 t3 t4 vdd 0".split()
+PORTS = ("rf lop lon ifp ifn ibias t0 t1 t2 t3 t4 selftest couple".split()
+         + leak_tester.ZERO_PINS["i"] + leak_tester.ZERO_PINS["q"] + "flag_i flag_q vdd vddd 0".split())
 
 
 def main():
@@ -26,13 +28,16 @@ def main():
 
     base_collector = {}
     collector_emitter = {}
-    for code, flo in CASES:
-        name = f"code{code}_lo{flo / 1e9:.1f}"
+    for code, flo, selftest in CASES:
+        name = f"code{code}_lo{flo / 1e9:.1f}" + ("_selftest" if selftest else "")
+        middle = leak_tester.MIDDLE_CODE
+        inputs = leak_tester.fixed_inputs([(0, 1, 1, middle, middle)]) if selftest else ""
         data = bench.run(
             name,
-            tester.macro(flo + tester.IF_HZ, flo) + tester.fixed_code(code),
+            tester.macro(flo + tester.IF_HZ, flo, selftest_off=not selftest) + tester.fixed_code(code) + "\n" + inputs,
             tester.transient(STOP, PEAK_HZ),
             [f"v({net})" for net in nets],
+            shunt=selftest,
         )
         after = data["time"] >= SETTLE
         if np.count_nonzero(after) < 100:

@@ -2,6 +2,7 @@
 .include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
+.include $ROOT/benches/selftest_off.spice
 
 * Five -40 dBm RF tones in series behind one 50 ohm source, giving IFs of 0.125, 0.25, 0.5, 0.75
 * and 1.0 GHz. At 33 dB below the input compression point their products are far below the tones.

@@ -2,6 +2,7 @@
 .include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
+.include $ROOT/benches/selftest_off.spice
 
 * 0 dBm LO from 100 ohm differential, RF source silent
 vrf rf_source 0 0

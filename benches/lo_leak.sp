@@ -2,6 +2,7 @@
 .include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
+.include $ROOT/benches/selftest_off.spice
 
 * -40 dBm RF 0.5 GHz above the LO from 50 ohm, 0 dBm LO from 100 ohm differential
 vrf rf_source 0 dc 0 sin(0 0.006324555 3.1G)

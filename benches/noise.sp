@@ -2,6 +2,7 @@
 .include $ROOT/build/netlist/$variant/downmixer.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
+.include $ROOT/benches/selftest_off.spice
 
 * RF from 50 ohm
 vrf rf_source 0 dc 0 ac 1

@@ -14,7 +14,7 @@ CODE0_WINDOW = (2e-9, 4e-9)
 def main():
     bench = Bench()
     data = bench.run("trim", tester.macro(FRF, FLO) + tester.sar(), tester.transient(WINDOW[1], FRF),
-                     tester.VECTORS, cosim=True)
+                     tester.VECTORS, cosim=tester.LOGIC_MODEL)
     code = tester.latched_code(data, bench.vddd, WINDOW)
     trimmed = tester.supply_mw(data, bench.vdd, WINDOW)
 

@@ -6,8 +6,10 @@
 .include $ROOT/build/netlist/$variant/bias.spice
 .include $ROOT/build/netlist/$variant/trim_dac.spice
 .include $ROOT/build/netlist/$variant/if_buffer.spice
+.include $ROOT/build/netlist/$variant/leak_detector.spice
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/mid_code.spice
+.include $ROOT/benches/selftest_off.spice
 
 * RF port, LO held at its DC
 vrf rf 0 dc 0 ac 1 portnum 1 z0 50

@@ -11,7 +11,6 @@ from pathlib import Path
 
 from measure import MeasureError, read_wrdata
 
-COSIM_MODEL = Path("build/cosim/trim_cosim.vvp")
 TRUNCATION_TOLERANCE = 20
 
 # Lines of an ngspice log that void a run. Warnings are kept in the log and read by people.
@@ -58,11 +57,13 @@ class Bench:
                 raise MeasureError(f"{path} is missing")
         self.runs = []
 
-    def run(self, name, body, control, vectors, temp=None, vdd=None, cosim=False):
+    def run(self, name, body, control, vectors, temp=None, vdd=None, cosim=None, klu=True, shunt=False):
         """Run one fresh deck and return its wrdata vectors.
 
-        temp and vdd override the corner's own, as the trim conditions need. The
-        deck always reports the temperature and supply that ngspice used.
+        temp and vdd override the corner's own, as the trim conditions need. cosim names
+        the Icarus build of the logic for d_cosim, klu=False keeps the default solver,
+        which .noise needs, and shunt puts 1 Tohm from every node to ground. The deck
+        always reports the temperature and supply that ngspice used.
         """
         vectors = list(dict.fromkeys(vectors + ["v(temperature_used)", "v(vdd)"]))
         if name in self.runs:
@@ -77,20 +78,22 @@ class Bench:
         # digits. The noise deck keeps the default solver, since KLU breaks .noise.
         # A truncation tolerance of 20 lets the step limit of 1/(20 f) govern the step. At the default
         # of 7 the error estimate held 6.5 GHz runs near 5 ps and rejected steps above it.
-        overrides = [".options klu", f".options trtol={TRUNCATION_TOLERANCE}"]
+        overrides = [".options klu"] if klu else []
+        overrides.append(f".options trtol={TRUNCATION_TOLERANCE}")
         if temp is not None:
             overrides.append(f".temp {temp:g}")
         if vdd is not None:
             overrides.append(f".param vdd={vdd:g}")
         if cosim:
             # d_cosim lowercases its path argument, so the model is copied in under a plain name.
-            model = self.root / COSIM_MODEL
+            model = self.root / cosim
             if not model.is_file():
                 raise MeasureError(f"{model} is missing; run make first")
-            shutil.copy(model, folder / "trim_cosim.vvp")
-            # The operating point under the logic's bridges failed to converge at fast (gmin and
-            # source stepping both), and 1 Tohm from every node to ground lets it through. It
-            # draws at most 3 pA.
+            shutil.copy(model, folder / model.name)
+        # The operating point under the logic's bridges failed to converge at fast (gmin and
+        # source stepping both), as did that of the detector switched on at fast and -20 C, and
+        # 1 Tohm from every node to ground lets both through. It draws at most 3 pA.
+        if cosim or shunt:
             overrides.append(".option rshunt=1e12")
 
         deck = "\n".join([

@@ -17,7 +17,7 @@ def main():
         tester.macro(FRF, FLO) + tester.sar(),
         tester.transient(IF_WINDOW[1], FRF),
         tester.VECTORS,
-        cosim=True,
+        cosim=tester.LOGIC_MODEL,
     )
     code = tester.latched_code(data, bench.vddd, IF_WINDOW)
     gain = tester.gain_db(data, FRF, FLO, IF_WINDOW)

@@ -12,6 +12,8 @@ from measure import (MeasureError, decode_code, differential_component_dbm, resa
 from benches.spice import children_cpu
 
 FIXTURE = Path("benches/macro.spice")
+LOGIC_MODEL = Path("build/cosim/trim_cosim.vvp")
+SELFTEST_OFF = Path("benches/selftest_off.spice")
 RF_DBM = -40.0
 TARGET_DBM = -32.0
 IF_HZ = 0.5e9
@@ -89,10 +91,13 @@ def lo_amplitude(dbm):
     return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10)) / 2
 
 
-def macro(frf, flo, rf_dbm=RF_DBM, lo_dbm=LO_DBM):
-    """The macro with its supplies, sources and IF load."""
+def macro(frf, flo, rf_dbm=RF_DBM, lo_dbm=LO_DBM, selftest_off=True):
+    """The macro with its supplies, sources and IF load, and the self-test held off unless the
+    bench drives it."""
+    off = f".include {SELFTEST_OFF.resolve()}" if selftest_off else ""
     return f"""
 .include {FIXTURE.resolve()}
+{off}
 vrf rf_source 0 dc 0 sin(0 {rf_amplitude(rf_dbm):.6g} {frf:.6g})
 rrf rf_source rf 50
 vlop lop_source 0 dc 0 sin(0 {lo_amplitude(lo_dbm):.6g} {flo:.6g})
@@ -117,7 +122,7 @@ def fixed_code(code, then=None, at=None):
     return "\n".join(lines)
 
 
-def _pwl(edges):
+def toggle_pwl(edges):
     """PWL text of a logic level that toggles at the given times with 100 ps edges."""
     points = ["0 0"]
     level = 0
@@ -140,7 +145,7 @@ cband2 band2 band2_out {BAND_CAPACITANCE:.6g}
 rband2 band2_out 0 100
 bsquare 0 energy i=v(band2_out)*v(band2_out)/100
 cenergy energy 0 1p
-vdetect_reset detect_reset 0 {_pwl(reset_edges)}
+vdetect_reset detect_reset 0 {toggle_pwl(reset_edges)}
 sdetect_reset energy 0 detect_reset 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 """
@@ -157,9 +162,9 @@ def sar():
     resistors = "\n".join(f"r{pin} {pin}_bridge {pin} {SOURCE_OHMS}" for pin in PINS)
     return f"""
 vclock clock_level 0 pulse(0 1 0 100p 100p {CLOCK_PERIOD / 2 * 1e9 - 0.1:.4f}n {CLOCK_PERIOD * 1e9:.4f}n)
-vreset reset_level 0 {_pwl([15e-9])}
-vstart start_level 0 {_pwl([START_SAMPLE - 10e-9, START_SAMPLE + 10e-9])}
-vstrobe strobe_level 0 {_pwl(strobe_edges)}
+vreset reset_level 0 {toggle_pwl([15e-9])}
+vstart start_level 0 {toggle_pwl([START_SAMPLE - 10e-9, START_SAMPLE + 10e-9])}
+vstrobe strobe_level 0 {toggle_pwl(strobe_edges)}
 atester_in [clock_level reset_level start_level strobe_level] [clk rst_n start strobe] tester_adc
 .model tester_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
 

@@ -18,7 +18,7 @@ SETTLE_TOLERANCE_DB = 0.02
 def main():
     bench = Bench()
     data = bench.run("trim", tester.macro(FRF, FLO) + tester.sar(), tester.transient(tester.TRIM_END, FRF),
-                     tester.VECTORS, cosim=True)
+                     tester.VECTORS, cosim=tester.LOGIC_MODEL)
     code = tester.latched_code(data, bench.vddd)
 
     gains = []

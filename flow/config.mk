@@ -1,11 +1,11 @@
-# Trim logic through the stock OpenROAD-flow-scripts flow on ihp-sg13g2
+# The macro's logic, gain trim and self-test, through the stock OpenROAD-flow-scripts flow on ihp-sg13g2
 PROJECT_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export DESIGN_NAME = trim_sar
-export DESIGN_NICKNAME = trim_sar
+export DESIGN_NAME = downmixer_logic
+export DESIGN_NICKNAME = downmixer_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(PROJECT_FLOW_DIR)/../rtl/trim_sar.sv)
+export VERILOG_FILES = $(abspath $(addprefix $(PROJECT_FLOW_DIR)/../rtl/,trim_sar.sv self_test.sv downmixer_logic.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_FLOW_DIR)/constraint.sdc
 

@@ -1,4 +1,4 @@
-# Trim logic at 50 MHz between the tester and the trim DAC
+# The macro's logic at 50 MHz between the tester, the trim DAC and the leak detector
 source /opt/signoff/sdc.tcl
 
 set clk_period 20.0
@@ -17,10 +17,16 @@ set_load 0.01 [all_outputs]
 
 set outside [at_mean_arrival clk]
 
-# The tester changes start, strobe and above on the falling clk edge.
-set tester_inputs [get_ports {start strobe above}]
+# The tester changes the starts, strobe and above on the falling clk edge.
+set tester_inputs [get_ports {trim_start strobe above test_start}]
 set_input_delay {*}$outside -clock_fall -max 2.0 $tester_inputs
 set_input_delay {*}$outside -clock_fall -min 0.0 $tester_inputs
+
+# The detector's comparators answer a code within the step that set it. Their flags are taken
+# to arrive 16 ns after the rising edge, which leaves the logic the same 4 ns as an output.
+set detector_flags [get_ports {flag_i flag_q}]
+set_input_delay {*}$outside -max 16.0 $detector_flags
+set_input_delay {*}$outside -min 0.0 $detector_flags
 
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

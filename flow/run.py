@@ -1,4 +1,4 @@
-"""The trim logic through the kit's stock OpenROAD flow, then its route, timing and power figures."""
+"""The macro's logic, trim and self-test, through the kit's stock OpenROAD flow, then its route, timing and power figures."""
 
 import json
 import math
@@ -17,7 +17,7 @@ from measure.checks import parse_number
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "trim_sar"
+DESIGN = "downmixer_logic"
 TOOLS = ("make", "yosys", "openroad", "klayout")
 
 # Liberty of each timing corner, in the platform's lib folder

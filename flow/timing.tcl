@@ -1,4 +1,4 @@
-# Timing and power of the routed trim logic at one Liberty corner
+# Timing and power of the routed logic at one Liberty corner
 read_liberty $::env(TIMING_LIBERTY)
 read_db $::env(TIMING_RESULTS)/6_final.odb
 

@@ -12,9 +12,11 @@ DECKS := $(foreach variant,$(VARIANTS),$(patsubst benches/%.sp,$(DECK_DIR)/$(var
 netlists: $(NETLISTS)
 decks: $(DECKS)
 
-# Signoff reads mixer_core alone and needs every subcircuit it uses. gilbert_cell
-# has no signoff of its own, so mixer_core keeps the body xschem writes after it.
+# Signoff reads each listed block alone and needs every subcircuit it uses.
+# gilbert_cell and leak_comparator are not listed, so mixer_core and leak_detector
+# keep the bodies xschem writes after them.
 KEEP_mixer_core := gilbert_cell
+KEEP_leak_detector := leak_comparator
 
 # The lines are read alone as well. line_inductor is a primitive symbol with no
 # schematic, so its model file is appended to each.

@@ -172,3 +172,67 @@ spiceprefix=X}
 C {lab_pin.sym} 1380 250 0 1 {name=l54 lab=vlob}
 C {lab_pin.sym} 1380 350 0 1 {name=l55 lab=gnd}
 T {20 fF wire estimates} 860 400 0 0 0.2 0.2 {}
+C {leak_detector.sym} 1700 -700 0 0 {name=xdet}
+C {lab_pin.sym} 1580 -1020 0 0 {name=l200 lab=rf}
+C {lab_pin.sym} 1580 -980 0 0 {name=l201 lab=lop}
+C {lab_pin.sym} 1580 -940 0 0 {name=l202 lab=lon}
+C {lab_pin.sym} 1580 -900 0 0 {name=l203 lab=selftest}
+C {lab_pin.sym} 1580 -860 0 0 {name=l204 lab=couple}
+C {lab_pin.sym} 1580 -820 0 0 {name=l205 lab=zero_i5}
+C {lab_pin.sym} 1580 -780 0 0 {name=l206 lab=zero_i4}
+C {lab_pin.sym} 1580 -740 0 0 {name=l207 lab=zero_i3}
+C {lab_pin.sym} 1580 -700 0 0 {name=l208 lab=zero_i2}
+C {lab_pin.sym} 1580 -660 0 0 {name=l209 lab=zero_i1}
+C {lab_pin.sym} 1580 -620 0 0 {name=l210 lab=zero_i0}
+C {lab_pin.sym} 1580 -580 0 0 {name=l211 lab=zero_q5}
+C {lab_pin.sym} 1580 -540 0 0 {name=l212 lab=zero_q4}
+C {lab_pin.sym} 1580 -500 0 0 {name=l213 lab=zero_q3}
+C {lab_pin.sym} 1580 -460 0 0 {name=l214 lab=zero_q2}
+C {lab_pin.sym} 1580 -420 0 0 {name=l215 lab=zero_q1}
+C {lab_pin.sym} 1580 -380 0 0 {name=l216 lab=zero_q0}
+C {lab_pin.sym} 1820 -720 0 1 {name=l217 lab=flag_i}
+C {lab_pin.sym} 1820 -680 0 1 {name=l218 lab=flag_q}
+C {lab_pin.sym} 1680 -1080 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 1720 -1080 0 1 {name=l220 lab=vddd}
+C {lab_pin.sym} 1700 -320 0 1 {name=l221 lab=gnd}
+C {ipin.sym} -1100 20 0 0 {name=p14 lab=selftest}
+C {ipin.sym} -1100 60 0 0 {name=p15 lab=couple}
+C {ipin.sym} -1100 100 0 0 {name=p16 lab=zero_i5}
+C {ipin.sym} -1100 140 0 0 {name=p17 lab=zero_i4}
+C {ipin.sym} -1100 180 0 0 {name=p18 lab=zero_i3}
+C {ipin.sym} -1100 220 0 0 {name=p19 lab=zero_i2}
+C {ipin.sym} -1100 260 0 0 {name=p20 lab=zero_i1}
+C {ipin.sym} -1100 300 0 0 {name=p21 lab=zero_i0}
+C {ipin.sym} -1100 340 0 0 {name=p22 lab=zero_q5}
+C {ipin.sym} -1100 380 0 0 {name=p23 lab=zero_q4}
+C {ipin.sym} -1100 420 0 0 {name=p24 lab=zero_q3}
+C {ipin.sym} -1100 460 0 0 {name=p25 lab=zero_q2}
+C {ipin.sym} -1100 500 0 0 {name=p26 lab=zero_q1}
+C {ipin.sym} -1100 540 0 0 {name=p27 lab=zero_q0}
+C {opin.sym} -1100 580 0 0 {name=p28 lab=flag_i}
+C {opin.sym} -1100 620 0 0 {name=p29 lab=flag_q}
+C {iopin.sym} -1100 660 0 0 {name=p30 lab=vddd}
+N 1540 270 1540 250 {lab=rf}
+N 1540 330 1540 350 {lab=gnd}
+N 1700 270 1700 250 {lab=lop}
+N 1700 330 1700 350 {lab=gnd}
+N 1860 270 1860 250 {lab=lon}
+N 1860 330 1860 350 {lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1540 300 0 0 {name=CW5
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {lab_pin.sym} 1540 250 0 1 {name=l230 lab=rf}
+C {lab_pin.sym} 1540 350 0 1 {name=l231 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1700 300 0 0 {name=CW6
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {lab_pin.sym} 1700 250 0 1 {name=l232 lab=lop}
+C {lab_pin.sym} 1700 350 0 1 {name=l233 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1860 300 0 0 {name=CW7
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {lab_pin.sym} 1860 250 0 1 {name=l234 lab=lon}
+C {lab_pin.sym} 1860 350 0 1 {name=l235 lab=gnd}
