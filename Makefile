@@ -63,7 +63,8 @@ typical: all venv
 # Datasheet curves, redrawn from the result folders of the last make signoff, which ran on this commit
 plots: venv
 	commit=$$(git rev-parse --short HEAD) && \
-	  $(PYTHON) -m doc.plots --results build/signoff/downmixer-two --out doc --run "make signoff at $$commit"
+	  $(PYTHON) -m doc.plots --results build/signoff/downmixer-two --out doc --run "make signoff at $$commit" && \
+	  $(PYTHON) -m doc.selftest_plot --results build/signoff/downmixer-two --out doc --run "make signoff at $$commit"
 
 # Everything built but the Python environment, which distclean removes too
 clean:

@@ -1498,3 +1498,58 @@ more a sign-off. The plan's expectation of a flatter band and a better match at
 the top of the band at the same power and noise held, but the flatness only
 with CP. Without it, variant three's extracted band was steeper than variant
 two's.
+
+The LO-leakage self-test
+------------------------
+
+The self-test screens for a gross defect that puts fLO on the RF port, such as
+an open quad base or an LO wire drawn against the RF line, with no RF
+instrument. leak_detector, in the VDD domain, is a synchronous detector of two
+channels. An RC-CR split of 1 kohm and 29 fF on each LO pin drives channel I's
+quad with the high-passed LO and channel Q's with the low-passed LO, which stay
+87 to 89 degrees apart from 2.6 to 10.1 GHz while their amplitudes drift. Each
+channel is a Gilbert multiplier of Nx = 1 devices with a 400 uA tail and
+1.9 kohm loads, filtered by two RC poles of about 1.1 ns each. An lv NMOS
+switch, closed only by couple, and a 0.5 pF MIM take the RF pin to both lower
+pairs. Each channel has a 6-bit offset DAC that steers binary-weighted sinks
+between its two loads, and leak_comparator, six hv NMOS gain stages with a
+level shift into an inverter on VDDD, turns each channel's sign into a flag.
+Every bias comes from rail, which an hv PMOS header takes from VDD only while
+selftest is high and a 40 kohm bleed holds at 0 V otherwise, so that every HBT
+of the detector sits near 0 V when the self-test is off.
+
+self_test, beside trim_sar in the 1.2 V domain, powers the detector, waits
+three clocks, zeroes both channels at once with a 6-bit search with the LO
+running and the coupling open, closes the coupling for one clock, and tests
+each channel at its zero code plus 8 and at its zero code plus 1 less 8. A
+channel fails when its flag is 1 at the first or 0 at the second. The sequence
+takes 12 clocks, 240 ns at 50 MHz, and leaves the detector off.
+
+Several failures were met on the way, each fixed before the sign-off run.
+
+- The first DAC drew every unit as its own instance, 126 sinks and switches a
+  detector, which doubled the devices of the macro. A self-test sequence took
+  292 CPU-s at typical, and every other bench of the macro would have slowed
+  by the same devices though the detector is off. Each bit is now one device
+  whose fingers are the bit's units, so that its area sets its mismatch as the
+  units' would, and the same sequence took 199 CPU-s. Both were trial runs of
+  ``signoff sim signoff/downmixer.toml selftest --corner tt --schematic`` on a
+  copy of the project before ac53eff.
+- The search leaves each channel reading zero somewhere between its zero code
+  and the code above. Testing at the zero code less 8 made the trip 8 LSB one
+  way and up to 9 LSB the other, which the model's phase sweep showed as about
+  1 dB of spread. The low decision code is now the zero code plus 1 less 8, so
+  that both trips are 7.5 LSB about the middle of that step.
+- The last search step sets the zero code on the clock edge that closes the
+  coupling. The bench first read the codes at that edge and found a bit half
+  way, and it read the open channel at the code under test instead of the
+  zero. It now reads the codes after the edge and moves the open reading to
+  the zero code by the measured LSB.
+- The operating point of the macro with the detector on failed at fast and
+  -20 C with 'timestep too small'. 1 Tohm from every node to ground, as the
+  logic's bridges already needed, lets it through in every bench that runs the
+  detector from its operating point.
+- xschem refuses a net label on a base that nothing drives, so the planted
+  open base carries xschem's no-connection mark instead.
+- The .noise run found no vector to save, since the bench's save list named
+  only the transient's vectors. It now saves everything for that run.
