@@ -1507,7 +1507,7 @@ an open quad base or an LO wire drawn against the RF line, with no RF
 instrument. leak_detector, in the VDD domain, is a synchronous detector of two
 channels. An RC-CR split of 1 kohm and 29 fF on each LO pin drives channel I's
 quad with the high-passed LO and channel Q's with the low-passed LO, which stay
-87 to 89 degrees apart from 2.6 to 10.1 GHz while their amplitudes drift. Each
+near 90 degrees apart from 2.6 to 10.1 GHz while their amplitudes drift. Each
 channel is a Gilbert multiplier of Nx = 1 devices with a 400 uA tail and
 1.9 kohm loads, filtered by two RC poles of about 1.1 ns each. An lv NMOS
 switch, closed only by couple, and a 0.5 pF MIM take the RF pin to both lower

@@ -163,7 +163,7 @@ A second review read the plan's steps beyond the specification against the
 released macro, by hand calculation. Two further findings (B5 and B6) came from
 runs of the released design with more mismatch samples than the sign-off takes.
 The rows below are those that the current release builds on. B1 to B3 concern
-the LO-leak self-test, which is not built yet.
+the LO-leakage self-test.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +174,37 @@ the LO-leak self-test, which is not built yet.
      - Severity
      - Fix
      - Covered by
+   * - B1
+     - A detector switched off at 1 uA leaves its HBT collectors at VDD, 1.85 to
+       2.75 V of V_CE against the 1.5 V row.
+     - serious
+     - Every bias of the detector and its comparators comes from rail, which an
+       hv PMOS header takes from VDD only during the self-test and a bleed holds
+       at 0 V otherwise, so that every node of its HBTs sits near 0 V when off.
+       The comparators are built of MOS alone.
+     - Bench headroom, whose runs take every HBT of the macro with the
+       self-test off and on, in rows active_cold, vce_high and active_hot.
+       Row selftest_off_current, at most 1 uA from a transient.
+   * - B2
+     - Every healthy macro carries about -31 dBm of 2 fLO at the RF port, as
+       much as an open quad base puts there at fLO, so a broadband detector
+       cannot tell them apart.
+     - serious
+     - Synchronous detection at fLO in two channels, judged by healthy parts
+       against planted defects with the healthy reading at least 6 dB below
+       the trip.
+     - Rows selftest_healthy, selftest_margin and their mismatch rows, rows
+       selftest_2flo and selftest_2flo_margin, and the planted faults
+       quad_base_open and lo_tap_coupling.
+   * - B3
+     - A lightly coupled detector gives about 30 uV against 5 mV of offset, and
+       a 5-bit zero leaves 0.6 mV.
+     - serious
+     - A switch, open in normal operation, couples the RF pin straight to the
+       channels' lower pairs, each channel is zeroed by a 6-bit search, and
+       the decision noise is estimated by .noise.
+     - Rows s11, gain_6g5 and nf_dsb_6g5 with the switch open, and row
+       selftest_noise.
    * - B4
      - A second variant rerunning every bench and fault, and a self-test on
        transistors, would bring CI to about 314 CPU-minutes against its budget
@@ -368,8 +399,8 @@ Review of the plan for the next three steps
 -------------------------------------------
 
 A fifth review read the plan for the balanced core, variant three and the
-LO-leakage self-test by hand calculation. Its rows on the self-test come with that part.
-N8 concerns the balanced core, and N1, N4 and N7 variant three.
+LO-leakage self-test by hand calculation. N8 concerns the balanced core, N1, N4
+and N7 variant three, and N2, N3, N5 and N6 the self-test.
 
 .. list-table::
    :header-rows: 1
@@ -392,6 +423,27 @@ N8 concerns the balanced core, and N1, N4 and N7 variant three.
        cell.
      - lo_leak bench in ``make signoff-three``, rows lo_if_leak_mismatch
        (worst -50.27 dBm at 2.6 GHz over 10 samples) and lo_if_leak_matched.
+   * - N2
+     - A detector read at two polarities of one LO phase, or at two points of
+       the LO line 12 to 56 degrees apart, loses a leak at the wrong phase by
+       12 to 20 dB.
+     - serious
+     - Channels I and Q driven from an RC-CR split of each LO pin, whose two
+       outputs stay 90 degrees apart while their amplitudes drift. The part
+       fails when either channel passes its trip.
+     - Bench selftest_trip, rows selftest_trip_flag and selftest_trip_quiet at
+       the phases of the smallest and largest reading, LO 6.0 GHz at every
+       corner and 2.6 and 10.1 GHz at tt, and row selftest_model, the model's
+       sweep in 45-degree steps.
+   * - N3
+     - A zero taken with the LO parked cancels an offset that vanishes once
+       the LO runs, and leaves about twice the trip at one sigma.
+     - serious
+     - Each channel is zeroed with the LO running at the test frequency and the
+       coupling open, so that only the input connection changes between zero
+       and decision. Each mismatch sample is zeroed on its own transistors.
+     - Bench selftest over 5 mismatch samples at tt, rows
+       selftest_healthy_mismatch and selftest_margin_mismatch.
    * - N4
      - Both variants and the self-test in CI would take 180 to 264
        CPU-minutes against the budget of 200.
@@ -402,6 +454,22 @@ N8 concerns the balanced core, and N1, N4 and N7 variant three.
        of variant two.
      - The CPU sum that .ci/run prints, and the README's record of
        ``make signoff-three``.
+   * - N5
+     - A -30 dBm 2 fLO injection adds to or cancels the 2 fLO that a healthy
+       part carries, so a pass at one phase can be cancellation.
+     - minor
+     - The channels are read with the tone at four phases 90 degrees apart,
+       and the whole sequence runs at the phase of the largest reading.
+     - Bench selftest_2flo, rows selftest_2flo and selftest_2flo_margin at
+       every corner.
+   * - N6
+     - An open quad base planted only in the schematic leaves the extracted
+       core healthy, and planted only in the layout it breaks LVS.
+     - minor
+     - The planted fault quad_base_open opens Q3's base alike in the
+       schematics of both variants and in the layout script.
+     - The fault's run in the downmixer sign-off, and LVS of the patched core
+       in the mixer_core configuration (matched in both variants).
    * - N7
      - "About 13" RF units a side cannot form equal Q1, Q2, Q2, Q1 rows, and
        the tail-mirror note counted 84 units at 3 percent high.

@@ -397,7 +397,7 @@ planted faults on it. The design notes ("Variant three" and the sections after
 it) give its sizes, the trials behind CP and the extracted capacitances of
 every cell.
 
-Both variants together with the coming self-test would not fit CI's budget of
+Both variants together with the self-test would not fit CI's budget of
 200 CPU-minutes, so CI runs variant three's mixer_core configuration only, and
 its downmixer configuration runs from `make signoff-three`. Its last run, at
 ecd359d, ended with `SIGNOFF OPEN downmixer-three`, open only for
@@ -455,6 +455,49 @@ about 1.3 dB of IIP3 at 10.6 GHz, about 4 dB of LO-to-RF isolation and about
 5 dB of the LO at the IF under mismatch, whose worst sample lies 0.27 dB inside
 its row. Without CP variant three's extracted band was steeper than variant
 two's.
+
+## LO-leakage self-test
+
+leak_detector (xschem/leak_detector.sch, with two leak_comparator blocks) finds
+a gross defect that puts fLO on the RF port, with the LO running and no RF
+instrument. Two synchronous channels, I and Q, driven from an RC-CR split of
+each LO pin, read the RF pin through a switch that is open in normal operation.
+self_test (rtl/self_test.sv, beside trim_sar and built with it by the OpenROAD
+flow as downmixer_logic) powers the detector, zeroes both channels with a 6-bit
+search with the coupling open, closes the coupling and tests each channel 7.5
+LSB either side of its zero. The sequence takes 12 clocks at 50 MHz. The macro
+gains the pins selftest, couple, zero_i5 to zero_i0, zero_q5 to zero_q0,
+flag_i, flag_q and vddd. The design notes ("The LO-leakage self-test") give
+the blocks and the failures met while they were built.
+
+| Row of the project's own | Limit | Variant two (CI at 7c5af97) | Variant three (make signoff-three at ac53eff) |
+|---|---|---|---|
+| selftest_healthy, verdict at tt, slow, fast and 5 samples | no flag | no flag | no flag |
+| selftest_margin, tt, slow, fast | at most -6 dB | -39.79, -38.18, -47.46 dB | -36.14, -33.20, -39.56 dB |
+| selftest_margin_mismatch, worst of 5 | at most -6 dB | -7.32 dB | -10.50 dB |
+| selftest_trip_flag, -39 dBm at the weakest phase | flags | flags at every corner and LO | flags at every corner and LO |
+| selftest_trip_quiet, -51 dBm at the strongest phase | no flag | no flag | no flag |
+| selftest_model, phase sweep in 45-degree steps | 0 failures | 0 | 0 |
+| selftest_2flo, -30 dBm of 2 fLO | no flag | no flag | no flag |
+| selftest_2flo_margin, tt, slow, fast | at most -6 dB | -43.53, -37.05, -45.28 dB | -38.42, -35.79, -40.20 dB |
+| selftest_off_current, tt, slow, fast | at most 1 uA | 3.1e-5, 5.4e-6, 5.3e-3 uA | the same |
+| selftest_noise, tt, slow, fast | at most -20 dB | -29.73, -29.32, -29.98 dB | -29.74, -29.32, -29.98 dB |
+| selftest_logic | 0 failures | 0 | 0 |
+
+All figures are on the extracted core with the other blocks schematic. The
+two planted defects, Q3's base open in every cell (alike in the schematics and
+the layout script, so that LVS matches) and 30 fF from LO tap 1 to RF tap 1,
+flag at every corner in both variants. Variant two's healthy reading under
+mismatch keeps only 1.3 dB beyond the 6 dB the row asks.
+
+The self-test rows and planted defects run for variant two in CI. CI on
+7c5af97 took 246.3 CPU-minutes, over the budget of 200, and this stands in
+signoff/pending. Variant three's last `make signoff-three`, at ac53eff, ended
+with `SIGNOFF FAIL downmixer-three`: every self-test row was met and all five
+planted faults were caught, but two operating points of the extracted
+three-cell core failed (the system bench at fast and one headroom run with the
+self-test on at tt, 85 C and 2.75 V), besides lo_if_leak_matched at fast.
+These stand in signoff/pending.
 
 ## Tools
 
