@@ -490,6 +490,8 @@ the layout script, so that LVS matches) and 30 fF from LO tap 1 to RF tap 1,
 flag at every corner in both variants. Variant two's healthy reading under
 mismatch keeps only 1.3 dB beyond the 6 dB the row asks.
 
+![self-test channels](doc/selftest_channels.png)
+
 The self-test rows and planted defects run for variant two in CI. CI on
 7c5af97 took 246.3 CPU-minutes, over the budget of 200, and this stands in
 signoff/pending. Variant three's last `make signoff-three`, at ac53eff, ended
