@@ -24,8 +24,8 @@ LOAD_OHMS = 100.0
 # its outputs on the falling edges.
 CLOCK_PERIOD = 20e-9
 START_SAMPLE = 40e-9
-# The tester reads the IF in the last 20 ns of each step, 60 ns after the code moves, since the
-# tail takes up to 48 ns (slow) to settle within 0.02 dB after a 0 to 16 code step.
+# The tester reads the IF 60 to 70 ns after each code step. The trim bench compares the tail's
+# settling with that wait (settle_ns, row trim_settle).
 STEP = 80e-9
 STEPS = 5
 DETECT_WINDOW = 10e-9

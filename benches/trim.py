@@ -11,8 +11,18 @@ FRF = tester.TRIM_RF_HZ
 FLO = tester.TRIM_LO_HZ
 TARGET_DB = tester.TARGET_DBM - tester.RF_DBM
 STEP_AT = 2e-9
-SETTLE_STOP = 56e-9
 SETTLE_TOLERANCE_DB = 0.02
+READING = 2e-9
+
+# The tail decays by about 13 ns (VBIAS against QREF). The run goes on 150 ns past the step and takes
+# its final value from the last 20 ns, and a settle time less than three time constants before the
+# record's end fails, since its final value would still be moving.
+SETTLE_STOP = STEP_AT + 150e-9
+SETTLE_FINAL = 10
+SETTLE_MARGIN = 40e-9
+
+# The tester reads over this span after each code step.
+TESTER_READ = (tester.STEP - tester.CLOCK_PERIOD, tester.STEP - tester.CLOCK_PERIOD + tester.DETECT_WINDOW)
 
 
 def main():
@@ -28,14 +38,19 @@ def main():
     best = int(np.argmin(np.abs(np.array(gains) - TARGET_DB)))
 
     # The tester's step length follows the process corners, so a mismatch sample skips the settling run.
-    settled = None
+    settled = residual = None
     if bench.seed is None:
         step = tester.fixed_code(0, then=16, at=STEP_AT)
         data = bench.run("settle", tester.macro(FRF, FLO) + step, tester.transient(SETTLE_STOP, FRF),
                          ["v(ifp)", "v(ifn)"])
-        ends = np.arange(STEP_AT + 2e-9, SETTLE_STOP + 1e-12, 2e-9)
-        gains_after = [tester.gain_db(data, FRF, FLO, (end - 2e-9, end)) for end in ends]
-        settled = settle_time(ends, np.array(gains_after), STEP_AT, SETTLE_TOLERANCE_DB, 3)
+        ends = np.arange(STEP_AT + READING, SETTLE_STOP + 1e-12, READING)
+        gains_after = np.array([tester.gain_db(data, FRF, FLO, (end - READING, end)) for end in ends])
+        settled = settle_time(ends, gains_after, STEP_AT, SETTLE_TOLERANCE_DB, SETTLE_FINAL, SETTLE_MARGIN)
+
+        # IF power over the tester's reading against its settled value
+        after = ends - STEP_AT
+        read = (after > TESTER_READ[0] + READING / 2) & (after < TESTER_READ[1] + READING / 2)
+        residual = np.mean(gains_after[read]) - np.mean(gains_after[-SETTLE_FINAL:])
 
     print_figure("code_error_lsb", abs(code - best))
     print_figure("code", code)
@@ -44,6 +59,7 @@ def main():
         print(f"no settling run in mismatch sample {bench.seed}", flush=True)
     else:
         print_figure("settle_ns", settled * 1e9)
+        print_figure("settle_residual_db", residual)
 
 
 if __name__ == "__main__":

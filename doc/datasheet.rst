@@ -428,10 +428,15 @@ The times below are those of the benches, counted from the start of the run.
 1. The tester holds rst_n low and releases it at 15 ns. trim and done are 0.
 2. The tester raises start on the falling edge at 30 ns and drops it at 50 ns.
    The rising edge at 40 ns loads code 16 (10000) and puts bit 4 under test.
-3. The tester waits 60 ns for the tail current to settle. The trim bench found
-   the IF power within 0.02 dB of its final value 48 ns (slow) and 42 ns (fast)
-   after a 0 to 16 code step, so the reading below starts 12 ns after the
-   slowest corner has settled.
+3. The tester waits 60 ns for the tail current to settle. After a 0 to 16 code
+   step the trim bench found the IF power within 0.02 dB of its settled value
+   64 ns after the step at slow and 46 ns at fast (its settling run at 27 C and
+   2.5 V, ``signoff sim signoff/downmixer.toml trim`` at each corner, extracted
+   core, other blocks schematic). The wait therefore ends 4 ns before the
+   slowest corner has settled. Over the reading below, the IF power at slow
+   lies 0.017 dB above its settled value, about a fifth of the smallest DAC
+   step (0.083 dB), and the same runs latched within one LSB of the exhaustive
+   sweep.
 4. From 100 to 110 ns the tester reads the IF power over five IF periods. It
    sets above high if the power is above -32.0 dBm and low otherwise.
 5. The tester raises strobe on the falling edge at 110 ns, with above valid,
@@ -718,9 +723,14 @@ clocks come from the bench. The trim logic has been through the stock OpenROAD
 flow for its route and timing, but the flow's own LVS was not run. The noise
 figure is an estimate from ``.noise``.
 
-The tail settles in 42 to 48 ns after a code step, so the trim's steps are 80 ns
-and the whole trim takes 450 ns. The matched LO at the IF reads -63.99 dBm at
-fast with a 2.6 GHz LO, against the project's own aim of -70 dBm, and the
-trimmed gain at slow falls to 0.955 dB under its 6.5 GHz value at 9.5 GHz,
-against the aim of 0.75 dB. Both stand in signoff/pending. Variant three
-reads -63.51 dBm for the first and meets the second.
+The tail settles within 0.02 dB in 46 ns (fast) to 64 ns (slow) after a 0 to 16
+code step, and the trim's steps are 80 ns, so that the whole trim takes 450 ns.
+At slow the tester's reading, 60 ns after each step, begins 4 ns before the
+tail has settled. The row trim_settle of the project's own, which holds the
+settling to that wait, is missed at slow and stands in signoff/pending.
+
+The matched LO at the IF reads -63.99 dBm at fast with a 2.6 GHz LO, against
+the project's own aim of -70 dBm, and the trimmed gain at slow falls to
+0.955 dB under its 6.5 GHz value at 9.5 GHz, against the aim of 0.75 dB. Both
+stand in signoff/pending. Variant three reads -63.51 dBm for the first and
+meets the second.

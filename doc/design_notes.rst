@@ -707,7 +707,7 @@ The system bench then gave the same codes (19, 7 and 27) and gains within
 and its three samples (``signoff sim signoff/downmixer.toml system trim``,
 extracted core). A trim transient fell from about 180 to 95 CPU-s.
 
-The trim bench also skips its 60 ns settling run in mismatch samples, since
+The trim bench also skips its settling run in mismatch samples, since
 settle_ns is read at slow and fast, and the logic bench's model tester samples
 the IF every 4 ps instead of every 1 ps, with the same 32 landings and the same
 166 failures under the planted logic fault.
@@ -908,7 +908,7 @@ signoff/pending holds it.
 Tail settling
 -------------
 
-The tail settles within 0.02 dB 48 ns (slow) and 42 ns (fast) after a 0 to
+The tail settles within 0.02 dB 64 ns (slow) and 46 ns (fast) after a 0 to
 16 code step, longer than the tester's 40 ns step (review row L5). One fix was
 tried on copies of the trim bench's settling decks at slow and fast from the CI
 run of "CI time with the RF units", with the extracted core and the other
@@ -923,6 +923,38 @@ when a group turns on, QT passes the kick to the turnaround's gate gp, and gp
 recovered over some 20 ns with MP1's fourfold gate. The change was not kept. A
 fix needs the DAC's kick kept off the bias block as well as a lower impedance
 at VBIAS.
+
+Settling read from a short record
+---------------------------------
+
+The settling run first ended 54 ns after its 0 to 16 code step and took its
+final value as the mean of its last three 2 ns readings. The tail decays with
+a time constant of about 13 ns (VBIAS against QREF), so at slow the IF power
+was still falling there, and the final value moved with the record. That run
+gave 48 ns at slow and 42 ns at fast, and the documents said that the tester
+read 12 ns after the slowest corner had settled.
+
+The run now goes on to 150 ns past the step and takes its final value from the
+last 20 ns. settle_time fails when the settled reading lies less than 40 ns,
+about three time constants, before the end of its record, and its tests hold
+a 13 ns exponential on a long record to its known settle time and fail it on a
+record cut at 54 ns. The trim bench at 27 C and 2.5 V (``signoff sim
+signoff/downmixer.toml trim`` at slow and at fast, extracted core, other blocks
+schematic) then gave 64 ns at slow and 46 ns at fast, so the tester's 60 ns
+wait ends 4 ns before the slow tail has settled. Over the tester's reading, 60
+to 70 ns after the step, the IF power lies 0.017 dB (slow) and 0.002 dB (fast)
+above its settled value. The smallest DAC step in the same runs' sweep is
+0.083 dB at slow and 0.080 dB at fast, between codes 0 and 1. The logic
+latched 4 at slow, the sweep's nearest code, and 22 at fast, where the sweep's
+nearest is 23 (7.969 dB) and 22 (8.108 dB) is the highest code at or above
+8.0 dB, so trim_code holds at both.
+
+The circuit and the tester's timing were left as they are. The row trim_settle
+holds the settling to the 60 ns wait at slow and fast and stands in
+signoff/pending for slow. The settling times of the trials in "Tail settling"
+and in "CI time with the RF units" were read by the earlier run and were not
+measured again, so they are likely short as well. The longer run took 234 and
+224 CPU-s at slow and fast.
 
 A balanced drawn core
 ---------------------
@@ -1249,11 +1281,12 @@ The redraw raised the slow gains at the trim conditions by about 0.06 dB, and th
 released drawing latched 3 against a nearest code of 4. The logic latches the
 highest code whose gain is at or above 8.0 dB, which was 4 in both drawings
 (8.021 dB before), so the reading at code 4 fell below the target. The tester read each step 20 to
-30 ns after the code moved, while the tail takes 48 ns at slow to settle within
+30 ns after the code moved, while the tail takes 64 ns at slow to settle within
 0.02 dB (see "Tail settling").
 
 The tester's step is now 80 ns, and it reads the IF 60 to 70 ns after each code
-step. The trim bench then latched 4 at slow (nearest 5) and 23 at fast
+step, which at slow is 4 ns before the tail has settled (see "Settling read
+from a short record"). The trim bench then latched 4 at slow (nearest 5) and 23 at fast
 (nearest 23), and the system bench latched 16, 5 and 22 at typical, slow and
 fast (``signoff sim signoff/downmixer.toml trim system --samples 0``, extracted
 core, other blocks schematic). The trim

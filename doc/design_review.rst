@@ -297,8 +297,8 @@ filter holds a DC offset chopped to fLO only where fLO lies far above the IF.
      - Fault turnaround_width, caught by model_gain_6g5. Its figures at each
        corner stand in the sign-off log and the README.
    * - L5
-     - After a 0 to 16 code step the IF power settles within 0.02 dB in 48 ns
-       at slow and 42 ns at fast, longer than the tester's 40 ns step, since
+     - After a 0 to 16 code step the IF power settles within 0.02 dB in 64 ns
+       at slow and 46 ns at fast, longer than the tester's 40 ns step, since
        RREF grew to 1.9 kohm. VBIAS carries CDEC and, through their 50 ohm
        terminations, the DC blocks of the RF line and its replica.
      - minor
@@ -307,8 +307,10 @@ filter holds a DC offset chopped to fLO only where fLO lies far above the IF.
        gain and left a slow tail from the DAC's kick on the bias block (design
        notes, "Tail settling"). After the redraw the slow trim latched 2 LSB
        from the sweep, so the tester's step is now 80 ns and it reads 60 ns
-       after each code step (design notes, "Trim step after the redraw").
-     - The trim bench's settle_ns at slow and fast, and rows trim_code and
+       after each code step (design notes, "Trim step after the redraw"). At
+       slow that is 4 ns before the tail has settled, with 0.017 dB left.
+     - The trim bench's settle_ns at slow and fast from a run 150 ns past the
+       step, row trim_settle (pending at slow), and rows trim_code and
        trim_code_mismatch.
 
 Review of the LO-at-the-IF release

@@ -154,9 +154,12 @@ def period_power(t, v, period, t_start, t_stop, resistance, points_per_period=25
     return end_times, powers
 
 
-def settle_time(times, values_db, t_step, tolerance_db, final_count):
+def settle_time(times, values_db, t_step, tolerance_db, final_count, margin):
     """Time from t_step to the first sample after which every value stays within
     tolerance_db of the final value, the mean of the last final_count values.
+
+    A final value read soon after the settling still moves with the record's length, so a
+    settled sample less than margin before the record's last one fails.
     """
     times = finite_array(times, "times")
     values_db = finite_array(values_db, "values_db")
@@ -167,6 +170,7 @@ def settle_time(times, values_db, t_step, tolerance_db, final_count):
     tolerance_db = positive_number(tolerance_db, "tolerance_db")
     if not isinstance(final_count, (int, np.integer)) or final_count < 1:
         raise MeasureError(f"final_count must be a positive integer, got {final_count!r}")
+    margin = positive_number(margin, "margin")
 
     after = times > t_step
     times, values_db = times[after], values_db[after]
@@ -178,4 +182,7 @@ def settle_time(times, values_db, t_step, tolerance_db, final_count):
     first_settled = 0 if outside.size == 0 else outside[-1] + 1
     if first_settled > times.size - final_count:
         raise MeasureError(f"values do not settle within {tolerance_db} dB of {final:.4g} dB inside the record")
+    if times[first_settled] > times[-1] - margin:
+        raise MeasureError(f"values settle {times[-1] - times[first_settled]:.4g} s before the record ends, "
+                           f"less than the margin of {margin:.4g} s")
     return times[first_settled] - t_step

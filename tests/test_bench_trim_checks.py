@@ -134,11 +134,12 @@ def test_trim_on_the_standin(tmp_path, cosim_model):
     copy_project(tmp_path, cosim_model)
     result = run_bench(tmp_path, "trim")
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = parse_figures(result.stdout, ["code_error_lsb", "code", "best_code", "settle_ns"])
+    figures = parse_figures(result.stdout, ["code_error_lsb", "code", "best_code", "settle_ns", "settle_residual_db"])
     assert figures["code"] == 13
     assert figures["best_code"] == 13
     assert figures["code_error_lsb"] == 0
     assert 0 < figures["settle_ns"] <= 4
+    assert abs(figures["settle_residual_db"]) < 0.005
 
 
 def test_trim_in_a_mismatch_sample_leaves_the_settling_run_out(tmp_path, cosim_model):
@@ -148,6 +149,7 @@ def test_trim_in_a_mismatch_sample_leaves_the_settling_run_out(tmp_path, cosim_m
     figures = parse_figures(result.stdout, ["code_error_lsb", "code", "best_code"])
     assert figures == {"code_error_lsb": 0, "code": 13, "best_code": 13}
     assert "settle_ns" not in result.stdout
+    assert "settle_residual_db" not in result.stdout
     assert "no settling run in mismatch sample 2" in result.stdout
     assert not (tmp_path / "run" / "settle").exists()
 

@@ -79,7 +79,7 @@ def test_settle_time_of_exponential_step():
     tau = 1e-6
     values = np.where(times > 5e-6, 10.0 * (1.0 - np.exp(-(times - 5e-6) / tau)), 0.0)
 
-    settled = settle_time(times, values, 5e-6, 0.1, 10)
+    settled = settle_time(times, values, 5e-6, 0.1, 10, 3e-6)
 
     assert settled == pytest.approx(tau * np.log(100.0), abs=0.011e-6)
 
@@ -89,17 +89,41 @@ def test_settle_time_counts_a_late_excursion():
     values = np.full(20, -3.0)
     values[[2, 11]] = [-6.0, -3.5]
 
-    assert settle_time(times, values, 0.5, 0.2, 4) == pytest.approx(11.5)
-    assert settle_time(times, values, 0.5, 1.0, 4) == pytest.approx(2.5)
+    assert settle_time(times, values, 0.5, 0.2, 4, 4.0) == pytest.approx(11.5)
+    assert settle_time(times, values, 0.5, 1.0, 4, 4.0) == pytest.approx(2.5)
+
+
+def tail_readings(stop, sign=1.0):
+    """2 ns readings after a step at 2 ns, 0.5 dB off their settled value and decaying by 13 ns"""
+    ends = np.arange(4e-9, stop + 1e-12, 2e-9)
+    return ends, -32.0 + sign * 0.5 * np.exp(-(ends - 2e-9) / 13e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_of_a_long_record(sign):
+    ends, values = tail_readings(152e-9, sign)
+
+    settled = settle_time(ends, values, 2e-9, 0.02, 10, 40e-9)
+
+    assert settled == pytest.approx(13e-9 * np.log(0.5 / 0.02), abs=2e-9)
+
+
+def test_settle_time_fails_on_a_record_that_ends_too_soon():
+    ends, values = tail_readings(56e-9)
+
+    with pytest.raises(MeasureError, match="before the record ends"):
+        settle_time(ends, values, 2e-9, 0.02, 10, 40e-9)
+    with pytest.raises(MeasureError, match="margin"):
+        settle_time(ends, values, 2e-9, 0.02, 10, 0.0)
 
 
 def test_settle_time_fails_without_settling_or_points():
     times = np.arange(10) * 1.0
 
     with pytest.raises(MeasureError, match="do not settle"):
-        settle_time(times, times.copy(), 0.5, 0.1, 3)
+        settle_time(times, times.copy(), 0.5, 0.1, 3, 1.0)
     with pytest.raises(MeasureError, match="points after the step"):
-        settle_time(times, np.zeros(10), 7.5, 0.1, 3)
+        settle_time(times, np.zeros(10), 7.5, 0.1, 3, 1.0)
 
 
 def mixer_output(t, if_amplitude=0.1, if_degrees=30.0):

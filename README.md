@@ -96,9 +96,9 @@ base of each cell to the wrong LO phase, and LVS catches it in both variants.
 doc/datasheet.rst is the datasheet for a designer who places the macro: ports,
 operating conditions, results with the source of each figure, power, the trim
 procedure step by step and the main curves. `make signoff` on this tree gives
-`SIGNOFF OPEN` for variant two's downmixer configuration, open only for the two
-rows in signoff/pending, and `SIGNOFF PASS` for the mixer_core configuration of
-both variants.
+`SIGNOFF OPEN` for variant two's downmixer configuration, open only for its
+three rows in signoff/pending, and `SIGNOFF PASS` for the mixer_core
+configuration of both variants.
 
 All figures below are of variant two and come from `make signoff` at ecd359d,
 which gave every value of the earlier run at 2a49caf again. mixer_core is the extracted layout in every run, and the other blocks
@@ -250,14 +250,21 @@ two ways differ by one LSB at slow. Both lie within one LSB of the exhaustive
 sweep's code. The d_cosim runs set ngspice's `rshunt` to 1 Tohm,
 without which the system bench's operating point failed at fast.
 
-The trim bench's tail settling after a 0 to 16 code step is 48 ns at slow and
-42 ns at fast. The larger RREF raised the impedance of VBIAS against its 10 pF,
-and the DC blocks of the RF line and of its replica load VBIAS as well, through
-their 50 ohm terminations. With the tester's first 40 ns steps, which read the
-IF 20 ns after each code step, the redrawn core's slow trim latched 2 LSB from
-the exhaustive sweep. The tester's step is now 80 ns and it reads 60 to 70 ns
-after each code step, 12 ns after the slowest corner settles. A faster VBIAS
-would let the step shrink again.
+The trim bench's settling run steps the code from 0 to 16 and goes on 150 ns
+past the step. The IF power settles within 0.02 dB of its settled value 64 ns
+after the step at slow and 46 ns at fast (the trim bench at 27 C and 2.5 V,
+`signoff sim signoff/downmixer.toml trim` at each corner, extracted core, other
+blocks schematic). The larger RREF raised the impedance of VBIAS against its
+10 pF, and the DC blocks of the RF line and of its replica load VBIAS as well,
+through their 50 ohm terminations. With the tester's first 40 ns steps, which
+read the IF 20 ns after each code step, the redrawn core's slow trim latched
+2 LSB from the exhaustive sweep. The tester's step is now 80 ns and it reads 60
+to 70 ns after each code step. At slow that reading begins 4 ns before the tail
+has settled, and it lies 0.017 dB above the settled value, about a fifth of the
+smallest DAC step (0.083 dB), so the same runs still latched within one LSB of
+the sweep. The row trim_settle of the project's own holds the settling to the
+tester's 60 ns wait at slow and fast. It is missed at slow and stands in
+signoff/pending. A faster VBIAS would let the step shrink again.
 
 The model bench fits the real-number model (model/downmixer_model.sv) at each
 corner to transistor runs: gains at the five band frequencies and codes 0, 8,
@@ -376,12 +383,14 @@ slip that cuts the clipping currents also cuts the gain, so no planted case aims
 at iip3_10g6. The design notes give the slips that were tried.
 
 signoff/pending lists what is not met or not built, with the reason for each.
-In this release it holds three items of the project's own: ci_cpu, the CI time
-against its aim, and the rows lo_if_leak_matched and flat_dense, each missed at
-one corner after three recorded attempts. lo_if_leak_matched is missed in both
-variants and flat_dense in variant two alone. Every row of the specification is
-met in both variants, and `signoff run signoff/downmixer.toml` ends with
-`SIGNOFF OPEN` for those rows alone.
+In this release it holds four items of the project's own: ci_cpu, the CI time
+against its aim, the rows lo_if_leak_matched and flat_dense, each missed at
+one corner after three recorded attempts, and trim_settle, missed at slow,
+where no change has been tried since the trim rows hold. lo_if_leak_matched is
+missed in both variants and flat_dense in variant two alone. Every row of the
+specification is met in variant two, and `signoff run signoff/downmixer.toml`
+ends with `SIGNOFF OPEN` for those rows alone. Variant three's two failed
+operating points stand there too (see LO-leakage self-test).
 
 ## Variant three
 
