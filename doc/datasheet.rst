@@ -72,7 +72,9 @@ Ports
      - DC about VDD - 1.2 V
    * - IBIAS
      - in
-     - 50 uA into the pin at 27 C, PTAT
+     - 50 uA into the pin at 27 C, PTAT, and inversely proportional to the rppd
+       sheet resistance (260 ohm/sq at typical), as from an on-chip reference
+       built on rppd. The slow and fast figures below assume this current.
      - from the bench in this release
    * - T[4:0]
      - in
@@ -219,13 +221,13 @@ flow.
      - typical only
      - transistors, extracted core
      - power
-   * - Largest base-collector forward bias, 2.25 V, -20 C
+   * - Largest base-collector forward bias, 2.25 V, -20 C, with IBIAS following rppd as in the port table
      - at most 0.3 V
      - 0.176 V
      - worst 0.181 V (slow process at -20 C)
      - transistors, extracted core
      - headroom
-   * - Largest collector-emitter voltage, 2.75 V
+   * - Largest collector-emitter voltage, 2.75 V, with IBIAS following rppd as in the port table
      - at most 1.5 V
      - 1.407 V
      - worst 1.430 V (slow process at 85 C)
@@ -273,7 +275,7 @@ flow.
      - -0.397 dB at fast, missed at slow (-0.955 dB at 9.5 GHz), in the pending list
      - transistors, extracted core
      - trimmed
-   * - Largest base-collector forward bias, 2.25 V, 85 C, row of the project's own
+   * - Largest base-collector forward bias, 2.25 V, 85 C, with IBIAS following rppd as in the port table, row of the project's own
      - at most 0.3 V
      - 0.204 V
      - worst 0.212 V (slow process)
@@ -450,8 +452,10 @@ The times below are those of the benches, counted from the start of the run.
    strobes are ignored.
 
 The latched code is the highest code whose gain is at or above 8.0 dB, so the
-trimmed gain lies within one LSB above target at the trim conditions. The whole trim takes 450 ns. The untrimmed gain at 6.5 GHz from the
-trimmed bench shows the range that the trim covers.
+trimmed gain lies within one LSB above target at the trim conditions. The whole
+trim takes 450 ns. The untrimmed gain at 6.5 GHz from the trimmed bench, with
+IBIAS following the rppd sheet resistance as the port table gives it, shows the
+range that the trim covers.
 
 .. list-table::
    :header-rows: 1

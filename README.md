@@ -108,7 +108,10 @@ runs do simulate the extracted core, whose wiring capacitors stand in each
 run's cells.spice. The typical corner is tt, 2.5 V and 27 C; slow is ss, 2.25 V,
 -20 C with wcs resistors, capacitors and HBTs; fast is ff, 2.75 V, 85 C with
 bcs. Rows with `at` conditions run at those supplies and temperatures on each
-process.
+process. Every bench feeds IBIAS 50 uA at 27 C, PTAT and inversely proportional
+to the rppd sheet resistance (260 ohm/sq at typical, 286 at wcs and 234 at
+bcs), as from an on-chip reference built on rppd. The slow and fast figures
+hold with that current.
 
 | Row | Limit | Typical | Over all runs | Bench |
 |---|---|---|---|---|
@@ -127,8 +130,8 @@ process.
 | iip3_10g6 (model) | at least -18 dBm | -5.57 dBm | worst -7.22 dBm (slow) | model |
 | model_agreement | at most 0.5 dB | 0.003 dB | worst 0.112 dB (fast) | model |
 | power | at most 53 mW | 38.69 mW of VDD power (code 16) | typical only | power |
-| active_cold | at most 0.3 V | 0.176 V | worst 0.181 V (slow process at -20 C) | headroom |
-| vce_high | at most 1.5 V | 1.407 V (-20 C) | worst 1.430 V (slow process at 85 C) | headroom |
+| active_cold | at most 0.3 V | 0.176 V | worst 0.181 V (slow process at -20 C), IBIAS following rppd | headroom |
+| vce_high | at most 1.5 V | 1.407 V (-20 C) | worst 1.430 V (slow process at 85 C), IBIAS following rppd | headroom |
 | stability_if_buffer | at most 3 dB | 0.032 dB | worst 0.165 dB (fast) | stability |
 | nf_dsb_6g5 (stretch) | at most 11 dB | 9.59 dB | worst 10.13 dB (slow) | noise |
 | logic_bench | 0 failures | 0 | no analog corner | logic_bench |
@@ -162,7 +165,7 @@ and 85 C, the hot end that active_cold leaves out.
 | model_gain_6g5 | 7.0 to 9.0 dB | 8.003 dB | 8.003 to 8.130 dB | model |
 | lo_if_leak_matched | at most -70 dBm | as lo_if_leak | -72.12 dBm at slow, missed at fast (-63.99 dBm, LO 2.6 GHz), pending | lo_leak |
 | flat_dense | -0.75 to 0.75 dB | -0.727 dB | -0.397 dB at fast, missed at slow (-0.955 dB at 9.5 GHz), pending | trimmed |
-| active_hot | at most 0.3 V | 0.204 V | worst 0.212 V (slow) | headroom |
+| active_hot | at most 0.3 V | 0.204 V | worst 0.212 V (slow), IBIAS following rppd | headroom |
 
 The leak under mismatch comes from the RF pairs' area draws. The kit draws each
 HBT's area alone, 10 percent at one sigma whatever its size, which leaves a DC
@@ -291,7 +294,8 @@ lo2_rf_dbm, which no row judges. It is -31.57 dBm at typical, -31.83 dBm at slow
 inside 3.1 to 10.6 GHz.
 
 The trimmed bench also reads the untrimmed gain at 6.5 GHz at three codes, in the
-same run. 8.0 dB lies between codes 0 and 31 at every process.
+same run, with IBIAS following the rppd sheet resistance as above. 8.0 dB lies
+between codes 0 and 31 at every process.
 
 | Corner | Code 0 | Code 16 | Code 31 | Trimmed code |
 |---|---|---|---|---|
