@@ -1586,3 +1586,16 @@ Several failures were met on the way, each fixed before the sign-off run.
   open base carries xschem's no-connection mark instead.
 - The .noise run found no vector to save, since the bench's save list named
   only the transient's vectors. It now saves everything for that run.
+
+CI on a slower host
+-------------------
+
+.ci/run on a clean clone at 48e3361 took 618.3 CPU-minutes and 181 minutes on
+8 cores, against 246.3 CPU-minutes at 7c5af97. The self-test decks were the
+same in both, and the selftest bench's sequence runs took 573 to 681 CPU-s in
+place of 200 to 300, so the host ran the same transients two to three times
+slower. The 450 ns trim transient took 725 to 778 CPU-s. selftest_trip at tt,
+which fits the detector and runs both sequences at three LOs, then passed its
+60-minute time-out, and its three rows had no value at tt. Every other row gave a value,
+and the five planted faults were caught. The sign-off's patience is now 2,
+which doubles every bench's time-out. No bench, row or limit changed.

@@ -507,7 +507,9 @@ mismatch keeps only 1.3 dB beyond the 6 dB the row asks.
 
 The self-test rows and planted defects run for variant two in CI. CI on
 7c5af97 took 246.3 CPU-minutes, over the budget of 200, and this stands in
-signoff/pending. Variant three's last `make signoff-three`, at ac53eff, ended
+signoff/pending. CI at 48e3361 took 618.3 CPU-minutes on a host that ran the
+same self-test sequences two to three times slower (design notes, "CI on a
+slower host"). Variant three's last `make signoff-three`, at ac53eff, ended
 with `SIGNOFF FAIL downmixer-three`: every self-test row was met and all five
 planted faults were caught, but two operating points of the extracted
 three-cell core failed (the system bench at fast and one headroom run with the
