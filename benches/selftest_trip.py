@@ -2,7 +2,9 @@
 RF port that must flag at -39 dBm at the phase of the smallest reading and must not at -51 dBm at the
 phase of the largest, and the real-number model's sweep of the phase."""
 
-from measure import channel_fit, larger_reading, phase_extremes, print_figure, reading_db
+import os
+
+from measure import MeasureError, channel_fit, larger_reading, phase_extremes, print_figure, reading_db
 
 from benches import leak_tester, selftest_model, tester
 from benches.spice import Bench, main_guard
@@ -88,16 +90,27 @@ def trip_at(bench, flo):
     return flagged["fail"], quiet["fail"], figures
 
 
+def trip_lo_hz(environment=os.environ):
+    """The LO that a row's lo_ghz names, or the test LO."""
+    text = environment.get("SIGNOFF_LO_GHZ")
+    if text is None:
+        return leak_tester.TEST_LO_HZ
+    try:
+        flo = round(float(text) * 1e3) * 1e6
+    except ValueError:
+        raise MeasureError(f"lo_ghz = {text!r} is not a number") from None
+    if flo not in (leak_tester.TEST_LO_HZ, *leak_tester.BAND_LOS_HZ):
+        raise MeasureError(f"lo_ghz = {text} is none of the self-test's LOs")
+    return flo
+
+
 def main():
     bench = Bench()
-    los = [leak_tester.TEST_LO_HZ]
-    if bench.corner == "tt" and bench.seed is None:
-        los += list(leak_tester.BAND_LOS_HZ)
-    results = [trip_at(bench, flo) for flo in los]
-    print_figure("flag_39dbm", min(flag for flag, _, _ in results))
-    print_figure("flag_51dbm", max(quiet for _, quiet, _ in results))
-    print_figure("model_failures", sum(figures["failures"] for _, _, figures in results))
-    print_figure("model_trip_spread_db", max(figures["trip_spread_db"] for _, _, figures in results))
+    flagged, quiet, figures = trip_at(bench, trip_lo_hz())
+    print_figure("flag_39dbm", flagged)
+    print_figure("flag_51dbm", quiet)
+    print_figure("model_failures", figures["failures"])
+    print_figure("model_trip_spread_db", figures["trip_spread_db"])
 
 
 if __name__ == "__main__":

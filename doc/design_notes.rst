@@ -868,9 +868,10 @@ took 1.8 to 3.7 CPU-s during this work, and the trimmed bench at typical took
 72 CPU-s once and 120 CPU-s an hour later with the same figures. The netlist
 trials below were therefore compared by callgrind's instruction count for a
 1 ns fixed-code run at typical, which was 4.06 billion for the design. Eight
-runs at once took about a fifth more CPU time each than four, so `make signoff`
-now runs four at once (SIGNOFF_JOBS). CI no longer runs `make typical`, whose
-run is the system bench at typical, which the sign-off makes as well.
+runs at once then took about a fifth more CPU time each than four, so `make
+signoff` ran four at once until the change in "CI on a slower host". CI no
+longer runs `make typical`, whose run is the system bench at typical, which the
+sign-off makes as well.
 
 Two netlist changes were tried for CPU time and not kept.
 
@@ -1598,4 +1599,22 @@ slower. The 450 ns trim transient took 725 to 778 CPU-s. selftest_trip at tt,
 which fits the detector and runs both sequences at three LOs, then passed its
 60-minute time-out, and its three rows had no value at tt. Every other row gave a value,
 and the five planted faults were caught. The sign-off's patience is now 2,
-which doubles every bench's time-out. No bench, row or limit changed.
+which doubles every bench's time-out.
+
+The CI of 57d421f had not finished after its 120 minutes. The sum of CPU time
+cannot come down by half without fewer or shorter runs, so we shortened the
+wall time instead, with every deck, limit and corner unchanged.
+
+- `make signoff` runs one bench run a core. Copies of a 10 ns run of the
+  selftest bench's sequence deck took 18.2 CPU-s alone, 17.9 to 23.1 CPU-s
+  each with four at once and 18.5 to 25.2 CPU-s each with eight at once, so
+  eight at once do nearly twice the work of four in the same time.
+- selftest_trip ran its three LOs at tt one after another in one run, which
+  took over an hour. Each run of the bench now takes one LO, the test LO of
+  6.0 GHz unless a row's lo_ghz names another. The rows selftest_trip_flag,
+  selftest_trip_quiet and selftest_model judge 6.0 GHz at every corner, and
+  the same rows with _band judge 10.1 and 2.6 GHz at tt, each LO a run of its
+  own.
+- The sign-off starts runs in the order of the first row that needs them, after
+  the specification's rows. The self-test rows, whose runs are the longest, now
+  come first among the project's own, the band LOs and 2 fLO first of all.

@@ -435,8 +435,9 @@ and N7 variant three, and N2, N3, N5 and N6 the self-test.
        fails when either channel passes its trip.
      - Bench selftest_trip, rows selftest_trip_flag and selftest_trip_quiet at
        the phases of the smallest and largest reading, LO 6.0 GHz at every
-       corner and 2.6 and 10.1 GHz at tt, and row selftest_model, the model's
-       sweep in 45-degree steps.
+       corner, the same rows with _band at 2.6 and 10.1 GHz at tt, and rows
+       selftest_model and selftest_model_band, the model's sweep in 45-degree
+       steps.
    * - N3
      - A zero taken with the LO parked cancels an offset that vanishes once
        the LO runs, and leaves about twice the trip at one sigma.

@@ -324,10 +324,10 @@ runs, the LO-leak deck's runs at 6.0 and 10.1 GHz end at 4 ns, and the
 compression sweep has seven levels. The design notes give the comparisons
 behind each change, and two netlist changes that were tried and not kept.
 
-`make signoff` runs four bench runs at once (SIGNOFF_JOBS), since eight at once
-took about a fifth more CPU time each on this machine. CPU time here also moves
-with the load on the machine's host. The same 4 ns run took 1.8 to 3.7 CPU-s
-over one evening.
+`make signoff` runs one bench run a core at once (SIGNOFF_JOBS), since eight
+short transients at once on this machine's eight cores took about 5 percent more
+CPU time each than four. CPU time here also moves with the load on the machine's
+host. The same 4 ns run took 1.8 to 3.7 CPU-s over one evening.
 
 Before the redraw and the 80 ns trim steps, three .ci/run of the same benches on
 fresh clones with an empty HOME, from the package installs to the last verdict,
@@ -488,9 +488,9 @@ the blocks and the failures met while they were built.
 | selftest_healthy, verdict at tt, slow, fast and 5 samples | no flag | no flag | no flag |
 | selftest_margin, tt, slow, fast | at most -6 dB | -39.79, -38.18, -47.46 dB | -36.14, -33.20, -39.56 dB |
 | selftest_margin_mismatch, worst of 5 | at most -6 dB | -7.32 dB | -10.50 dB |
-| selftest_trip_flag, -39 dBm at the weakest phase | flags | flags at every corner and LO | flags at every corner and LO |
-| selftest_trip_quiet, -51 dBm at the strongest phase | no flag | no flag | no flag |
-| selftest_model, phase sweep in 45-degree steps | 0 failures | 0 | 0 |
+| selftest_trip_flag and selftest_trip_flag_band, -39 dBm at the weakest phase | flags | flags at every corner and LO | flags at every corner and LO |
+| selftest_trip_quiet and selftest_trip_quiet_band, -51 dBm at the strongest phase | no flag | no flag | no flag |
+| selftest_model and selftest_model_band, phase sweep in 45-degree steps | 0 failures | 0 | 0 |
 | selftest_2flo, -30 dBm of 2 fLO | no flag | no flag | no flag |
 | selftest_2flo_margin, tt, slow, fast | at most -6 dB | -43.53, -37.05, -45.28 dB | -38.42, -35.79, -40.20 dB |
 | selftest_off_current, tt, slow, fast | at most 1 uA | 3.1e-5, 5.4e-6, 5.3e-3 uA | the same |
