@@ -12,9 +12,11 @@ BASE_PYTHON := $(shell command -v python3)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# One run a core. Eight short transients at once on eight cores took about 5 percent more CPU time
-# each than four at once, so the whole machine finishes the sign-off in about half the time.
-SIGNOFF_JOBS ?= $(shell nproc)
+# Two runs a core. signoff splits its cores between the five planted faults, and each fault runs
+# its corners in turn on its share, so with one run a core every fault's three corners queued on
+# one core. Sixteen short transients at once on eight cores took 8 percent longer than two rounds
+# of eight.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 # make signoff runs variant two in full and variant three's drawn core, as CI does. Variant
 # three's macro sign-off does not fit CI's CPU budget beside them and runs from signoff-three.

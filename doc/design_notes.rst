@@ -1605,10 +1605,12 @@ The CI of 57d421f had not finished after its 120 minutes. The sum of CPU time
 cannot come down by half without fewer or shorter runs, so we shortened the
 wall time instead, with every deck, limit and corner unchanged.
 
-- `make signoff` runs one bench run a core. Copies of a 10 ns run of the
+- `make signoff` runs two bench runs a core. Copies of a 10 ns run of the
   selftest bench's sequence deck took 18.2 CPU-s alone, 17.9 to 23.1 CPU-s
   each with four at once and 18.5 to 25.2 CPU-s each with eight at once, so
-  eight at once do nearly twice the work of four in the same time.
+  eight at once do nearly twice the work of four in the same time. Sixteen at
+  once took 58.8 s, against 27.3 s for eight at once an hour later, so a
+  second run a core costs about 8 percent.
 - selftest_trip ran its three LOs at tt one after another in one run, which
   took over an hour. Each run of the bench now takes one LO, the test LO of
   6.0 GHz unless a row's lo_ghz names another. The rows selftest_trip_flag,
@@ -1618,3 +1620,14 @@ wall time instead, with every deck, limit and corner unchanged.
 - The sign-off starts runs in the order of the first row that needs them, after
   the specification's rows. The self-test rows, whose runs are the longest, now
   come first among the project's own, the band LOs and 2 fLO first of all.
+
+.ci/run on a clean clone at 0b53cb9, with one run a core, took 641.6
+CPU-minutes and 103 minutes on 8 cores. Every row was met but the three in
+signoff/pending, which read as at 48e3361, and the five faults were caught. The
+specification's rows took 73 minutes and the planted faults 27.
+signoff gives each of the five faults an equal share of its cores, here one
+core each, and a fault runs its corners in turn on its share, so each self-test
+fault ran three 500 to 600 CPU-s sequences one after another while three cores
+stood idle. With two runs a core each fault has three cores and runs its
+corners side by side. The sign-off's patience is now 3, since a run that shares
+its core takes about twice as long.

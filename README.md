@@ -324,10 +324,11 @@ runs, the LO-leak deck's runs at 6.0 and 10.1 GHz end at 4 ns, and the
 compression sweep has seven levels. The design notes give the comparisons
 behind each change, and two netlist changes that were tried and not kept.
 
-`make signoff` runs one bench run a core at once (SIGNOFF_JOBS), since eight
-short transients at once on this machine's eight cores took about 5 percent more
-CPU time each than four. CPU time here also moves with the load on the machine's
-host. The same 4 ns run took 1.8 to 3.7 CPU-s over one evening.
+`make signoff` runs two bench runs a core at once (SIGNOFF_JOBS), so that each
+of the five planted faults, which share the sign-off's cores, runs its three
+corners side by side (design notes, "CI on a slower host"). CPU time here also
+moves with the load on the machine's host. The same 4 ns run took 1.8 to 3.7
+CPU-s over one evening.
 
 Before the redraw and the 80 ns trim steps, three .ci/run of the same benches on
 fresh clones with an empty HOME, from the package installs to the last verdict,
@@ -508,8 +509,9 @@ mismatch keeps only 1.3 dB beyond the 6 dB the row asks.
 The self-test rows and planted defects run for variant two in CI. CI on
 7c5af97 took 246.3 CPU-minutes, over the budget of 200, and this stands in
 signoff/pending. CI at 48e3361 took 618.3 CPU-minutes on a host that ran the
-same self-test sequences two to three times slower (design notes, "CI on a
-slower host"). Variant three's last `make signoff-three`, at ac53eff, ended
+same self-test sequences two to three times slower, and CI at 0b53cb9, with one
+run a core, 641.6 CPU-minutes and 103 minutes on 8 cores (design notes, "CI on
+a slower host"). Variant three's last `make signoff-three`, at ac53eff, ended
 with `SIGNOFF FAIL downmixer-three`: every self-test row was met and all five
 planted faults were caught, but two operating points of the extracted
 three-cell core failed (the system bench at fast and one headroom run with the
