@@ -1631,3 +1631,13 @@ fault ran three 500 to 600 CPU-s sequences one after another while three cores
 stood idle. With two runs a core each fault has three cores and runs its
 corners side by side. The sign-off's patience is now 3, since a run that shares
 its core takes about twice as long.
+
+.ci/run on a clean clone at 51f667c, with two runs a core, took 678.9
+CPU-minutes and 101 minutes on 8 cores, with the same verdicts and pending
+figures. The planted faults now took 12 minutes, but the specification's rows
+took 86. The selftest_trip run at 10.1 GHz, about 2500 CPU-s of fits and two
+sequences, started 20 minutes in, ran at about half speed beside fifteen other
+runs, and ended last, alone on the machine. Both runs left less than 20 of CI's
+120 minutes, and a machine of 2 cores could not finish CI at all. Splitting
+that run into its flag and quiet sequences would shorten the tail, and only
+less CPU time in the self-test's sequences brings CI back inside its budget.

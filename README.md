@@ -509,9 +509,10 @@ mismatch keeps only 1.3 dB beyond the 6 dB the row asks.
 The self-test rows and planted defects run for variant two in CI. CI on
 7c5af97 took 246.3 CPU-minutes, over the budget of 200, and this stands in
 signoff/pending. CI at 48e3361 took 618.3 CPU-minutes on a host that ran the
-same self-test sequences two to three times slower, and CI at 0b53cb9, with one
-run a core, 641.6 CPU-minutes and 103 minutes on 8 cores (design notes, "CI on
-a slower host"). Variant three's last `make signoff-three`, at ac53eff, ended
+same self-test sequences two to three times slower. CI at 0b53cb9, with one run
+a core, took 641.6 CPU-minutes and 103 minutes on 8 cores, and CI at 51f667c,
+with two runs a core, 678.9 CPU-minutes and 101 minutes (design notes, "CI on a
+slower host"). Variant three's last `make signoff-three`, at ac53eff, ended
 with `SIGNOFF FAIL downmixer-three`: every self-test row was met and all five
 planted faults were caught, but two operating points of the extracted
 three-cell core failed (the system bench at fast and one headroom run with the
