@@ -1605,12 +1605,13 @@ The CI of 57d421f had not finished after its 120 minutes. The sum of CPU time
 cannot come down by half without fewer or shorter runs, so we shortened the
 wall time instead, with every deck, limit and corner unchanged.
 
-- `make signoff` runs two bench runs a core. Copies of a 10 ns run of the
-  selftest bench's sequence deck took 18.2 CPU-s alone, 17.9 to 23.1 CPU-s
-  each with four at once and 18.5 to 25.2 CPU-s each with eight at once, so
-  eight at once do nearly twice the work of four in the same time. Sixteen at
-  once took 58.8 s, against 27.3 s for eight at once an hour later, so a
-  second run a core costs about 8 percent.
+- `make signoff` runs two bench runs a core. The timings come from copies of
+  the selftest bench's sequence deck from a `signoff sim` at tt on a clone of
+  57d421f (extracted core, other blocks schematic), cut to 10 ns. One alone
+  took 18.2 CPU-s, four at once 17.9 to 23.1 CPU-s each and eight at once 18.5
+  to 25.2 CPU-s each, so eight at once do nearly twice the work of four in the
+  same time. In a later pair of runs, eight copies at once took 27.3 s and
+  sixteen at once 58.8 s, so a second run a core costs about 8 percent.
 - selftest_trip ran its three LOs at tt one after another in one run, which
   took over an hour. Each run of the bench now takes one LO, the test LO of
   6.0 GHz unless a row's lo_ghz names another. The rows selftest_trip_flag,
